@@ -1,0 +1,61 @@
+bacsint function, staircase over every integrator at trim code 3
+.include netlist/bacsint.spice
+
+* supply ramp, reset held until 300 ns
+vsupply vdd 0 pwl(0 0 100n {vdd})
+vlogic logic_hi 0 pwl(0 0 100n {vdd})
+vreset reset_source 0 pwl(0 0 300n 0 301n {vdd})
+rreset reset_source rst_n 100
+rcomp logic_hi comp_en 100
+
+* 40 MHz clock, first rising edge after reset at 310.5 ns starts ring state 0
+vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 11.5n 25n)
+rclock clock_source clk 100
+
+* reference, bias current and input staircase through its 100 ohm source
+vreference vref_source 0 0.5
+rreference vref_source vref 10
+ireference 0 iref 10u
+vinput vsrc 0 pwl(0 0.5
++ 712n 0.500000 713n 0.486667
++ 912n 0.486667 913n 0.473333
++ 1112n 0.473333 1113n 0.460000
++ 1312n 0.460000 1313n 0.446667
++ 1512n 0.446667 1513n 0.433333
++ 1712n 0.433333 1713n 0.420000
++ 1912n 0.420000 1913n 0.406667
++ 2112n 0.406667 2113n 0.393333
++ 2312n 0.393333 2313n 0.380000
++ 2512n 0.380000 2513n 0.366667
++ 2712n 0.366667 2713n 0.353333
++ 2912n 0.353333 2913n 0.340000
++ 3112n 0.340000 3113n 0.326667
++ 3312n 0.326667 3313n 0.313333
++ 3512n 0.313333 3513n 0.300000)
+rinput vsrc vin 100
+
+* trim code 3 on every integrator
+rtrim_high logic_hi trim_high 100
+rtrim_low trim_low 0 100
+
+xdut vin vref vout iref clk rst_n comp_en
++ trim_high trim_high trim_low trim_high trim_high trim_low
++ trim_high trim_high trim_low trim_high trim_high trim_low
++ vdd 0 bacsint
+
+* ADC sampling capacitor, 2 pF
+xadc vout 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* a counter flop toggled twice on one clock edge at the default truncation tolerance
+.options trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(vout) v(vsrc) v(vref) v(xdut.ph_r0) v(xdut.ph_r1) v(xdut.ph_r2) v(xdut.ph_r3) i(vsupply)
+tran 1n 3.9u 0 5n
+wrdata function.dat v(vout) v(vsrc) v(vref) v(xdut.ph_r0) v(xdut.ph_r1) v(xdut.ph_r2) v(xdut.ph_r3) i(vsupply)
+.endc
+.end

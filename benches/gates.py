@@ -1,0 +1,70 @@
+import re
+
+from measure.waveform import MeasurementError
+
+POWER_PINS = {"VPWR", "VGND", "VPB", "VNB"}
+BUSES = ("ph_s", "ph_r", "ph_d", "ph_p")
+SCALARS = ("clk", "rst_n", "comp_en")
+
+
+def subcircuits(text):
+    """Every subcircuit of a SPICE text: its ports and its instance lines, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    current = None
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            found[current] = {"ports": [word for word in words[2:] if "=" not in word], "instances": []}
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            found[current]["instances"].append(words)
+    return found
+
+
+def to_verilog(text, top="csi_sequencer"):
+    """Structural Verilog of the transistor-level sequencer, one kit-cell instance for each X line."""
+    cells = subcircuits(text)
+    if top not in cells:
+        raise MeasurementError(f"the netlist holds no subcircuit {top}")
+    ports = cells[top]["ports"]
+    expected = list(SCALARS) + [f"{bus}{bit}" for bus in BUSES for bit in range(4)] + ["vdd", "vss"]
+    if ports != expected:
+        raise MeasurementError(f"{top} has the ports {' '.join(ports)}, expected {' '.join(expected)}")
+
+    wires = set()
+    body = []
+    for words in cells[top]["instances"]:
+        plain = [word for word in words[1:] if "=" not in word]
+        kind, nodes = plain[-1], plain[:-1]
+        if kind not in cells:
+            raise MeasurementError(f"{words[0]}: the netlist does not define {kind}")
+        pins = cells[kind]["ports"]
+        if len(pins) != len(nodes):
+            raise MeasurementError(f"{words[0]}: {len(nodes)} nodes for the {len(pins)} pins of {kind}")
+        connections = []
+        for pin, node in zip(pins, nodes):
+            if pin in POWER_PINS:
+                if node not in ("vdd", "vss"):
+                    raise MeasurementError(f"{words[0]}: supply pin {pin} on {node}")
+                continue
+            if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", node):
+                raise MeasurementError(f"{words[0]}: node name {node} is not a Verilog identifier")
+            wires.add(node)
+            connections.append(f".{pin}({node})")
+        body.append(f"  {kind} {words[0]} ({', '.join(connections)});")
+    if not body:
+        raise MeasurementError(f"{top} holds no cell")
+
+    lines = [f"module {top} (input clk, input rst_n, input comp_en,",
+             "  output [3:0] ph_s, output [3:0] ph_r, output [3:0] ph_d, output [3:0] ph_p);"]
+    lines += [f"  wire {name};" for name in sorted(wires - set(SCALARS))]
+    lines += [f"  assign {bus}[{bit}] = {bus}{bit};" for bus in BUSES for bit in range(4)]
+    lines += body
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,76 @@
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+from benches.gates import to_verilog
+from benches.spice import ROOT
+from measure.waveform import MeasurementError
+
+BENCH = "tb/csi_sequencer_tb.sv"
+RTL = "rtl/csi_sequencer.sv"
+FIGURES = ("failures", "unknowns")
+
+
+def kit_folder():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
+
+
+def parse(text):
+    """The bench's closing figures; each must appear exactly once."""
+    figures = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"the bench printed {len(found)} '{name}' lines, expected one")
+        figures[name] = int(found[0])
+    return figures
+
+
+def simulate(folder, label, sources, defines=()):
+    image = os.path.join(folder, f"{label}.vvp")
+    command = ["iverilog", "-g2012", "-o", image] + [f"-D{define}" for define in defines] + sources
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"iverilog failed on the {label} netlist: {compiled.stderr.strip()[:400]}")
+    simulated = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, f"{label}.log"), "w") as log:
+        log.write(simulated.stdout + simulated.stderr)
+    figures = parse(simulated.stdout)
+    if simulated.returncode != 0 and not any(figures.values()):
+        raise MeasurementError(f"vvp exited with {simulated.returncode} on the {label} netlist but reported no failure")
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasurementError("SIGNOFF_NETLIST is unset, so there is no transistor netlist to check")
+    with open(netlist) as handle:
+        text = handle.read()
+
+    # the kit's own port order stands in for any kit cell that the netlist does not define
+    with open(os.path.join(kit_folder(), "spice", "sky130_fd_sc_hd.spice")) as handle:
+        gates = os.path.join(folder, "csi_sequencer_gates.v")
+        with open(gates, "w") as output:
+            output.write(to_verilog(text + "\n" + handle.read()))
+
+    verilog = os.path.join(kit_folder(), "verilog")
+    runs = [
+        simulate(folder, "rtl", [os.path.join(ROOT, BENCH), os.path.join(ROOT, RTL)]),
+        simulate(folder, "gates", [os.path.join(ROOT, BENCH), gates,
+                                   os.path.join(verilog, "primitives.v"), os.path.join(verilog, "sky130_fd_sc_hd.v")],
+                 defines=("FUNCTIONAL", "UNIT_DELAY=#1")),
+    ]
+    for name in FIGURES:
+        print(f"{name} = {sum(run[name] for run in runs)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

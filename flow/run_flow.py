@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+PROJECT = Path(__file__).resolve().parents[1]
+CONFIG = PROJECT / "flow" / "config.mk"
+WORK = PROJECT / "build" / "flow"
+STAGE = Path("sky130hd") / "csi_sequencer" / "base"
+CORNERS = ["slow", "fast"]
+CORNER_REPORT = "6_corner_slack.rpt"
+
+NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+
+# The stock final report gives only the worst slack over all corners, so this
+# hook, run by the finish step after extraction, writes it for each corner.
+CORNER_HOOK = """\
+set report [open $::env(REPORTS_DIR)/%s w]
+foreach scene $::env(CORNERS) {
+  puts $report "corner $scene"
+  foreach delay {max min} {
+    set path [lindex [find_timing_paths -path_delay $delay -scenes $scene -sort_by_slack] 0]
+    puts $report "worst slack $delay [sta::format_time [$path slack] 4]"
+  }
+}
+close $report
+""" % CORNER_REPORT
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"missing report {path}")
+    return path.read_text(errors="replace")
+
+
+def to_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"cannot parse {text!r} in {where}") from None
+    if not math.isfinite(value):
+        raise ReportError(f"non-finite {text!r} in {where}")
+    return value
+
+
+def parse_corner_slack(text, corners=CORNERS):
+    slacks = {}
+    corner = None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) == 2 and words[0] == "corner":
+            corner = words[1]
+            if corner in slacks:
+                raise ReportError(f"corner {corner} reported twice")
+            slacks[corner] = {}
+            continue
+        match = re.fullmatch(r"worst slack (max|min) (\S+)", line)
+        if match is None or corner is None:
+            raise ReportError(f"unexpected line {line!r} in corner slack report")
+        delay, value = match.groups()
+        if delay in slacks[corner]:
+            raise ReportError(f"worst slack {delay} of {corner} reported twice")
+        slacks[corner][delay] = to_number(value, f"corner {corner}")
+
+    for name in corners:
+        for delay in ("max", "min"):
+            if delay not in slacks.get(name, {}):
+                raise ReportError(f"no worst slack {delay} for corner {name}")
+    return {name: slacks[name] for name in corners}
+
+
+def worst_slack(slacks, delay):
+    return min(values[delay] for values in slacks.values())
+
+
+def parse_finish_setup(text):
+    values = re.findall(r"^worst slack max (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise ReportError(f"expected one 'worst slack max' line in the final report, found {len(values)}")
+    return to_number(values[0], "final report")
+
+
+def parse_route_drc(text):
+    values = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", text, re.MULTILINE)
+    if not values:
+        raise ReportError("no violation count from detailed routing in the route log")
+    return int(to_number(values[-1], "route log"))
+
+
+def parse_antenna(text):
+    values = re.findall(r"\[INFO ANT-0002\] Found (\S+) net violations\.?\s*$", text, re.MULTILINE)
+    if not values:
+        raise ReportError("no antenna check in the route log")
+    return int(to_number(values[-1], "route log"))
+
+
+def count_drc_markers(text):
+    return len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+
+
+def collect(work):
+    reports = work / "reports" / STAGE
+    logs = work / "logs" / STAGE
+
+    slacks = parse_corner_slack(read_report(reports / CORNER_REPORT))
+    setup = worst_slack(slacks, "max")
+    hold = worst_slack(slacks, "min")
+
+    # corner hook against stock report
+    stock_setup = parse_finish_setup(read_report(reports / "6_finish.rpt"))
+    if abs(stock_setup - setup) > 0.006:
+        raise ReportError(f"corner setup slack {setup} disagrees with the final report {stock_setup}")
+
+    route_log = read_report(logs / "5_2_route.log")
+    drc = parse_route_drc(route_log)
+    markers = count_drc_markers(read_report(reports / "5_route_drc.rpt"))
+    if markers != drc:
+        raise ReportError(f"route log counts {drc} violations, the DRC report lists {markers}")
+    antenna = parse_antenna(route_log)
+    return setup, hold, drc + antenna
+
+
+def gate_netlist(work):
+    """Structural Verilog of the sequencer that the benches simulate, so that the flow routes that very circuit."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from benches.gates import to_verilog
+    from measure.waveform import MeasurementError
+
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    try:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n" + kit.read_text()
+        verilog = to_verilog(text)
+    except (OSError, MeasurementError) as error:
+        raise ReportError(f"cannot take the sequencer from the simulated netlist: {error}") from error
+    path = work / "csi_sequencer_gates.v"
+    path.write_text(verilog)
+    return path
+
+
+def run_flow(work):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not os.environ.get("PDK_ROOT"):
+        raise ReportError("FLOW_HOME and PDK_ROOT must be set")
+
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    hook = work / "corner_slack.tcl"
+    hook.write_text(CORNER_HOOK)
+
+    command = [
+        "make", "-f", str(Path(flow_home) / "Makefile"),
+        f"DESIGN_CONFIG={CONFIG}",
+        f"WORK_HOME={work}",
+        f"POST_FINAL_REPORT_TCL={hook}",
+        "finish",
+    ]
+    if os.environ.get("SIGNOFF_NETLIST"):
+        command.insert(-1, f"VERILOG_FILES={gate_netlist(work)}")
+
+    # Point HOME and XDG_RUNTIME_DIR into the work folder, because KLayout, Yosys
+    # and Qt keep state there. PYENV_ROOT is pinned since the python3 shims find
+    # it through HOME, and yosys-abc needs TMPDIR on /tmp.
+    home = work / "home"
+    runtime = work / "runtime"
+    home.mkdir()
+    runtime.mkdir(mode=0o700)
+    environment = dict(os.environ, TMPDIR="/tmp", HOME=str(home), XDG_RUNTIME_DIR=str(runtime))
+    environment.setdefault("PYENV_ROOT", str(Path.home() / ".pyenv"))
+    start = time.monotonic()
+    with open(work / "flow.log", "w") as log:
+        result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - start
+    print(f"flow run time {elapsed:.0f} s, log {work / 'flow.log'}", file=sys.stderr)
+    if result.returncode != 0:
+        raise ReportError(f"flow failed with exit code {result.returncode}")
+
+
+def main():
+    # under signoff the flow runs in the bench's own folder, on the netlist that the benches simulate
+    work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else WORK
+    try:
+        run_flow(work)
+        setup, hold, violations = collect(work)
+    except ReportError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"violations = {violations}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
