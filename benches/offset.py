@@ -6,7 +6,7 @@ from measure.readout import check_spacing, read_outputs, spread
 from measure.waveform import MeasurementError, read_table
 
 CODE = 3
-RUN_S = 1.28e-6
+RUN_S = 1.48e-6
 
 
 def deck(env):
@@ -19,12 +19,13 @@ def deck(env):
 .include {ROOT}/netlist/bacsint.spice
 .param comp_level={vdd}
 
-* supply ramp, reset held until 100 ns
-vsupply vdd 0 pwl(0 0 50n {vdd})
-vlogic logic_hi 0 pwl(0 0 50n {vdd})
-vreset reset_source 0 pwl(0 0 100n 0 101n {vdd})
+* supply ramp, reset held until 300 ns
+* with reset released at 100 ns the bias had not settled for the first Precharge, which moved that Read by 1 mV
+vsupply vdd 0 pwl(0 0 100n {vdd})
+vlogic logic_hi 0 pwl(0 0 100n {vdd})
+vreset reset_source 0 pwl(0 0 300n 0 301n {vdd})
 rreset reset_source rst_n 100
-vcomp comp_source 0 pwl(0 0 50n {{comp_level}})
+vcomp comp_source 0 pwl(0 0 100n {{comp_level}})
 rcomp comp_source comp_en 100
 vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 11.5n 25n)
 rclock clock_source clk 100

@@ -27,3 +27,8 @@ The Sample loop gain starts below one
 -------------------------------------
 
 With Ri on X, the feedback factor of the Sample phase is a high-pass at 1/(2 pi Ri C), about 3.6 MHz, so the loop gain rises through one before it falls again near 27 MHz. The phase-margin measurement first refused such a loop. It now judges every crossing down through one and keeps the worst.
+
+A short reset made the offset bench measure start-up
+----------------------------------------------------
+
+To save run time the offset bench once ramped the supply in 50 ns and released reset at 100 ns. Integrator 1, which precharges in the first slot, then read about 0.9 mV away from the other three at every seed, and the spread at tt rose from 0.07 to 0.24 mV to about 1.1 mV (offset bench of the schematic, eight seeds at tt). The bias mirror and the op-amps had not settled by that first Precharge. The bench again ramps for 100 ns and holds reset until 300 ns, as the other clocked benches do.

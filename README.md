@@ -18,7 +18,25 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-The blocks and benches are built and are being brought into the sign-off configuration. No whole sign-off run has been recorded yet, so this section has no table.
+Every figure below was measured on the schematic (no layout is drawn yet), by the whole `signoff run signoff/bacsint.toml` of this revision, except the offset rows, which come from `signoff sim signoff/bacsint.toml offset` at all three corners after the offset bench's reset was lengthened. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Every integrator is at trim code 3. The verdict of that run is SIGNOFF OPEN, with the rows and parts in signoff/pending still to come.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, Read output against VREF + 4 (VREF - Vin) | 10 mV | 1.54 mV | | |
+| function_corners, Read output against its least-squares line | 8 mV | 0.20 mV | 1.19 mV | 0.19 mV |
+| measured gain (function bench) | | 4.003 | 3.272 | 4.898 |
+| supply_current | 2 mA | 1.124 mA | | |
+| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.17 mV | 1.27 mV | 0.25 mV |
+| offset_spread, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.06 to 0.21 mV | 0.52 to 3.64 mV | 0.71 to 3.92 mV |
+| the same seeds without compensation | | 3.2 to 21.2 mV | 2.7 to 18.3 mV | 3.6 to 24.6 mV |
+| noise at 105 C, .noise estimate | 600 uV (400 uV stretch) | 303 uV | 277 uV | 333 uV |
+| phase_margin, worst of Precharge, Sample and Read | 50 deg | 75.4 deg | 84.1 deg | 67.2 deg |
+| nonoverlap, SW5/SW7/SW8 open to SW2/SW3 closed | 2 to 12 ns | 4.75 to 4.76 ns | 6.98 to 6.99 ns | 3.87 to 3.89 ns |
+| settling from SW2/SW3 closed to SW1 closed | | 50.1 to 50.2 ns | 49.6 to 49.7 ns | 50.3 to 50.4 ns |
+
+The sequencer passes its Icarus testbench with no failure and no unknown output, on the RTL and on the gate netlist read back from its transistor netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 17.47 ns, its worst hold slack 0.269 ns, and routing and antenna checks find no violation.
+
+The model_agreement row has no bench yet. The inl and phase_margin rows are specified on the extracted integrator, and are met here on the schematic only.
 
 ## Ports
 
