@@ -50,4 +50,4 @@ Each finding of the review of the architecture is listed with its severity, its 
    * - R10
      - minor
      - one offset run timed, no fault aimed at the offset row
-     - one offset run (one seed, compensated and uncompensated transients of 1.48 us of the whole IP) took 517 s at tt with eight runs sharing eight cores, against the plan's 150 s. The whole signoff run took 39 min and 251 core-minutes, against the plan's 150 core-minutes. No fault is aimed at the offset row.
+     - one offset run (one seed, compensated and uncompensated transients of 1.48 us of the whole IP) took 517 s at tt with eight runs sharing eight cores, against the plan's 150 s. The whole signoff run in a fresh clone took 41 min 41 s and 289 core-minutes, against the plan's 150 core-minutes. No fault is aimed at the offset row.

@@ -18,7 +18,7 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below was measured on the schematic (no layout is drawn yet), by the whole `signoff run signoff/bacsint.toml` of this revision, except the offset rows, which come from `signoff sim signoff/bacsint.toml offset` at all three corners after the offset bench's reset was lengthened. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Every integrator is at trim code 3. The verdict of that run is SIGNOFF OPEN, with the rows and parts in signoff/pending still to come.
+Every figure below was measured on the schematic (no layout is drawn yet), by the whole `signoff run signoff/bacsint.toml` of commit de000d9 in a fresh clone, as CI runs it. That run took 41 min 41 s on eight cores and ended SIGNOFF OPEN, with only the rows and parts in signoff/pending open. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Every integrator is at trim code 3.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
