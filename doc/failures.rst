@@ -6,17 +6,17 @@ Each failure met while building bacsint is kept here with its cause and its fix.
 Delay lines of standard cells made every clocked bench slow
 ------------------------------------------------------------
 
-The first non-overlap driver built its 5 ns delay from chains of fifteen sky130_fd_sc_hd delay buffers, four chains a driver. Those chains held about 1800 of the 3300 transistors of the whole IP, and 500 ns of the function deck took 4 min 23 s at tt. The delay is now two long-channel inverters a chain (10 transistors with the restoring stages), and the same 500 ns take 39 s. The gaps moved from 5.1, 8.5 and 3.9 ns to 4.8, 7.0 and 3.9 ns at tt, ss_cold and ff_hot (driver bench of the schematic).
+The first non-overlap driver built its 5 ns delay from chains of fifteen sky130_fd_sc_hd delay buffers, four chains a driver. Those chains held about 1800 of the 3300 transistors of the whole IP, and 500 ns of the function deck took 4 min 23 s at tt. With a stand-in of two long-channel inverters a chain the same 500 ns took 39 s. The delay is now two long-channel inverters a chain, with a dummy gate load and two restoring inverters (10 transistors), and the whole function deck of 3.9 us takes 689 s at tt with `trtol=1` (CI run of commit de000d9). In a scratch bench of the driver alone (schematic, ss and ff at 1.62 V, -40 C and 1.98 V, 105 C with typical passives) the gap moved from 5.1, 8.5 and 3.9 ns to 4.8, 7.0 and 3.9 ns at tt, ss and ff.
 
 sky130_fd_sc_hd__dlygate4sd3_1 stops transients at ss and -40 C
 -----------------------------------------------------------------
 
-The kit's model check of this cell's pfet_01v8_hvt (0.42 um by 0.5 um) is fatal at ss and -40 C ("Dsub negative, Pclm not positive"), and the whole transient aborts. The cell is not used, and the synthesis script maps the sequencer with no delay cells.
+The kit's model check of this cell's pfet_01v8_hvt (0.42 um by 0.5 um) is fatal at ss and -40 C ("Dsub negative, Pclm not positive"), and the whole transient aborts. The driver does not use it, the synthesised sequencer holds no delay cell, and the flow's configuration lists the three dlygate cells as DONT_USE.
 
 The sequencer counter stepped twice on one clock edge
 -------------------------------------------------------
 
-With `tran 1n` at the default truncation tolerance, a counter flop whose output feeds back to its own input through one gate toggled twice on one edge, about once in 80 edges, so a slot lasted seven cycles. A 0.1 ns step counted every edge correctly, so the error is numerical and not a hold failure. Every deck that clocks the sequencer sets `.options trtol=1`, at about 50 % more run time.
+With `tran 1n` at the default truncation tolerance, a counter flop whose output feeds back to its own input through one gate toggled twice on one edge, about once in 80 edges, so a slot lasted seven cycles (scratch decks of the sequencer alone at tt, schematic). A 0.1 ns step counted every edge correctly, so the error is numerical and not a hold failure. Every deck that clocks the sequencer sets `.options trtol=1`, at about 50 % more run time.
 
 Noise integrated at the op-amp output counted the nulling resistor to 10 GHz
 ----------------------------------------------------------------------------
