@@ -2,7 +2,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 FUNCTION_RUN = build/signoff/bacsint.sim.function
 
-.PHONY: all build gmid test logic signoff check clean
+CORNERS = tt ss_cold ff_hot
+CONFIGS = $(wildcard signoff/*.toml)
+RUN_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
+CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
+CROSSING_BENCHES = function inl offset nonoverlap stability noise opamp trim_range
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
+
+.PHONY: all build gmid test logic signoff check clean opamp-gain trim-range crossings
 
 all: build
 	$(SIGNOFF) sim signoff/bacsint.toml function --corner tt
@@ -26,10 +34,25 @@ test: build
 logic:
 	$(PYTHON) -m benches.logic
 
+# every configuration in signoff/, each to its verdict, and fail if any failed
 signoff: build
-	$(SIGNOFF) run signoff/bacsint.toml
+	@status=0; for config in $(RUN_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# block benches that no row uses, at every corner
+opamp-gain trim-range:
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/bacsint.toml $(subst -,_,$(patsubst opamp-gain,opamp,$@)) --corner $$corner --out build/$@/$$corner || exit 1; \
+	done
 
 check: test signoff
+
+# each block's bench once at the crossings of the specification's ranges, outside CI (make -j6 -k crossings)
+crossings: $(CROSSING_RUNS)
+
+build/crossings/%.txt: build/csi_sequencer.spice
+	mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-bacsint function, staircase over every integrator at trim code 3
+bacsint function, staircase over every integrator at one trim code
 .include netlist/bacsint.spice
 
 * supply ramp, reset held until 300 ns
@@ -34,13 +34,21 @@ vinput vsrc 0 pwl(0 0.5
 + 3512n 0.313333 3513n 0.300000)
 rinput vsrc vin 100
 
-* trim code 3 on every integrator
-rtrim_high logic_hi trim_high 100
-rtrim_low trim_low 0 100
+* one trim code on every integrator, 3 unless the bench sets the code of its trim step
+.param trim_code=3
+.param trim_level0={vdd*(trim_code - 2*floor(trim_code/2))}
+.param trim_level1={vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+.param trim_level2={vdd*floor(trim_code/4)}
+vtrim0 trim_source0 0 pwl(0 0 100n {trim_level0})
+vtrim1 trim_source1 0 pwl(0 0 100n {trim_level1})
+vtrim2 trim_source2 0 pwl(0 0 100n {trim_level2})
+rtrim0 trim_source0 trim_bit0 100
+rtrim1 trim_source1 trim_bit1 100
+rtrim2 trim_source2 trim_bit2 100
 
 xdut vin vref vout iref clk rst_n comp_en
-+ trim_high trim_high trim_low trim_high trim_high trim_low
-+ trim_high trim_high trim_low trim_high trim_high trim_low
++ trim_bit0 trim_bit1 trim_bit2 trim_bit0 trim_bit1 trim_bit2
++ trim_bit0 trim_bit1 trim_bit2 trim_bit0 trim_bit1 trim_bit2
 + vdd 0 bacsint
 
 * ADC sampling capacitor, 2 pF

@@ -2,7 +2,7 @@ import os
 import sys
 
 from benches.spice import environment, run
-from benches.stability import integrating_capacitor, split_opamp_output
+from benches.stability import INVERTING, OUTPUT, check_nets, integrating_capacitor
 from measure.noise import check_operating_point, combine, integrated_rms
 from measure.waveform import MeasurementError, read_table, read_values
 
@@ -24,7 +24,7 @@ def integrator(name, closed, bias, vdd):
     return "\n".join(lines)
 
 
-def deck(env, inverting, output, plates):
+def deck(env, plates):
     vdd = env["vdd"]
     return f"""bacsint noise of the charge on C, Precharge-stored and Sample-window, from .noise
 .include {env['header']}
@@ -47,8 +47,8 @@ rtrim_low trim_low 0 100
 
 * sample: C in feedback and Ri on, the fixture holds out at {SAMPLE_LEVEL} V
 {integrator("sample", ("s1", "s23"), "ib1", vdd)}
-lfixture xsample.{output} fixture_mid 1G
-vfixture fixture_mid xsample.{inverting} dc {SAMPLE_LEVEL - VREF}
+lfixture xsample.{OUTPUT} fixture_mid 1G
+vfixture fixture_mid xsample.{INVERTING} dc {SAMPLE_LEVEL - VREF}
 
 .control
 set num_threads=1
@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 op
-print v(xprecharge.{output}) v(xsample.{output}) v(xsample.{inverting}) > operating_point.txt
+print v(xprecharge.{OUTPUT}) v(xsample.{OUTPUT}) v(xsample.{INVERTING}) > operating_point.txt
 noise v(xprecharge.{plates[0]}, xprecharge.{plates[1]}) vreference dec 40 1k 10G
 setplot noise1
 wrdata precharge_noise.dat onoise_spectrum
@@ -72,15 +72,15 @@ def main():
     env = environment()
     with open(env["netlist"]) as handle:
         text = handle.read()
-    _, inverting, output = split_opamp_output(text)
+    check_nets(text)
     plates = integrating_capacitor(text)
-    run(deck(env, inverting, output, plates), "noise", env["folder"],
+    run(deck(env, plates), "noise", env["folder"],
         ["operating_point.txt", "precharge_noise.dat", "sample_noise.dat"])
 
     point = read_values(os.path.join(env["folder"], "operating_point.txt"),
-                        [f"v(xprecharge.{output})", f"v(xsample.{output})"])
-    check_operating_point("sample out", point[f"v(xsample.{output})"], SAMPLE_LEVEL)
-    check_operating_point("precharge out", point[f"v(xprecharge.{output})"], VREF, tolerance=0.05)
+                        [f"v(xprecharge.{OUTPUT})", f"v(xsample.{OUTPUT})"])
+    check_operating_point("sample out", point[f"v(xsample.{OUTPUT})"], SAMPLE_LEVEL)
+    check_operating_point("precharge out", point[f"v(xprecharge.{OUTPUT})"], VREF, tolerance=0.05)
 
     stored = read_table(os.path.join(env["folder"], "precharge_noise.dat"), ["frequency", "onoise_spectrum"])
     window = read_table(os.path.join(env["folder"], "sample_noise.dat"), ["frequency", "onoise_spectrum"])

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 
 from measure.waveform import MeasurementError
@@ -8,7 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def environment():
     """The corner, netlist and run folder that signoff hands a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasurementError(f"not run by signoff: {', '.join(missing)} unset")
@@ -17,7 +18,18 @@ def environment():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "folder": os.environ["SIGNOFF_DIR"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
     }
+
+
+def analysis_temperatures(log_text):
+    """The temperature of every analysis in an ngspice log, in order."""
+    found = re.findall(r"Doing analysis at TEMP = (\S+)", log_text)
+    try:
+        return [float(value) for value in found]
+    except ValueError as error:
+        raise MeasurementError(f"cannot read an analysis temperature: {error}") from error
 
 
 def run(deck_text, name, folder, outputs):

@@ -21,51 +21,104 @@ PHASES = [
 SWITCHES = ("s1", "s23", "s4", "s58", "s9")
 
 
-def instances(netlist_text, kind):
-    """Line number, words and plain nodes of every instance of kind inside csi_integrator."""
+INVERTING = "x"
+OUTPUT = "out"
+PLATES = ("a", "b")
+CUT = "tian_gate"
+
+
+def integrator_lines(netlist_text):
+    """Line number, words and plain nodes of every instance inside csi_integrator, continuation lines joined.
+
+    The schematic holds the op-amp as an instance; the extracted netlist is flat, with unit devices in its place.
+    """
+    lines = netlist_text.splitlines()
     inside = False
     found = []
-    for index, line in enumerate(netlist_text.splitlines()):
-        words = line.split()
-        if not words:
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        first = index
+        while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            index += 1
+            words += lines[index][1:].split()
+        index += 1
+        if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
+        keyword = words[0].lower()
+        if keyword == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "csi_integrator"
-        elif words[0].lower() == ".ends":
+        elif keyword.startswith(".ends"):
             inside = False
-        elif inside and words[0].lower().startswith("x"):
+        elif inside and keyword[0] in "xm":
             plain = [word for word in words[1:] if "=" not in word]
-            if plain and plain[-1].lower() == kind:
-                found.append((index, words, plain[:-1]))
+            if plain:
+                found.append((first, index - first, words, plain[:-1], plain[-1].lower()))
     return found
 
 
-def split_opamp_output(netlist_text):
-    """Copy the cells with the op-amp output of csi_integrator cut from its net, so that a probe can be placed there.
+def nets_of(netlist_text):
+    return {node.lower() for _, _, _, nodes, _ in integrator_lines(netlist_text) for node in nodes}
 
-    Returns the new text and the integrator's names for the op-amp's inverting input and output nets.
+
+def cut_inverting_input(netlist_text):
+    """Copy the cells with the op-amp's inverting input cut from X, so that a probe can be placed between them.
+
+    The cut is every gate on X: the inm pin of a csi_opamp instance in the schematic, or the gates of the
+    input device's units after extraction. Both together, devices of two kinds, or none at all fail.
     """
-    found = instances(netlist_text, "csi_opamp")
-    if len(found) != 1:
-        raise MeasurementError(f"csi_integrator holds {len(found)} csi_opamp instances, expected one")
-    index, words, nodes = found[0]
-    if len(nodes) != 6:
-        raise MeasurementError(f"the op-amp instance has {len(nodes)} nodes, expected six")
+    places = []
+    for first, span, words, nodes, model in integrator_lines(netlist_text):
+        gate_pin = (model == "csi_opamp" and len(nodes) == 6) or ("fet" in model and len(nodes) == 4)
+        if gate_pin and nodes[1].lower() == INVERTING:
+            position = [i for i, word in enumerate(words) if i > 0 and "=" not in word][1]
+            places.append((first, span, words, position, model))
+    kinds = {model for *_, model in places}
+    if len(kinds) != 1:
+        raise MeasurementError(f"the inverting input of csi_integrator is cut at {len(places)} gates "
+                               f"of {len(kinds)} kinds ({', '.join(sorted(kinds)) or 'none'}), expected one kind")
     lines = netlist_text.splitlines()
-    words[3] = "tian_driver"
-    lines[index] = " ".join(words)
-    return "\n".join(lines) + "\n", nodes[1], nodes[2]
+    for first, span, words, position, _ in places:
+        words = list(words)
+        words[position] = CUT
+        lines[first] = " ".join(words)
+        for extra in range(first + 1, first + span):
+            lines[extra] = "*"
+    return "\n".join(lines) + "\n"
 
 
 def integrating_capacitor(netlist_text):
-    """The two plates of the one MIM capacitor of csi_integrator, which holds the stored charge."""
-    found = instances(netlist_text, "sky130_fd_pr__cap_mim_m3_1")
-    if len(found) != 1:
-        raise MeasurementError(f"csi_integrator holds {len(found)} MIM capacitors, expected one")
-    return found[0][2][:2]
+    """The plates A and B of the integrating capacitor, in the order of its units' terminals."""
+    units = [nodes for _, _, _, nodes, model in integrator_lines(netlist_text)
+             if model == "sky130_fd_pr__cap_mim_m3_1" and {node.lower() for node in nodes[:2]} == set(PLATES)]
+    if not units:
+        raise MeasurementError("csi_integrator holds no MIM unit between the plates a and b")
+    orders = {tuple(node.lower() for node in nodes[:2]) for nodes in units}
+    if len(orders) != 1:
+        raise MeasurementError("the MIM units of the integrating capacitor face both ways")
+    return list(orders.pop())
 
 
-def deck(env, cells, inverting, output, closed, level):
+def check_nets(netlist_text):
+    missing = [net for net in (INVERTING, OUTPUT, *PLATES) if net not in nets_of(netlist_text)]
+    if missing:
+        raise MeasurementError(f"csi_integrator has no net {', '.join(missing)}")
+
+
+def bias_lines(source):
+    """The op-amp's 10 uA from the IP's mirror, or from the bench when the integrator is judged alone."""
+    if source == "bench":
+        return "* the integrator alone takes its bias from the bench\nireference ib0 0 10u"
+    if source != "mirror":
+        raise MeasurementError(f"unknown bias source {source}")
+    return """ireference 0 iref 10u
+xbias iref ib0 ib1 ib2 ib3 vdd 0 csi_bias
+rbias_idle1 vdd ib1 60k
+rbias_idle2 vdd ib2 60k
+rbias_idle3 vdd ib3 60k"""
+
+
+def deck(env, cells, closed, level):
     vdd = env["vdd"]
     controls = []
     for switch in SWITCHES:
@@ -75,10 +128,10 @@ def deck(env, cells, inverting, output, closed, level):
     fixture = ""
     if level is not None:
         fixture = (f"* bench fixture: 1 GH and a DC source set the output, resonating with C near 4 Hz\n"
-                   f"lfixture xdut.{output} fixture_mid 1G\n"
-                   f"vfixture fixture_mid xdut.{inverting} dc {level - VREF}\n")
-    probes = f"v(xdut.{output}) v(xdut.{inverting})"
-    return f"""bacsint loop gain at the op-amp output by Tian's method
+                   f"lfixture xdut.{OUTPUT} fixture_mid 1G\n"
+                   f"vfixture fixture_mid xdut.{INVERTING} dc {level - VREF}\n")
+    probes = f"v(xdut.{OUTPUT}) v(xdut.{INVERTING})"
+    return f"""bacsint loop gain at the op-amp's inverting input by Tian's method
 .include {env['header']}
 .include {cells}
 
@@ -87,20 +140,16 @@ vlogic logic_hi 0 {vdd}
 vreference vref_source 0 {VREF}
 rreference vref_source vref 10
 rinput vref_source vin 100
-ireference 0 iref 10u
-xbias iref ib0 ib1 ib2 ib3 vdd 0 csi_bias
-rbias_idle1 vdd ib1 60k
-rbias_idle2 vdd ib2 60k
-rbias_idle3 vdd ib3 60k
+{bias_lines(env.get("bias", "mirror"))}
 rtrim_high logic_hi trim_high 100
 rtrim_low trim_low 0 100
 {chr(10).join(controls)}
 xdut vin vref vout ib0 s1 s1_b s23 s23_b s4 s4_b s58 s58_b s9 s9_b {CODE_PINS} vdd 0 csi_integrator
 xadc vout 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 {fixture}
-* probe: series voltage and shunt current injection
-vtian xdut.{output} xdut.tian_driver dc 0 ac 1
-itian 0 xdut.tian_driver dc 0 ac 0
+* probe: series voltage from X to the cut gate, shunt current into X
+vtian xdut.{CUT} xdut.{INVERTING} dc 0 ac 1
+itian 0 xdut.{INVERTING} dc 0 ac 0
 
 .control
 set num_threads=1
@@ -110,7 +159,7 @@ option numdgt=9
 op
 print {probes} > operating_point.txt
 ac dec 40 100 10G
-let tv = -v(xdut.tian_driver)/v(xdut.{output})
+let tv = -v(xdut.{INVERTING})/v(xdut.{CUT})
 alter itian acmag=1
 alter vtian acmag=0
 ac dec 40 100 10G
@@ -133,8 +182,11 @@ def margin(folder):
 
 def main():
     env = environment()
+    env["bias"] = "bench" if "--bench-bias" in sys.argv[1:] else "mirror"
     with open(env["netlist"]) as handle:
-        text, inverting, output = split_opamp_output(handle.read())
+        text = handle.read()
+    check_nets(text)
+    text = cut_inverting_input(text)
     cells = os.path.join(env["folder"], "cells_tian.spice")
     with open(cells, "w") as handle:
         handle.write(text)
@@ -144,14 +196,14 @@ def main():
             label = name if level is None else f"{name}_{level:.1f}"
             folder = os.path.join(env["folder"], label)
             os.makedirs(folder, exist_ok=True)
-            run(deck(env, cells, inverting, output, closed, level), "loop", folder, ["loop.dat", "operating_point.txt"])
+            run(deck(env, cells, closed, level), "loop", folder, ["loop.dat", "operating_point.txt"])
             point = read_values(os.path.join(folder, "operating_point.txt"),
-                                [f"v(xdut.{output})", f"v(xdut.{inverting})"])
-            out = point[f"v(xdut.{output})"]
+                                [f"v(xdut.{OUTPUT})", f"v(xdut.{INVERTING})"])
+            out = point[f"v(xdut.{OUTPUT})"]
             if level is not None:
                 check_operating_point(f"{label} out", out, level)
             pm, crossing = margin(folder)
-            print(f"{label}: out {out:.4f} V, x {point[f'v(xdut.{inverting})']:.4f} V, "
+            print(f"{label}: out {out:.4f} V, x {point[f'v(xdut.{INVERTING})']:.4f} V, "
                   f"unity {crossing / 1e6:.2f} MHz", file=sys.stderr)
             print(f"pm_deg = {pm:.2f}")
 

@@ -6,8 +6,9 @@
 
 XOP vref x out ibias vdd vss csi_opamp
 
-* integrating capacitor, 2 pf
-XC a b sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* integrating capacitor, 2 pf as two units under the generator's 30 um limit
+XC1 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XC2 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ri trim chain, rnom 21.64 kohm set from the measured gain at code 3
 * res_high_po w 1.41 is 230.7 ohm per um plus a 221 ohm head

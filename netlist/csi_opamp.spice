@@ -21,8 +21,11 @@ XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=2 ad=7.54 as=7.54 pd=52.5
 * second stage load, 13 units for 130 uA, gm/id 12 for 0.25 V of headroom
 XM7 out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=195 l=1 nf=13 ad=56.55 as=56.55 pd=390.6 ps=390.6
 
-* miller cap 4.2 pf for gbw near 33 mhz, nulling resistor near (cc + cl) / (gm6 cc)
-XCC n1 zero sky130_fd_pr__cap_mim_m3_1 w=45.68 l=45.68
+* miller cap 4.2 pf for gbw near 33 mhz as four mim units, nulling resistor near (cc + cl) / (gm6 cc)
+XCC1 n1 zero sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
+XCC2 n1 zero sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
+XCC3 n1 zero sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
+XCC4 n1 zero sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
 XRZ zero out vss sky130_fd_pr__res_high_po w=1.41 l=4
 
 * wire loads

@@ -16,30 +16,69 @@ r6 out x 20k
 """
 
 
-def test_split_cuts_only_the_opamp_output():
-    text, inverting, output = stability.split_opamp_output(INTEGRATOR)
-    assert (inverting, output) == ("x", "out")
-    assert "xopamp vref x tian_driver ibias vdd vss csi_opamp" in text
+FLAT = """.subckt csi_integrator vin vref vout ibias s1 s1_b s23 s23_b s4 s4_b s58 s58_b s9 s9_b trim0 trim1 trim2 vdd vss
+X0 xop_mir x xop_tail vdd sky130_fd_pr__pfet_01v8_lvt ad=3 as=3
++ pd=12 ps=12 w=20 l=1
+X1 xop_n1 vref xop_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+X2 xop_mir
++ x xop_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+X3 x s1_b x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X4 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+X5 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+X6 out s23 b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+C0 x vss 3f
+.ends
+"""
+
+
+def test_cut_at_the_opamp_instance_of_the_schematic():
+    text = stability.cut_inverting_input(INTEGRATOR)
+    assert "xopamp vref tian_gate out ibias vdd vss csi_opamp" in text
     assert "r6 out x 20k" in text
 
 
-def test_split_needs_exactly_one_opamp():
+def test_cut_at_every_input_unit_of_the_flat_netlist():
+    text = stability.cut_inverting_input(FLAT)
+    assert "X0 xop_mir tian_gate xop_tail vdd sky130_fd_pr__pfet_01v8_lvt ad=3 as=3 pd=12 ps=12 w=20 l=1" in text
+    assert "X2 xop_mir tian_gate xop_tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1" in text
+    assert "X1 xop_n1 vref xop_tail vdd" in text
+    assert "X3 x s1_b x vss" in text
+    assert "C0 x vss 3f" in text
+    assert text.count("tian_gate") == 2
+    assert "\n+" not in text
+
+
+def test_cut_needs_one_kind_of_gate_on_x():
     with pytest.raises(MeasurementError):
-        stability.split_opamp_output(INTEGRATOR.replace("csi_opamp", "other_amp"))
-    doubled = INTEGRATOR.replace("r6 out x 20k", "xsecond vref x out ibias vdd vss csi_opamp")
+        stability.cut_inverting_input(INTEGRATOR.replace("csi_opamp", "other_amp"))
     with pytest.raises(MeasurementError):
-        stability.split_opamp_output(doubled)
+        stability.cut_inverting_input(FLAT.replace("xop_mir x xop_tail", "xop_mir vref xop_tail").replace(
+            "+ x xop_tail", "+ vref xop_tail"))
+    both = INTEGRATOR.replace("r6 out x 20k", "xm9 n9 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=1")
+    with pytest.raises(MeasurementError):
+        stability.cut_inverting_input(both)
+
+
+def test_nets_and_plates_of_the_flat_netlist():
+    stability.check_nets(FLAT)
+    assert stability.integrating_capacitor(FLAT) == ["a", "b"]
+    with pytest.raises(MeasurementError):
+        stability.check_nets(FLAT.replace(" out ", " xop_out "))
+    with pytest.raises(MeasurementError):
+        stability.integrating_capacitor(FLAT.replace("X5 a b", "X5 b a"))
+    with pytest.raises(MeasurementError):
+        stability.integrating_capacitor(FLAT.replace("X4 a b", "X4 a n4").replace("X5 a b", "X5 a n5"))
 
 
 def test_tian_deck_gives_known_phase_margin(tmp_path):
     with open(os.path.join(CASES, "toy_loop_cells.spice")) as handle:
-        text, inverting, output = stability.split_opamp_output(handle.read())
+        text = stability.cut_inverting_input(handle.read())
     cells = tmp_path / "cells.spice"
     cells.write_text(text)
     header = tmp_path / "header.spice"
     header.write_text("* no kit models in the toy\n")
     env = {"header": str(header), "vdd": 1.8}
-    run(stability.deck(env, str(cells), inverting, output, ("s58",), None), "loop", str(tmp_path),
+    run(stability.deck(env, str(cells), ("s58",), None), "loop", str(tmp_path),
         ["loop.dat", "operating_point.txt"])
     margin, crossing = stability.margin(str(tmp_path))
 
@@ -63,9 +102,10 @@ def test_logic_figures_parse_once_each():
         parse("failures = many\nunknowns = 0\n")
 
 
-def test_integrating_capacitor_is_the_one_mim():
-    text = INTEGRATOR.replace("r6 out x 20k", "xc plate_a plate_b sky130_fd_pr__cap_mim_m3_1 w=31 l=31")
-    assert stability.integrating_capacitor(text) == ["plate_a", "plate_b"]
+def test_integrating_capacitor_takes_every_unit_on_a_and_b():
+    text = INTEGRATOR.replace("r6 out x 20k", "xc1 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21\n"
+                                               "xc2 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21")
+    assert stability.integrating_capacitor(text) == ["a", "b"]
     with pytest.raises(MeasurementError):
         stability.integrating_capacitor(INTEGRATOR)
 

@@ -7,6 +7,8 @@ rref iref vss 50k
 .ends
 .subckt csi_opamp inp inm out ibias vdd vss
 egain first vss inp inm 1000
+* the gate capacitance of an input device, which carries the probe current of a cut at the input
+cgate inm vss 100f
 rfirst first pole1 1k
 cfirst pole1 vss 15.915494n
 esecond second vss pole1 vss 1

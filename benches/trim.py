@@ -1,0 +1,217 @@
+import math
+import re
+
+from benches.rotation import (FIRST_SLOT_S, SLOT_S, VREF, driven_integrator, phase_sources, read_instant,
+                              sample_slot, slot_start)
+from benches.spice import analysis_temperatures
+from measure.waveform import MeasurementError
+
+NOMINAL_GAIN = 4.0
+NOMINAL_CODE = 3
+CODES = range(8)
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+FIRST_LEVEL = VREF - 0.02
+SECOND_LEVEL = VREF - 0.18
+
+# one code step moves 1/G by about 2.0 of the 24.2 kohm that set the gain at code 3
+STEP_SHARE = 0.084
+
+
+def code_parameters():
+    """Trim pins of every integrator follow one code, through 100 ohm from logic levels."""
+    return """.param trim_code=3
+.param trim_level0={supply*(trim_code - 2*floor(trim_code/2))}
+.param trim_level1={supply*(floor(trim_code/2) - 2*floor(trim_code/4))}
+.param trim_level2={supply*floor(trim_code/4)}
+vtrim0 trim_source0 0 {trim_level0}
+vtrim1 trim_source1 0 {trim_level1}
+vtrim2 trim_source2 0 {trim_level2}
+rtrim0 trim_source0 trim_bit0 100
+rtrim1 trim_source1 trim_bit1 100
+rtrim2 trim_source2 trim_bit2 100"""
+
+
+def level_switch_s(integrators):
+    """The input steps in the non-overlap gap before the first Sample of the second rotation."""
+    return slot_start(min(sample_slot(k, 1) for k in integrators)) + 2e-9
+
+
+def circuit(integrators, input_node="vsrc"):
+    """Bias, drivers with phases from bench sources, and the listed integrators on one input and one ADC bus."""
+    switch = level_switch_s(integrators)
+    lines = [
+        ".param supply=1.8 comp=1 level_first=0.5 level_second=0.5",
+        "",
+        "* supply ramp, first slot at 310 ns",
+        "vsupply vdd 0 pwl(0 0 100n {supply})",
+        "",
+        "* reference, bias current and input through its 100 ohm source",
+        f"vreference vref_source 0 {VREF}",
+        "rreference vref_source vref 10",
+        "ireference 0 iref 10u",
+        f"vinput {input_node} 0 pwl(0 {{level_first}} {switch:.6g} {{level_first}} {switch + 1e-9:.6g} {{level_second}})",
+        "rinput vsrc vin 100",
+        "",
+        code_parameters(),
+        "",
+        "xbias iref ib0 ib1 ib2 ib3 vdd 0 csi_bias",
+    ]
+    for k in range(4):
+        if k in integrators:
+            lines.append("")
+            lines.append(f"* integrator {k}")
+            lines += phase_sources(k, f"_{k}")
+            lines += driven_integrator(k, f"_{k}", f"ib{k}")
+        else:
+            lines.append(f"rbias_idle{k} vdd ib{k} 60k")
+    lines += [
+        "",
+        "* bus wires and the 2 pF ADC sampling capacitor",
+        "cwire_vin vin 0 40f",
+        "cwire_vref vref 0 40f",
+        "cwire_vout vout 0 40f",
+        *[f"cwire_ib{k} ib{k} 0 10f" for k in range(4)],
+        "xadc vout 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31",
+        "",
+        "* at the default reltol the step control left about 1 mV of noise on the Read outputs",
+        ".options reltol=1e-4",
+    ]
+    return "\n".join(lines)
+
+
+def gain_run(integrators, code_variable):
+    """Control lines that run one code at 27 C and 1.8 V and echo each integrator's gain from two levels."""
+    stop = max(read_instant(k, 1) for k in integrators) + 10e-9
+    lines = [
+        f"alterparam trim_code = ${code_variable}",
+        f"alterparam supply = {TRIM_VDD}",
+        f"alterparam level_first = {FIRST_LEVEL}",
+        f"alterparam level_second = {SECOND_LEVEL}",
+        "reset",
+        f"option temp = {TRIM_TEMP}",
+        f"tran 1n {stop:.6g} 0 5n",
+    ]
+    for k in integrators:
+        lines.append(f"meas tran first{k} find v(vout) at={read_instant(k, 0):.6g}")
+        lines.append(f"meas tran second{k} find v(vout) at={read_instant(k, 1):.6g}")
+        lines.append(f"let gain{k} = (second{k} - first{k})/{FIRST_LEVEL - SECOND_LEVEL:.6g}")
+    mean = " + ".join(f"gain{k}" for k in integrators)
+    lines.append(f"let mean = ({mean})/{len(integrators)}")
+    lines.append(f"set mean{code_variable} = \"$&mean\"")
+    gains = " ".join(f"$&gain{k}" for k in integrators)
+    lines.append(f"echo \"trim_gains code ${code_variable} : {gains}\"")
+    return lines
+
+
+def search(integrators):
+    """Control lines of the trim search: code 3, then the two codes around the prediction from its mean gain,
+    and the code whose mean gain lies nearest 4 is left set."""
+    lines = ["set code = 3"]
+    lines += gain_run(integrators, "code")
+    lines += [
+        "set mean3 = $meancode",
+        f"let predicted = {NOMINAL_CODE} + ($mean3/{NOMINAL_GAIN} - 1)/{STEP_SHARE}",
+        "let low = floor(predicted)",
+        "let low = max(0, min(6, low))",
+        "let high = low + 1",
+        "set low = \"$&low\"",
+        "set high = \"$&high\"",
+        "set best = 3",
+        "let error_start = abs($mean3 - 4)",
+        "set error_best = \"$&error_start\"",
+    ]
+    for bound in ("low", "high"):
+        lines += [f"if ${bound} <> 3", f"set code = ${bound}"]
+        lines += ["  " + line for line in gain_run(integrators, "code")]
+        lines += [
+            "  let error_code = abs($meancode - 4)",
+            "  if error_code < $error_best",
+            "    set error_best = \"$&error_code\"",
+            "    set best = $code",
+            "  end",
+            "end",
+        ]
+    lines += ["echo \"trim_chosen $best\"", "alterparam trim_code = $best"]
+    return lines
+
+
+TRIM_LINE = re.compile(r"^trim_gains code (\S+) : (.*)$")
+CHOSEN_LINE = re.compile(r"^trim_chosen (\S+)\s*$")
+
+
+def parse_gains(log_text, count):
+    """The gains of every code that a run echoed, each code once, from its log."""
+    gains = {}
+    for line in log_text.splitlines():
+        line = line.strip()
+        match = TRIM_LINE.match(line)
+        if not match:
+            continue
+        try:
+            code = int(float(match.group(1)))
+            values = [float(word) for word in match.group(2).split()]
+        except ValueError as error:
+            raise MeasurementError(f"cannot read the trim line '{line}'") from error
+        if code not in CODES or len(values) != count:
+            raise MeasurementError(f"the trim line '{line}' needs a code 0 to 7 and {count} gains")
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise MeasurementError(f"the trim line '{line}' holds a gain that is not positive")
+        if code in gains:
+            raise MeasurementError(f"trim code {code} was run twice")
+        gains[code] = values
+    return gains
+
+
+def parse(log_text, count):
+    """The gains of every code that the search ran and the code it chose, from the run log.
+
+    Fails unless each line is whole, the chosen code was run, and its mean gain is the nearest to 4 of those run.
+    """
+    gains = parse_gains(log_text, count)
+    chosen = None
+    for line in log_text.splitlines():
+        match = CHOSEN_LINE.match(line.strip())
+        if match:
+            try:
+                chosen = int(float(match.group(1)))
+            except ValueError as error:
+                raise MeasurementError(f"cannot read the chosen code in '{line}'") from error
+    if chosen is None:
+        raise MeasurementError("the run log names no chosen trim code")
+    if chosen not in gains:
+        raise MeasurementError(f"trim code {chosen} was chosen but never run")
+    nearest = nearest_code(gains)
+    if distance(gains[chosen]) > distance(gains[nearest]) + 1e-5:
+        raise MeasurementError(f"the search chose code {chosen}, but code {nearest} has the mean gain nearest 4")
+    return gains, chosen
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def distance(values):
+    return abs(mean(values) - NOMINAL_GAIN)
+
+
+def nearest_code(gains):
+    """Of the codes run, the one whose mean gain lies nearest 4; the lower code wins a tie."""
+    if not gains:
+        raise MeasurementError("no trim code was run")
+    return min(sorted(gains), key=lambda code: distance(gains[code]))
+
+
+def gain_spread_pct(values):
+    """Maximum minus minimum gain over the mean, in percent."""
+    if len(values) < 2:
+        raise MeasurementError("a gain spread needs at least two integrators")
+    return (max(values) - min(values)) / mean(values) * 100
+
+
+def check_temperatures(log_text, gains, temp, measured_runs):
+    """Fail unless every trim run was at 27 C and the runs after it at the corner's own temperature."""
+    found = analysis_temperatures(log_text)
+    expected = [TRIM_TEMP] * len(gains) + [temp] * measured_runs
+    if found != expected:
+        raise MeasurementError(f"the runs were at {found} C, expected {expected} C")

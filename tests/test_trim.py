@@ -1,0 +1,116 @@
+import os
+
+import pytest
+
+from benches import rotation, trim
+from benches.spice import analysis_temperatures, run
+from measure.waveform import MeasurementError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+trim_gains code 3 : 4.40 4.42 4.38 4.40
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+trim_gains code 4 : 4.10 4.12 4.08 4.10
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+trim_gains code 5 : 3.80 3.82 3.78 3.80
+trim_chosen 4
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+"""
+
+
+def test_parse_reads_every_code_and_the_choice():
+    gains, chosen = trim.parse(LOG, 4)
+    assert chosen == 4
+    assert sorted(gains) == [3, 4, 5]
+    assert gains[5] == [3.80, 3.82, 3.78, 3.80]
+
+
+def test_parse_refuses_a_choice_that_is_not_nearest():
+    with pytest.raises(MeasurementError):
+        trim.parse(LOG.replace("trim_chosen 4", "trim_chosen 5"), 4)
+    with pytest.raises(MeasurementError):
+        trim.parse(LOG.replace("trim_chosen 4", "trim_chosen 3"), 4)
+
+
+def test_nearest_code_in_both_orders():
+    assert trim.nearest_code({2: [4.3], 6: [3.9]}) == 6
+    assert trim.nearest_code({2: [3.9], 6: [4.3]}) == 2
+    assert trim.nearest_code({1: [3.7, 4.1], 0: [4.5, 4.3]}) == 1
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("trim_chosen 4\n", ""),
+    lambda text: text.replace("trim_chosen 4", "trim_chosen 6"),
+    lambda text: text.replace("4.12", "4.1x2"),
+    lambda text: text.replace("3.78 3.80\n", "3.78\n"),
+    lambda text: text.replace("code 5", "code 9"),
+    lambda text: text.replace("4.08", "-4.08"),
+    lambda text: "",
+])
+def test_parse_fails_on_a_damaged_log(damage):
+    with pytest.raises(MeasurementError):
+        trim.parse(damage(LOG), 4)
+
+
+def test_gain_spread_is_range_over_mean():
+    assert trim.gain_spread_pct([4.0, 4.1, 3.9, 4.0]) == pytest.approx(5.0)
+    assert trim.gain_spread_pct([3.9, 4.0, 4.0, 4.1]) == pytest.approx(5.0)
+    with pytest.raises(MeasurementError):
+        trim.gain_spread_pct([4.0])
+
+
+def test_analysis_temperatures_in_order():
+    assert analysis_temperatures(LOG) == [27, 27, 27, -40]
+    with pytest.raises(MeasurementError):
+        analysis_temperatures("Doing analysis at TEMP = hot and TNOM = 27\n")
+
+
+def test_rotation_slots():
+    # integrator 1 precharges first, then 2, 3 and 0
+    assert rotation.read_instant(1, 0) == pytest.approx(860e-9)
+    assert rotation.read_instant(0, 0) == pytest.approx(1460e-9)
+    assert rotation.read_instant(1, 1) == pytest.approx(1660e-9)
+    assert rotation.slot_start(rotation.sample_slot(2)) == pytest.approx(710e-9)
+    lines = rotation.phase_sources(2, "_2")
+    sample = next(line for line in lines if line.startswith("vph_s_2 "))
+    precharge = next(line for line in lines if line.startswith("vph_p_2 "))
+    assert "pulse(0 {supply} 7.1e-07 " in sample
+    assert "pulse(0 {comp*supply} 5.1e-07 2e-10 2e-10 1.498e-07 8e-07)" in precharge
+
+
+def test_search_in_ngspice_picks_the_nearest_code(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no kit models in the toy\n")
+    deck = f"""toy trim search
+.include {header}
+.include {os.path.join(CASES, 'toy_trim_cells.spice')}
+{trim.circuit((1,))}
+.control
+set num_threads=1
+{chr(10).join(trim.search((1,)))}
+.endc
+.end
+"""
+    log = run(deck, "trim", str(tmp_path), [])
+    gains, chosen = trim.parse(log, 1)
+
+    # gain 5.3 - 0.3 code: 4.4 at code 3, predicted code 4.19, then codes 4 and 5 are run
+    assert sorted(gains) == [3, 4, 5]
+    assert gains[3][0] == pytest.approx(4.4, abs=1e-3)
+    assert gains[5][0] == pytest.approx(3.8, abs=1e-3)
+    assert chosen == 4
+
+
+def test_a_code_echoed_twice_fails():
+    with pytest.raises(MeasurementError):
+        trim.parse_gains(LOG + "trim_gains code 4 : 4.1 4.1 4.1 4.1\n", 4)
+
+
+def test_temperatures_of_the_trim_and_the_measurement():
+    gains, _ = trim.parse(LOG, 4)
+    trim.check_temperatures(LOG, gains, -40, 1)
+    with pytest.raises(MeasurementError):
+        trim.check_temperatures(LOG, gains, 105, 1)
+    with pytest.raises(MeasurementError):
+        trim.check_temperatures(LOG, gains, -40, 2)
