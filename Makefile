@@ -10,13 +10,23 @@ CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 CROSSING_BENCHES = function inl offset nonoverlap stability noise opamp trim_range
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all build gmid test logic signoff check clean opamp-gain trim-range crossings
+.PHONY: all build layout gmid test logic signoff check clean opamp-gain trim-range crossings
 
 all: build
 	$(SIGNOFF) sim signoff/bacsint.toml function --corner tt
 	@cat $(FUNCTION_RUN)/spec/function/tt/reads.txt
 
-build: build/csi_sequencer.spice
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build: build/csi_sequencer.spice build/layout/csi_integrator.gds
+
+layout: build/layout/csi_integrator.gds
+
+build/layout/csi_integrator.gds: layout/csi_integrator.tcl layout/csi_opamp.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csi_integrator.tcl > magic.log 2>&1
+	test -s $@
 
 build/csi_sequencer.json: rtl/csi_sequencer.sv scripts/synth_sequencer.tcl
 	mkdir -p build
@@ -49,7 +59,7 @@ check: test signoff
 # each block's bench once at the crossings of the specification's ranges, outside CI (make -j6 -k crossings)
 crossings: $(CROSSING_RUNS)
 
-build/crossings/%.txt: build/csi_sequencer.spice
+build/crossings/%.txt: build/csi_sequencer.spice build/layout/csi_integrator.gds
 	mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status

@@ -32,3 +32,18 @@ A short reset made the offset bench measure start-up
 ----------------------------------------------------
 
 To save run time the offset bench once ramped the supply in 50 ns and released reset at 100 ns. Integrator 1, which precharges in the first slot, then read about 0.9 mV away from the other three at every seed, and the spread at tt rose from 0.07 to 0.24 mV to about 1.1 mV (offset bench of the schematic, eight seeds at tt). The bias mirror and the op-amps had not settled by that first Precharge. The bench again ramps for 100 ns and holds reset until 300 ns, as the other clocked benches do.
+
+The default step control left about 1 mV of noise on the Read outputs
+-----------------------------------------------------------------------
+
+Once the block benches took their phases from pulse sources, the inl bench at tt ran in 10 s but gave an INL of 1.40 mV, with residuals that jumped by 1 mV from one level to the next. The same deck with `.options trtol=1` gave 0.19 mV, and with `.options reltol=1e-4` 0.15 mV with a smooth bow (scratch copies of the inl deck at tt, schematic). The error was the simulator's truncation of the charge on C, not the circuit. Every deck built by benches/trim.py (inl, offset, trim_range and the function bench's trim step) now sets `reltol=1e-4`, which roughly doubles its run time. The offset spread at tt fell from 0.21 to 0.86 mV to 0.06 to 0.33 mV over the eight seeds with it.
+
+The extracted integrator lost 7.4 % of its gain
+-----------------------------------------------
+
+The first extraction of the drawn integrator gave a gain of 3.710 at code 3 at tt, against 4.005 on the schematic (trim step of the inl bench, 27 C and 1.8 V). Magic extracts about 114 fF between the plates a and b, of which about 99 fF comes from the MIM units themselves, and X carries about 114 fF in place of the schematic's 10 fF. The fixed segment of Ri was shortened from 65.87 to 58.17 um, so Ri at code 3 is 19.86 kohm in place of 21.64 kohm, and the extracted integrator gives 4.005 at code 3 again. Each trim step is now 10.1 % of the nominal Ri.
+
+The op-amp's drawing changed the units of the script that placed it
+--------------------------------------------------------------------
+
+The op-amp script set Magic's units to microns, and the integrator script, which works in internal units, then drew every later shape 200 times too large. The GDS grew to 919 MB and the machine's memory ran out. The op-amp's procedure now restores the caller's snap and units, and the integrator script sets its own units again after placing the op-amp.

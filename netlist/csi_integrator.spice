@@ -10,12 +10,12 @@ XOP vref x out ibias vdd vss csi_opamp
 XC1 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XC2 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* ri trim chain, rnom 21.64 kohm set from the measured gain at code 3
+* ri trim chain, rnom 19.86 kohm set from the measured gain of the extracted integrator at code 3
 * res_high_po w 1.41 is 230.7 ohm per um plus a 221 ohm head
 XRT2 vin rt2 vss sky130_fd_pr__res_high_po w=1.41 l=34.45
 XRT1 rt2 rt1 vss sky130_fd_pr__res_high_po w=1.41 l=16.62
 XRT0 rt1 rt0 vss sky130_fd_pr__res_high_po w=1.41 l=7.71
-XRI rt0 ri vss sky130_fd_pr__res_high_po w=1.41 l=65.87
+XRI rt0 ri vss sky130_fd_pr__res_high_po w=1.41 l=58.17
 
 * trim shorts, 50 ohm each, closed while the bit is low
 XMT2 vin trim2_b rt2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -75,22 +75,5 @@ XMS8P b s58_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 XMS9N a s9 b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS9P a s9_b b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads
-CWX x vss 10f
-CWOUT out vss 10f
-CWA a vss 5f
-CWB b vss 5f
-CWRI ri vss 2f
-CWRT0 rt0 vss 2f
-CWRT1 rt1 vss 2f
-CWRT2 rt2 vss 2f
-CWR5 r5 vss 2f
-CWR6 r6 vss 2f
-CWR6A r6a vss 2f
-CWR6B r6b vss 2f
-CWR6C r6c vss 2f
-CWTRIM0 trim0_b vss 2f
-CWTRIM1 trim1_b vss 2f
-CWTRIM2 trim2_b vss 2f
 
 .ends csi_integrator

@@ -28,10 +28,5 @@ XCC3 n1 zero sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
 XCC4 n1 zero sky130_fd_pr__cap_mim_m3_1 w=22.77 l=22.77
 XRZ zero out vss sky130_fd_pr__res_high_po w=1.41 l=4
 
-* wire loads
-CWTAIL tail vss 5f
-CWMIR mir vss 3f
-CWN1 n1 vss 5f
-CWZERO zero vss 2f
 
 .ends csi_opamp

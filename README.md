@@ -52,25 +52,41 @@ The model_agreement row has no bench yet. The inl and phase_margin rows are spec
 | trimK_0 to trimK_2 | input | static trim code of integrator K (code 3 is nominal, each step 9.5 % of Ri) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+## Trim
+
+The three trim pins of an integrator add segments of Ri in binary steps of about 10 % of its nominal 19.86 kohm, and code 3 gives a gain of 4 at tt. Ri rises with the code, so the gain falls with it. A part is trimmed once, at 27 C and 1.8 V. The gain of each integrator is measured from two input levels (20 and 180 mV below VREF), and all four integrators get the one code whose mean gain lies nearest 4, because separate codes could split neighbouring gains by a whole step. The code is then held over supply and temperature. The benches run this search in ngspice (benches/trim.py): offset on each mismatch draw, inl and function on the part without mismatch, and function keeps code 3 at tt.
+
+## Layout
+
+One integrator is drawn by layout/csi_integrator.tcl, which places the op-amp drawn by layout/csi_opamp.tcl, with the kit's device generators in Magic (`make layout` writes build/layout/csi_integrator.gds). The row holds C as two MIM units, Ri's four segments and the five R5/R6 units interdigitated between end dummies, the switches with SW1 and SW6 beside their half-size dummies, and the op-amp. The op-amp's input pair is drawn ABBA in two-finger units and its mirror ABBA, each between dummies, and its Miller capacitor is four MIM units. The cell measures 340.9 um by 78.4 um.
+
+![csi_integrator layout](doc/csi_integrator_layout.png)
+
 ## Layout of the sources
 
 | path | content |
 |---|---|
 | netlist/ | hand-written SPICE subcircuits, one block a file, and the top netlist bacsint.spice |
+| layout/ | the Magic scripts that draw csi_integrator and its op-amp |
 | rtl/, tb/ | the sequencer in SystemVerilog and its self-checking Icarus testbench |
-| scripts/ | synthesis of the sequencer with Yosys and its conversion to a SPICE subcircuit |
+| scripts/ | synthesis of the sequencer, its conversion to a SPICE subcircuit, and the layout plot |
 | benches/ | ngspice decks and the Python scripts that run or read them |
 | measure/ | measurement code used by the benches |
 | model/ | gm/ID tables and the gain equations |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| signoff/ | the sign-off configurations, their locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs, kept outside signoff/ because CI runs every configuration there |
+| tests/ | tests of the measurement code and bench scripts, their cases, and the planted faults |
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer netlist, runs the whole IP at tt on the default 16-level staircase, and prints each Read output against VREF + 4 (VREF - Vin) |
-| `make check` | builds everything, runs the tests, then `signoff run signoff/bacsint.toml` |
+| `make` | builds the sequencer netlist and the layout, runs the whole IP at tt on the default 16-level staircase, and prints each Read output against VREF + 4 (VREF - Vin) |
+| `make check` | builds everything, runs the tests, then `signoff run` on each configuration in signoff/ |
+| `make layout` | draws the integrator |
+| `make -j6 -k crossings` | runs each block's bench once at the three crossings of the specification's ranges, into build/crossings/ |
+| `make opamp-gain`, `make trim-range` | the op-amp's open-loop gain over the output range, and the gain at codes 0 and 7, at every corner |
 
-The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Yosys and Icarus Verilog. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
+The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/csi_integrator.gds doc/csi_integrator_layout.png`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
 The Python packages used are numpy, scipy and pytest, which .ci/run installs.
