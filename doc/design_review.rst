@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the review of the architecture is listed with its severity, its fix and the test or run that covers it now. Runs are of the schematic at tt (1.8 V, 27 C) unless a corner is named. Where a finding is not covered yet, the reason is given.
+Each finding of the review of the architecture and of the review of the first circuit is listed with its severity, its fix and the test or run that covers it now. Figures marked f94713b come from `signoff sim` of each bench at each corner on commit f94713b, where every bench simulates the extracted integrator (the op-amp bench alone simulates the op-amp's schematic). Where a finding is not covered yet, the reason is given.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ Each finding of the review of the architecture is listed with its severity, its 
    * - R1
      - fatal
      - SW5 to SW8 close for counts 0 to 5 of the Precharge slot only, so SW2 and SW3 close at count 6 and the loop settles before SW1 closes
-     - offset bench, which prints spread_uncomp_mv beside spread_mv for the same seed: 0.06 to 3.92 mV compensated against 2.7 to 24.6 mV uncompensated over eight seeds at three corners; nonoverlap bench, which prints settle_ns, 49.6 to 50.4 ns over the three corners (both from the CI run of commit de000d9, schematic)
+     - offset bench, which prints spread_uncomp_mv beside spread_mv for the same seed: 0.05 to 0.62 mV compensated against 5.5 to 16.4 mV uncompensated over eight seeds at three corners after the 27 C trim; nonoverlap bench, which prints settle_ns, 49.5 to 50.3 ns over the three corners (both f94713b, extracted)
    * - R2
      - fatal
      - bench-only fixture of 1 GH and a DC source from out to X sets out in Sample and Read
@@ -22,23 +22,23 @@ Each finding of the review of the architecture is listed with its severity, its 
    * - R3
      - fatal
      - Ri sized from the measured gain with the 1/wu term (21.64 kohm nominal)
-     - function_typical on the function bench, 1.54 mV with a measured gain of 4.003 at tt (CI run of commit de000d9, schematic)
+     - function_typical on the function bench, 1.74 mV with a measured gain of 4.003 at tt; Ri was sized again for the extracted integrator (19.86 kohm at code 3), see doc/failures.rst (f94713b, extracted)
    * - R4
      - serious
      - equal trim steps of 9.5 % of nominal Ri, code 3 nominal, 0.715 to 1.38 of nominal
-     - the trim network is in netlist/csi_integrator.spice, and gains of 5.29 at code 0 and 3.01 at code 7 were measured at tt in a scratch deck of the integrator alone with ideal switch drives (schematic), which is not kept in the project. Not yet covered at the corners, because the offset bench still runs at code 3 and the trim search is not built.
+     - the trim-range bench (`make trim-range`) gives gains of 5.43 and 2.95 at codes 0 and 7 at tt, 4.37 and 2.35 at ss_cold, 6.86 and 3.80 at ff_hot, at 27 C and 1.8 V (f94713b, extracted). The offset bench's trim search picks codes 3, 1 and 6 at tt, ss_cold and ff_hot, each with a code to spare (f94713b, extracted). The crossings are in doc/crossings.rst.
    * - R5
      - serious
      - one trim code for all four integrators
-     - the offset bench gives all four integrators one code. Not yet covered, because gain_spread_pct needs the trim search, which is not built.
+     - the offset bench gives all four integrators one code and prints gain_spread_pct, 0.18 to 0.89 % over eight seeds at each of the three corners (f94713b, extracted)
    * - R6
      - serious
      - benches judge armed Reads only, the function bench runs four rotations and two slots, the nonoverlap bench runs 1.0 us after the first ring edge plus 20 ns
-     - the function bench fails unless it finds exactly 16 armed Reads spaced 200 ns apart; the nonoverlap bench prints a gap for each of the four integrators (3.87 to 6.99 ns over the three corners, CI run of commit de000d9, schematic)
+     - the function bench fails unless it finds exactly 16 armed Reads spaced 200 ns apart. The nonoverlap bench now drives one driver from bench phase sources over two Precharge-to-Sample edges and fails unless it finds both (3.88 to 6.96 ns over the three corners, f94713b); the whole IP's four drivers are timed only by the function bench, which does not print gaps.
    * - R7
      - serious
      - A0 of 70 dB from 0.45 V to VDD - 0.25 V; the CI corners pair slow transistors with slow passives
-     - partly. The op-amp reached 69.9 dB at 0.45 V and 66.5 dB at 1.55 V in a scratch AC deck of the op-amp at tt (schematic, not kept in the project), short of the budget at both ends. The crossing runs have not been made.
+     - partly. The op-amp bench (`make opamp-gain`, schematic op-amp) gives 69.9 dB at 0.45 V and 66.5 dB at 1.55 V at tt, 63.8 to 68.5 dB over the range at ff_hot, and 61.2 dB at 1.45 V at ss_cold, short of the budget (pending row opamp_gain_budget). The crossing runs are in doc/crossings.rst.
    * - R8
      - serious
      - an integrator is armed at the end of its first Precharge slot, whichever it was, and comp_en is sampled at the ring step
@@ -46,8 +46,24 @@ Each finding of the review of the architecture is listed with its severity, its 
    * - R9
      - minor
      - offset budget of 3.5 mV with both signs of Vos
-     - offset_spread over eight seeds at each corner, worst 3.92 mV at ff_hot with code 3 held at every corner (CI run of commit de000d9, schematic)
+     - offset_spread over eight seeds at each corner after the 27 C trim, worst 0.62 mV at ff_hot (f94713b, extracted)
    * - R10
      - minor
      - one offset run timed, no fault aimed at the offset row
-     - one offset run (one seed, compensated and uncompensated transients of 1.48 us of the whole IP) took 382 s at tt in the CI run of commit de000d9 and 517 s in `signoff sim signoff/bacsint.toml offset` with eleven ngspice runs sharing eight cores, against the plan's 150 s. The whole signoff run in a fresh clone took 41 min 41 s and 289 core-minutes, against the plan's 150 core-minutes. No fault is aimed at the offset row.
+     - one offset run (trim search of two or three codes and both transients, one seed, tt, extracted integrator) takes 84 to 99 s on one core (`signoff sim signoff/bacsint.toml offset --corner tt --samples 2 -j 1` on f94713b), against 382 s with the transistor sequencer. The time of the whole CI run is in the README. No fault is aimed at the offset row.
+   * - R11
+     - serious
+     - the 27 C trim search at 1.8 V on the corner's process and passives, one code for all four integrators, held at the corner's supply and temperature, in the same ngspice run as the offset measurement; inl and function run the same step without mismatch, and function keeps code 3 at tt
+     - the offset bench prints code and gain_spread_pct at every corner and seed (codes 3, 1 and 6 at tt, ss_cold and ff_hot, f94713b, extracted). inl and function print their code and top Read output: 1.300 and 1.299 V at tt, 1.302 and 1.301 V at ss_cold, 1.268 and 1.267 V at ff_hot (f94713b, extracted). The ff_hot figure is short of 1.28 V and stands in signoff/pending (top_read_output_ff_hot).
+   * - R12
+     - serious
+     - only the function bench clocks the transistor sequencer; inl, offset with its trim, nonoverlap and trim_range drive their non-overlap drivers from pulse sources of 0.2 ns edges through 1 kohm with the 5 fF phase wire of the IP
+     - one offset run takes 84 to 99 s (see R10), the inl bench 10 s at tt on the schematic, and the function bench about 13 min at tt (f94713b, extracted). The time of the whole CI run is in the README.
+   * - R13
+     - serious
+     - the stability bench cuts every gate on X (the op-amp instance's inm in the schematic, the gates of the input units after extraction) and fails on none or on gates of two kinds; the noise bench takes every MIM unit between the nets a and b as the integrating capacitor
+     - tests/test_benches.py (cut of a schematic and of a flat netlist, and the failing cases); phase_margin on the extracted integrator, worst 74.3, 80.7 and 66.7 deg at tt, ss_cold and ff_hot in signoff/bacsint.toml, and on the integrator alone in signoff/csi_integrator.toml; noise 295.8, 271.4 and 324.0 uV at 105 C (f94713b, extracted)
+   * - R14
+     - minor
+     - the op-amp's open-loop deck (benches/opamp.sp) and the trim-range bench (benches/trim_range.py) are benches behind `make opamp-gain` and `make trim-range`, which no row uses, so CI does not run them
+     - the figures quoted for R4 and R7 above
