@@ -58,17 +58,17 @@ The figures below come from the run of commit f94713b, labelled by reading each 
      - function
      - 1.08 mV
      - 0.44 mV
-     - see below
+     - 0.17 mV
    * - whole IP: gain and top Read output
      - function
      - 4.186, 1.335 V
      - 3.672, 1.233 V
-     - see below
+     - 4.150, 1.328 V
    * - supply current
      - function
      - 1.091 mA
      - 1.130 mA
-     - see below
+     - 1.133 mA
    * - noise, .noise estimate (600 uV)
      - noise
      - 266 uV
