@@ -18,25 +18,28 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below was measured on the schematic (no layout is drawn yet), by the whole `signoff run signoff/bacsint.toml` of commit de000d9 in a fresh clone, as CI runs it. That run took 41 min 41 s on eight cores and ended SIGNOFF OPEN, with only the rows and parts in signoff/pending open. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Every integrator is at trim code 3.
+Every figure below comes from the whole CI run of commit 7e80c50 in a fresh clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on signoff/bacsint.toml and signoff/csi_integrator.toml). That run took 21 min 58 s on eight cores, part of it beside other simulations on the same machine, and ended SIGNOFF OPEN for bacsint, with only the rows and parts in signoff/pending open, and SIGNOFF PASS for csi_integrator. Every bench simulates the extracted integrator (Magic, capacitance only) with the bias mirror, the drivers and the sequencer as schematics; signoff's table calls such a row met on the schematic because not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, Read output against VREF + 4 (VREF - Vin) | 10 mV | 1.54 mV | | |
-| function_corners, Read output against its least-squares line | 8 mV | 0.20 mV | 1.19 mV | 0.19 mV |
-| measured gain (function bench) | | 4.003 | 3.272 | 4.898 |
+| trim code (offset, inl, function) | | 3 | 1 | 6 |
+| function_typical, Read output against VREF + 4 (VREF - Vin) | 10 mV | 1.74 mV | | |
+| function_corners, Read output against its least-squares line | 8 mV | 0.17 mV | 1.97 mV | 0.24 mV |
+| measured gain and top Read output (function bench) | | 4.003, 1.299 V | 4.016, 1.301 V | 3.846, 1.267 V |
 | supply_current | 2 mA | 1.124 mA | | |
-| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.17 mV | 1.27 mV | 0.25 mV |
-| offset_spread, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.06 to 0.21 mV | 0.52 to 3.64 mV | 0.71 to 3.92 mV |
-| the same seeds without compensation | | 3.2 to 21.2 mV | 2.7 to 18.3 mV | 3.6 to 24.6 mV |
-| noise at 105 C, .noise estimate | 600 uV (400 uV stretch) | 303 uV | 277 uV | 333 uV |
-| phase_margin, worst of Precharge, Sample and Read | 50 deg | 75.4 deg | 84.1 deg | 67.2 deg |
-| nonoverlap, SW5/SW7/SW8 open to SW2/SW3 closed | 2 to 12 ns | 4.75 to 4.76 ns | 6.98 to 6.99 ns | 3.87 to 3.89 ns |
-| settling from SW2/SW3 closed to SW1 closed | | 50.1 to 50.2 ns | 49.6 to 49.7 ns | 50.3 to 50.4 ns |
+| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.18 mV | 2.01 mV | 0.21 mV |
+| offset_spread after trim, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.13 to 0.50 mV | 0.05 to 0.42 mV | 0.37 to 0.62 mV |
+| the same seeds without compensation | | 5.9 to 16.3 mV | 6.0 to 16.4 mV | 5.5 to 15.7 mV |
+| gain spread among the four integrators at 27 C | | 0.24 to 0.89 % | 0.18 to 0.79 % | 0.22 to 0.78 % |
+| noise at 105 C, .noise estimate | 600 uV (400 uV stretch) | 296 uV | 271 uV | 324 uV |
+| phase_margin, worst of Precharge, Sample and Read | 50 deg | 74.3 deg | 80.7 deg | 66.7 deg |
+| phase_margin of the integrator alone, bias from the bench (csi_integrator) | 50 deg | 74.4 deg | 80.9 deg | 66.7 deg |
+| nonoverlap, SW5/SW7/SW8 open to SW2/SW3 closed | 2 to 12 ns | 4.72 ns | 6.93 to 6.96 ns | 3.88 ns |
+| settling from SW2/SW3 closed to SW1 closed | | 50.1 ns | 49.5 ns | 50.3 ns |
 
-The sequencer passes its Icarus testbench with no failure and no unknown output, on the RTL and on the gate netlist read back from its transistor netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 17.47 ns, its worst hold slack 0.269 ns, and routing and antenna checks find no violation.
+The drawn integrator passes DRC in KLayout's and Magic's decks and matches its schematic in LVS, and its planted layout fault fails LVS. The sequencer passes its Icarus testbench with no failure and no unknown output. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 17.47 ns, its worst hold slack 0.269 ns, and routing and antenna checks find no violation.
 
-The model_agreement row has no bench yet. The inl and phase_margin rows are specified on the extracted integrator, and are met here on the schematic only.
+At ff_hot the gain trimmed at 27 C falls to 3.85, so the top Read output is 1.267 V, short of the 1.28 V that the output range needs. The model_agreement row has no bench yet. Both stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ## Ports
 
