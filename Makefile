@@ -10,7 +10,7 @@ CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 CROSSING_BENCHES = function inl offset nonoverlap stability noise opamp trim_range
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all build layout gmid test logic signoff check clean opamp-gain trim-range crossings
+.PHONY: all build layout gmid test logic signoff check clean opamp-gain trim-range crossings plots
 
 all: build
 	$(SIGNOFF) sim signoff/bacsint.toml function --corner tt
@@ -63,6 +63,10 @@ build/crossings/%.txt: build/csi_sequencer.spice build/layout/csi_integrator.gds
 	mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out build/crossings/$* > $@.part 2>&1; status=$$?; mv $@.part $@; exit $$status
+
+# datasheet plots from a finished run (make plots RUN="CI run of commit 7e80c50")
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/bacsint --run "$(RUN)" --out doc
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ Each finding of the review of the architecture and of the review of the first ci
      - function_typical on the function bench, 1.74 mV with a measured gain of 4.003 at tt; Ri was sized again for the extracted integrator (19.86 kohm at code 3), see doc/failures.rst (f94713b, extracted)
    * - R4
      - serious
-     - equal trim steps of 9.5 % of nominal Ri, code 3 nominal, 0.715 to 1.38 of nominal
+     - equal trim steps, code 3 nominal; since Ri was sized again for the extracted integrator each step is 10.1 % of the 19.86 kohm nominal, and Ri spans 0.69 to 1.40 of nominal
      - the trim-range bench (`make trim-range`) gives gains of 5.43 and 2.95 at codes 0 and 7 at tt, 4.37 and 2.35 at ss_cold, 6.86 and 3.80 at ff_hot, at 27 C and 1.8 V (f94713b, extracted). The offset bench's trim search picks codes 3, 1 and 6 at tt, ss_cold and ff_hot, each with a code to spare (f94713b, extracted). The crossings are in doc/crossings.rst.
    * - R5
      - serious
@@ -54,7 +54,7 @@ Each finding of the review of the architecture and of the review of the first ci
    * - R11
      - serious
      - the 27 C trim search at 1.8 V on the corner's process and passives, one code for all four integrators, held at the corner's supply and temperature, in the same ngspice run as the offset measurement; inl and function run the same step without mismatch, and function keeps code 3 at tt
-     - the offset bench prints code and gain_spread_pct at every corner and seed (codes 3, 1 and 6 at tt, ss_cold and ff_hot, f94713b, extracted). inl and function print their code and top Read output: 1.300 and 1.299 V at tt, 1.302 and 1.301 V at ss_cold, 1.268 and 1.267 V at ff_hot (f94713b, extracted). The ff_hot figure is short of 1.28 V and stands in signoff/pending (top_read_output_ff_hot).
+     - the offset bench prints code and gain_spread_pct at every corner and seed (codes 3, 1 and 6 at tt, ss_cold and ff_hot, f94713b, extracted). inl and function print their code and top Read output: 1.300 and 1.299 V at tt, 1.302 and 1.301 V at ss_cold, 1.268 and 1.267 V at ff_hot (f94713b, extracted). The ff_hot figure is short of 1.28 V and stands in signoff/pending (top_read_output_hot).
    * - R12
      - serious
      - only the function bench clocks the transistor sequencer; inl, offset with its trim, nonoverlap and trim_range drive their non-overlap drivers from pulse sources of 0.2 ns edges through 1 kohm with the 5 fF phase wire of the IP

@@ -52,7 +52,7 @@ At ff_hot the gain trimmed at 27 C falls to 3.85, so the top Read output is 1.26
 | clk | input | 40 MHz clock; each phase slot is eight cycles |
 | rst_n | input | asynchronous reset, active low; every integrator discharges while it is low |
 | comp_en | input | offset compensation enable, sampled at each ring step |
-| trimK_0 to trimK_2 | input | static trim code of integrator K (code 3 is nominal, each step 9.5 % of Ri) |
+| trimK_0 to trimK_2 | input | static trim code of integrator K (code 3 is nominal, each step 10.1 % of the nominal Ri) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Trim
@@ -92,4 +92,4 @@ One integrator is drawn by layout/csi_integrator.tcl, which places the op-amp dr
 
 The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/csi_integrator.gds doc/csi_integrator_layout.png`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
-The Python packages used are numpy, scipy and pytest, which .ci/run installs.
+The Python packages used are numpy, scipy, matplotlib and pytest, which .ci/run installs.

@@ -1,0 +1,198 @@
+# bacsint datasheet
+
+bacsint is a gapless, offset-compensated charge successive integrator for the sensor front end of a SKY130 microcontroller. An input voltage across a resistor is integrated for 200 ns and the result is held for the on-chip ADC. Four integrators take turns through Sample, Read, Discharge and Precharge, so one of them is always sampling, and each stores its own op-amp offset in Precharge just before its Sample. The IP runs from one 1.8 V supply (1.62 to 1.98 V) over -40 to 105 C. The technique is that of "The CSI Chip, a CMOS Charge Successive Integrator with Wide Dynamic Range for the Telescope Array Project" (section III), and doc/porting.md records what changed in the move to 1.8 V devices.
+
+## Block diagram
+
+```
+  vin  ----+--> csi_integrator 0 --+
+  vref ----+--> csi_integrator 1 --+--> vout (SW4 of each) --> ADC, 2 pF
+           +--> csi_integrator 2 --+
+           +--> csi_integrator 3 --+
+                  ^ switch drives          ^ ib0..ib3
+           csi_nonoverlap x4          csi_bias <-- iref
+                  ^ ph_s ph_r ph_d ph_p [3:0]
+  clk, rst_n, comp_en --> csi_sequencer (sky130_fd_sc_hd)
+  trim0_0..trim3_2 -----> Ri trim of each integrator
+```
+
+| block | content |
+|---|---|
+| csi_integrator | PMOS-input two-stage Miller op-amp, 2 pF cap_mim_m3_1 capacitor C, res_high_po input resistor Ri with a 3-bit trim, R5 and R6, transmission-gate switches SW1 to SW9 with half-size dummies on SW1 and SW6 |
+| csi_bias | NMOS mirror of the 10 uA bench current to the four op-amps |
+| csi_nonoverlap | gate-delay non-overlap generator and switch drivers, one for each integrator |
+| csi_sequencer | divide-by-8 counter, one-hot 4-state ring and registered phase outputs, synthesised on sky130_fd_sc_hd |
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| vin | input | sensor voltage, 0 to 200 mV below vref, from a source of 100 ohm |
+| vref | input | reference, 0.5 V |
+| vout | output | Read output bus, 0.5 to 1.3 V into the 2 pF ADC sampling capacitor |
+| iref | input | bias current of 10 uA, sunk by csi_bias |
+| clk | input | 40 MHz clock, eight cycles to each phase slot |
+| rst_n | input | asynchronous reset, active low, during which every integrator discharges |
+| comp_en | input | offset compensation enable, sampled at each ring step |
+| trimK_0, trimK_1, trimK_2 | input | static trim code of integrator K (K = 0 to 3), trimK_0 the least significant bit |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operation
+
+The sequencer divides the clock by eight and steps a one-hot ring of four states, so every slot lasts 200 ns and all slots change on one clock edge. In ring state k, integrator k samples, k - 1 reads, k - 2 discharges and k + 1 precharges (indices modulo 4). One rotation is shown below.
+
+| ring state (slot) | integrator 0 | integrator 1 | integrator 2 | integrator 3 |
+|---|---|---|---|---|
+| 0 (0 to 200 ns) | Sample | Precharge | Discharge | Read |
+| 1 (200 to 400 ns) | Read | Sample | Precharge | Discharge |
+| 2 (400 to 600 ns) | Discharge | Read | Sample | Precharge |
+| 3 (600 to 800 ns) | Precharge | Discharge | Read | Sample |
+
+The switches of an integrator follow its phase as below. C has plates A and B, X is the op-amp's inverting input, and the non-inverting input is held at VREF.
+
+| switch | connects | closed in |
+|---|---|---|
+| SW1 | Ri to X | Sample |
+| SW2, SW3 | B to out, A to X | every slot except Precharge counts 0 to 5 |
+| SW4 | out to vout | Read |
+| SW5, SW6 | R5 from X to VREF, R6 from out to X | Precharge counts 0 to 5 |
+| SW7, SW8 | A to out, B to VREF | Precharge counts 0 to 5 |
+| SW9 | A to B | Discharge |
+
+Discharge shorts C with the op-amp as a follower. In Precharge the op-amp amplifies its own offset Vos by 1 + R6/R5 and C stores it. ph_p falls at count 6 of the Precharge slot, 50 ns before Sample, and SW2 and SW3 then close and reverse C into the feedback path, so the loop settles for two cycles before SW1 closes. Sample integrates the input current through Ri. Read holds the charge and drives vout through SW4. Every switch opens within a gate delay of the clock edge and closes t_no later, so each transition breaks before it makes, SW4 of two integrators on vout included. The Precharge slot of one integrator, from the last cycle of its Discharge slot (D) to the start of its Sample, is drawn below, one character to 6.25 ns, with = for a phase high or a switch closed and t_no about 5 ns at tt.
+
+```
+slot        D   Precharge                       Sample
+count       7   0   1   2   3   4   5   6   7   0   1   2
+            |   |   |   |   |   |   |   |   |   |   |   |
+ph_p        ____========================____________________
+SW5 to SW8  _____=======================____________________
+SW2, SW3    ====_________________________===================
+ph_s        ____________________________________============
+SW1         _____________________________________===========
+                                        |<50 ns>|
+```
+
+The Read output is
+
+    Vout - VREF = G (VREF - Vin) + Vos (G - R6/R5) + Qinj/C,    G = T / (C (Ri + RSW1 + Rs) + 1/wu)
+
+where T is the SW1 on-time (200 ns less the non-overlap), Rs the 100 ohm source and wu the op-amp's unity-gain frequency in rad/s. R6/R5 is 4, drawn from one res_high_po unit, and the trim centres G on 4, which leaves only the residual Vos (G - R6/R5). With comp_en low the Precharge slot becomes a second Discharge, and the offset reaches the output as Vos (1 + G), five times Vos.
+
+While rst_n is low every integrator discharges. After reset an integrator is armed at the end of its first Precharge slot (a Precharge, or a second Discharge with comp_en low), and an unarmed integrator discharges through its Sample and Read slots. The first valid Read therefore comes in the third slot after reset. comp_en is sampled at the ring step, so a change takes effect from the next slot.
+
+## Trim
+
+Ri is a fixed res_high_po segment and three binary segments, each shorted by an NMOS while its trim bit is low. The trim pins take static 1.8 V logic levels. One code step is about 10 % of the nominal Ri of 19.86 kohm at code 3, Ri rises with the code and the gain falls with it. Code 3 gives a gain of 4 at tt.
+
+A part is trimmed once, at 27 C and 1.8 V, and the code is then held over supply and temperature. The gain of each integrator is measured from two input levels, 20 and 180 mV below VREF, and all four integrators get the one code whose mean gain lies nearest 4. Separate codes are not used, because they could split the gains of neighbouring integrators by a whole step (74 mV at full scale). The benches run the same search in ngspice (benches/trim.py). The offset bench runs it on each mismatch draw, the inl and function benches on the part without mismatch, and the function bench keeps code 3 at tt.
+
+## Specifications
+
+The IP is judged at three corners of process, supply, temperature and passives.
+
+| corner | process | supply | temperature | res_high_po and MIM |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 105 C | low |
+
+Every figure in this section comes from the CI run of commit 7e80c50, which builds everything from source in a clone of that commit, runs the tests and then `signoff run` on each configuration in signoff/. The whole run took 1318 s. Every bench of that run simulates the extracted csi_integrator. The bias mirror and the non-overlap drivers are schematics with junction areas and estimated wire loads, and the function bench also clocks the transistor netlist of the synthesised sequencer. signoff's own tables (spec/table.md and spec/values.csv) label these figures schematic, and its log notes that csi_bias, csi_nonoverlap and csi_sequencer are simulated from their SPICE netlists with no layout extracted. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 1.74 mV | tt only | tt only | extracted integrators |
+| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.17 mV | 1.97 mV | 0.24 mV | extracted integrators |
+| supply_current of the whole IP | at most 2 mA | 1.124 mA | tt only | tt only | extracted integrators |
+| inl, one integrator, 16 levels, 150 ns into Read | at most 4 mV | 0.18 mV | 2.01 mV | 0.21 mV | extracted integrator |
+| offset_spread, eight seeds, least to worst | at most 8 mV (stretch 4 mV) | 0.13 to 0.50 mV | 0.05 to 0.42 mV | 0.37 to 0.62 mV | extracted integrators |
+| noise at 105 C, Precharge-stored plus Sample-window, .noise estimate | at most 600 uV (stretch 400 uV) | 296 uV | 271 uV | 324 uV | extracted integrator |
+| phase_margin, worst of Precharge, Sample and Read | at least 50 deg | 74.3 deg | 80.7 deg | 66.7 deg | extracted integrator |
+| nonoverlap, SW5, SW7 and SW8 open to SW2 and SW3 closed | 2 to 12 ns | 4.72 ns | 6.93 to 6.96 ns | 3.88 ns | extracted integrator as load |
+| model_agreement, model against transistors on the Read output | within 3 mV | pending | pending | pending | model, not built |
+
+function_typical is judged at tt alone, because the nominal code sets the nominal gain at tt only, and the specification states the supply current at 1.8 V and 27 C. Every row with a bench is met at every corner, and both stretch rows are met as well. model_agreement has no bench yet, so the run ends SIGNOFF OPEN (see Not met or not built).
+
+The benches print further figures that no row judges. They come from the same run and the same netlists.
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| trim code of the 27 C search | offset, inl, function | 3 | 1 | 6 |
+| mean gain at that code, 27 C and 1.8 V, eight seeds | offset | 4.000 to 4.011 | 3.896 to 3.911 | 4.055 to 4.068 |
+| gain spread among the four integrators, eight seeds | offset | 0.24 to 0.89 % | 0.18 to 0.79 % | 0.22 to 0.78 % |
+| offset spread without compensation, same seeds | offset | 5.9 to 16.3 mV | 6.0 to 16.4 mV | 5.5 to 15.7 mV |
+| gain of one integrator at the corner | inl | 4.006 | 4.021 | 3.849 |
+| top Read output of one integrator | inl | 1.300 V | 1.302 V | 1.268 V |
+| gain and top Read output of the whole IP | function | 4.003, 1.299 V | 4.016, 1.301 V | 3.846, 1.267 V |
+| supply current of the whole IP | function | 1.124 mA | 1.091 mA | 1.169 mA |
+| noise stored in Precharge, and of the Sample window | noise | 245 and 166 uV | 234 and 138 uV | 254 and 201 uV |
+| unity-gain frequency of the loop in Read | stability | 23.5 to 24.3 MHz | 24.8 to 27.7 MHz | 21.5 to 21.9 MHz |
+| settling from SW2 and SW3 closed to SW1 closed | nonoverlap | 50.1 ns | 49.5 ns | 50.3 ns |
+
+The sequencer's rows run once, without transistor corners. The logic bench runs the RTL and the gate netlist read back from the sequencer's transistor netlist in Icarus, and the stock OpenROAD flow times its own slow and fast Liberty corners with a 5 % derate.
+
+| row | limit | figure | source |
+|---|---|---|---|
+| logic_bench, failed checks against the reference model | 0 | 0 | Icarus, RTL and gate netlist |
+| logic_reset, outputs still unknown after reset | 0 | 0 | Icarus, RTL and gate netlist |
+| flow_setup_slack, worst at slow and fast | at least 0 ns | 17.47 ns | OpenROAD, routed |
+| flow_hold_slack, worst at slow and fast | at least 0 ns | 0.269 ns | OpenROAD, routed |
+| flow_violations, routing and antenna | 0 | 0 | OpenROAD, routed |
+
+The drawn integrator is also judged alone in its own configuration of kind analog (signoff/csi_integrator.toml), in the same CI run, which ends SIGNOFF PASS for it.
+
+| check | result |
+|---|---|
+| DRC | no error (antenna and density rules are not run) |
+| LVS | match |
+| phase_margin of the extracted integrator with a bench bias current, worst of seven cases | 74.4 deg at tt, 80.9 deg at ss_cold, 66.7 deg at ff_hot (at least 50 deg) |
+| planted layout fault, SW6's NMOS gate on the drive of its PMOS | caught by LVS |
+| area | 26 727 um2 |
+
+## Crossings
+
+The CI corners pair slow transistors with high passives and a low supply with cold. Three crossings of the specification's ranges are therefore run once outside CI by `make -j6 -k crossings`: ss at -40 C and 1.62 V with low passives, ff at 105 C and 1.62 V with typical passives, and ff at -40 C and 1.98 V with high passives. Every row that CI judges holds at all three in the run of commit f94713b, on the extracted integrator. The worst figures there are an INL of 1.12 mV, an offset spread of 1.18 mV, a noise of 291 uV, a phase margin of 64.9 deg and a non-overlap of 3.05 to 6.96 ns. At ff, 105 C and 1.62 V the gain trimmed at 27 C falls to 3.67, so the top Read output is 1.233 V, and the op-amp's open-loop gain is 59.7 to 63.5 dB over 0.45 to 1.3 V. Both stand in signoff/pending. The trim search picks codes 6 and 1 at the two crossings with extreme passives, which leaves one code to spare at each end of the range. The full table is in doc/crossings.rst.
+
+## Plots
+
+The plots are drawn by scripts/plots.py from the run folder of the CI run of commit 7e80c50 (`make plots RUN="CI run of commit 7e80c50"` after `make check`). Each names that run in its title, and every curve comes from the extracted integrator.
+
+![Transfer and INL](transfer_inl.png)
+
+The transfer and INL plot shows the Read output of one integrator 150 ns into Read for each of the 16 input levels, at the trim code of its own 27 C search, and the residual of each level from the least-squares line.
+
+![Offset spread](offset_spread.png)
+
+The offset plot shows, for each of the eight mismatch seeds at each corner, the spread of the four Read outputs at vin = VREF with compensation and, for the same seed and trim code, without it.
+
+![Noise density](noise.png)
+
+The noise plot shows the .noise density across C at 105 C in Precharge and in Sample. The Sample density is shown before the weighting by 4 sin^2(pi f T) that turns it into the 195 ns window, and the legend gives the total of both phases at each corner.
+
+![Loop gain at tt](loop_gain_tt.png)
+
+![Loop gain at ss_cold](loop_gain_ss_cold.png)
+
+![Loop gain at ff_hot](loop_gain_ff_hot.png)
+
+The loop-gain plots show the op-amp loop by Tian's method in Precharge, and in Sample and Read with the output held at 0.5, 0.9 and 1.3 V by the bench fixture. In Sample the loop gain starts below one and rises through it before it falls again, because Ri and C make the feedback factor a high-pass, so only the crossings down through one are judged.
+
+## Not met or not built
+
+The CI run of commit 7e80c50 ends SIGNOFF OPEN for bacsint, because the rows and parts below stand in signoff/pending. No release is cut while any of them does.
+
+| item | state |
+|---|---|
+| model_agreement (model against transistors on the Read output, within 3 mV per corner) | pending, no figure. The Python model of gain, residual offset, charge injection and noise and its model bench are not built yet. |
+| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by 5 to 8 % at 105 C, so the top Read output is 1.267 V at ff_hot and 1.233 V at the ff, 105 C, 1.62 V crossing, short of the 1.28 V that the output range needs. No row of the specification states this figure. |
+| op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. The op-amp bench gives 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, 61.2 dB at 1.45 V at ss_cold, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. The INL row is met at every corner and crossing regardless. |
+| planted faults | one of four is written, the layout fault that puts SW6's NMOS gate on the wrong net, which LVS catches. The circuit fault that moves a figure of the model waits for the model bench, and the second circuit fault and the logic fault are not written. |
+| layout of the whole IP | not drawn. Only the integrator and its op-amp are drawn and extracted, and the sequencer is placed and routed alone by the OpenROAD flow. The bias mirror and the non-overlap drivers are not drawn and are simulated as schematics with estimated wire loads. |
+
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range coarse and fine version with its range comparator is later work.
+
+## Layout
+
+One integrator is drawn by layout/csi_integrator.tcl with the kit's device generators in Magic. The row holds C as two MIM units, Ri's four segments and the five R5 and R6 units interdigitated between end dummies, the switches with SW1 and SW6 beside their half-size dummies, and the op-amp. The op-amp's input pair is drawn ABBA in two-finger units and its mirror ABBA, each between dummies, and its Miller capacitor is four MIM units. The cell measures 340.9 um by 78.4 um.
+
+![csi_integrator layout](csi_integrator_layout.png)
