@@ -70,3 +70,21 @@ plots:
 
 clean:
 	rm -rf build
+
+# model records outside CI, from the model bench's parameters at every corner; results go to doc/
+.PHONY: model-transfer model-spread model-offset-plot
+MODEL_PARAMETERS = $(foreach corner,$(CORNERS),build/model/$(corner).json)
+
+build/model/%.json: build/layout/csi_integrator.gds
+	$(SIGNOFF) sim signoff/bacsint.toml model --corner $* --out build/model/$*
+	cp build/model/$*/spec/model/$*/model_parameters.json $@
+
+model-transfer: $(MODEL_PARAMETERS)
+	$(PYTHON) -m model.records transfer $^
+
+model-spread: $(MODEL_PARAMETERS)
+	$(PYTHON) -m model.records spread $^
+
+model-offset-plot: build/model/tt.json
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m scripts.model_offset_plot build/model/tt.json doc/model_offset.png
