@@ -22,7 +22,7 @@ Each finding of the review of the architecture and of the review of the first ci
    * - R3
      - fatal
      - Ri sized from the measured gain with the 1/wu term (21.64 kohm nominal)
-     - function_typical on the function bench, 1.74 mV with a measured gain of 4.003 at tt; Ri was sized again for the extracted integrator (19.86 kohm at code 3), see doc/failures.rst (f94713b, extracted)
+     - function_typical on the function bench, 1.74 mV with a measured gain of 4.003 at tt; Ri was sized again for the extracted integrator (19.86 kohm at code 3), see doc/failures.rst (f94713b, extracted). The model takes the 1/wu term from the op-amp's GBW measured with its Sample load, and model_agreement is 1.61, 0.54 and 2.36 mV at tt, ss_cold and ff_hot (CI run of commit 561d645, model against the extracted integrator).
    * - R4
      - serious
      - equal trim steps, code 3 nominal; since Ri was sized again for the extracted integrator each step is 10.1 % of the 19.86 kohm nominal, and Ri spans 0.69 to 1.40 of nominal
@@ -50,7 +50,7 @@ Each finding of the review of the architecture and of the review of the first ci
    * - R10
      - minor
      - one offset run timed, no fault aimed at the offset row
-     - one offset run (trim search of two or three codes and both transients, one seed, tt, extracted integrator) takes 84 to 99 s on one core (`signoff sim signoff/bacsint.toml offset --corner tt --samples 2 -j 1` on f94713b), against 382 s with the transistor sequencer. The time of the whole CI run is in the README. No fault is aimed at the offset row.
+     - one offset run (trim search of two or three codes and both transients, one seed, tt, extracted integrator) takes 84 to 99 s on one core (`signoff sim signoff/bacsint.toml offset --corner tt --samples 2 -j 1` on f94713b), against 382 s with the transistor sequencer. The whole CI run of commit 561d645, with the model bench and four planted faults, took 19 min 42 s on eight cores. No fault is aimed at the offset row.
    * - R11
      - serious
      - the 27 C trim search at 1.8 V on the corner's process and passives, one code for all four integrators, held at the corner's supply and temperature, in the same ngspice run as the offset measurement; inl and function run the same step without mismatch, and function keeps code 3 at tt
@@ -58,7 +58,7 @@ Each finding of the review of the architecture and of the review of the first ci
    * - R12
      - serious
      - only the function bench clocks the transistor sequencer; inl, offset with its trim, nonoverlap and trim_range drive their non-overlap drivers from pulse sources of 0.2 ns edges through 1 kohm with the 5 fF phase wire of the IP
-     - one offset run takes 84 to 99 s (see R10), the inl bench 10 s at tt on the schematic, and the function bench about 13 min at tt (f94713b, extracted). The time of the whole CI run is in the README.
+     - one offset run takes 84 to 99 s (see R10), the inl bench 10 s at tt on the schematic, and the function bench about 13 min at tt (f94713b, extracted). The whole CI run of commit 561d645 took 19 min 42 s on eight cores.
    * - R13
      - serious
      - the stability bench cuts every gate on X (the op-amp instance's inm in the schematic, the gates of the input units after extraction) and fails on none or on gates of two kinds; the noise bench takes every MIM unit between the nets a and b as the integrating capacitor

@@ -47,3 +47,8 @@ The op-amp's drawing changed the units of the script that placed it
 --------------------------------------------------------------------
 
 The op-amp script set Magic's units to microns, and the integrator script, which works in internal units, then drew every later shape 200 times too large. The GDS grew to 919 MB and the machine's memory ran out. The op-amp's procedure now restores the caller's snap and units, and the integrator script sets its own units again after placing the op-amp.
+
+The first model missed model_agreement at ss_cold
+-------------------------------------------------
+
+The first model, with the exact single-pole response of the op-amp over the window, A0 taken at each output level and the measured capacitance of X, agreed with the transistors within 1.09 and 1.49 mV at tt and ff_hot but gave 3.85 mV at ss_cold (model bench, extracted integrator). The transistors dipped near out = 0.8 V, where at 1.62 V and -40 C neither device of the SW2 transmission gate is well on and its resistance peaks at 7.2 kohm, and Ri moved by 0.7 % over the input range. The same dip gives the ss_cold INL of 2.0 mV. The model now takes the resistance of SW2 and SW3 in series with C at each output level, Ri at each input level, and the charge held on Ri's side of SW1, all from block runs, and agrees within 1.61, 0.54 and 2.36 mV at tt, ss_cold and ff_hot (CI run of commit 561d645).

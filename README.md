@@ -18,7 +18,7 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below comes from the whole CI run of commit 7e80c50 in a fresh clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on signoff/bacsint.toml and signoff/csi_integrator.toml). That run took 21 min 58 s on eight cores, part of it beside other simulations on the same machine, and ended SIGNOFF OPEN for bacsint, with only the rows and parts in signoff/pending open, and SIGNOFF PASS for csi_integrator. Every bench simulates the extracted integrator (Magic, capacitance only) with the bias mirror, the drivers and the sequencer as schematics; signoff's table calls such a row met on the schematic because not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
+Every figure below comes from the whole CI run of commit 561d645 in a fresh clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on signoff/bacsint.toml and signoff/csi_integrator.toml). That run took 19 min 42 s on eight cores and ended SIGNOFF PASS for both configurations. Every bench simulates the extracted integrator (Magic, capacitance only) with the bias mirror, the drivers and the sequencer as schematics; signoff's table calls such a row met on the schematic because not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -36,10 +36,12 @@ Every figure below comes from the whole CI run of commit 7e80c50 in a fresh clon
 | phase_margin of the integrator alone, bias from the bench (csi_integrator) | 50 deg | 74.4 deg | 80.9 deg | 66.7 deg |
 | nonoverlap, SW5/SW7/SW8 open to SW2/SW3 closed | 2 to 12 ns | 4.72 ns | 6.93 to 6.96 ns | 3.88 ns |
 | settling from SW2/SW3 closed to SW1 closed | | 50.1 ns | 49.5 ns | 50.3 ns |
+| model_agreement, model against a staircase of one trimmed integrator | 3 mV | 1.61 mV | 0.54 mV | 2.36 mV |
+| model gain against transistor gain (model bench) | | 4.010, 4.005 | 3.995, 4.020 | 3.856, 3.847 |
 
-The drawn integrator passes DRC in KLayout's and Magic's decks and matches its schematic in LVS, and its planted layout fault fails LVS. The sequencer passes its Icarus testbench with no failure and no unknown output. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 17.47 ns, its worst hold slack 0.269 ns, and routing and antenna checks find no violation.
+The drawn integrator passes DRC in KLayout's and Magic's decks and matches its schematic in LVS. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a short device in the driver's delay line fails nonoverlap at ff_hot (and lengthens T, the model's SW1 on-time), a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 17.47 ns, its worst hold slack 0.269 ns, and routing and antenna checks find no violation.
 
-At ff_hot the gain trimmed at 27 C falls to 3.85, so the top Read output is 1.267 V, short of the 1.28 V that the output range needs. The model_agreement row has no bench yet. Both stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst.
+At ff_hot the gain trimmed at 27 C falls to 3.85, so the top Read output is 1.267 V, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst, the model's long records (a 256-level transfer and the offset spread over 1000 draws) in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
 
 ## Ports
 
@@ -75,7 +77,7 @@ One integrator is drawn by layout/csi_integrator.tcl, which places the op-amp dr
 | scripts/ | synthesis of the sequencer, its conversion to a SPICE subcircuit, and the layout plot |
 | benches/ | ngspice decks and the Python scripts that run or read them |
 | measure/ | measurement code used by the benches |
-| model/ | gm/ID tables and the gain equations |
+| model/ | gm/ID tables, the Python model of the integrator and its long records |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, kept outside signoff/ because CI runs every configuration there |
 | tests/ | tests of the measurement code and bench scripts, their cases, and the planted faults |
@@ -89,6 +91,8 @@ One integrator is drawn by layout/csi_integrator.tcl, which places the op-amp dr
 | `make layout` | draws the integrator |
 | `make -j6 -k crossings` | runs each block's bench once at the three crossings of the specification's ranges, into build/crossings/ |
 | `make opamp-gain`, `make trim-range` | the op-amp's open-loop gain over the output range, and the gain at codes 0 and 7, at every corner |
+| `make model-transfer model-spread model-offset-plot` | the model's 256-level transfer, its offset spread over 1000 draws, and its residual offset against an injected op-amp offset, into doc/ |
+| `make plots RUN="..."` | the datasheet's plots from build/signoff/bacsint, named with the run |
 
 The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/csi_integrator.gds doc/csi_integrator_layout.png`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
