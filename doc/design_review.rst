@@ -58,7 +58,7 @@ Each finding of the review of the architecture and of the review of the first ci
    * - R12
      - serious
      - only the function bench clocks the transistor sequencer; inl, offset with its trim, nonoverlap and trim_range drive their non-overlap drivers from pulse sources of 0.2 ns edges through 1 kohm with the 5 fF phase wire of the IP
-     - one offset run takes 84 to 99 s (see R10), the inl bench 10 s at tt on the schematic, and the function bench about 13 min at tt (f94713b, extracted). The whole CI run of commit 561d645 took 19 min 42 s on eight cores.
+     - one offset run takes 84 to 99 s (see R10), the inl bench 10 s at tt on the schematic (`signoff sim` of the inl bench on the tree of commit 0d19846), and the function bench about 13 min at tt (f94713b, extracted). The whole CI run of commit 561d645 took 19 min 42 s on eight cores.
    * - R13
      - serious
      - the stability bench cuts every gate on X (the op-amp instance's inm in the schematic, the gates of the input units after extraction) and fails on none or on gates of two kinds; the noise bench takes every MIM unit between the nets a and b as the integrating capacitor

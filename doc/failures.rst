@@ -41,7 +41,7 @@ Once the block benches took their phases from pulse sources, the inl bench at tt
 The extracted integrator lost 7.4 % of its gain
 -----------------------------------------------
 
-The first extraction of the drawn integrator gave a gain of 3.710 at code 3 at tt, against 4.005 on the schematic (trim step of the inl bench, 27 C and 1.8 V). Magic extracts about 114 fF between the plates a and b, of which about 99 fF comes from the MIM units themselves, and X carries about 114 fF in place of the schematic's 10 fF. The fixed segment of Ri was shortened from 65.87 to 58.17 um, so Ri at code 3 is 19.86 kohm in place of 21.64 kohm, and the extracted integrator gives 4.005 at code 3 again. Each trim step is now 10.1 % of the nominal Ri.
+The first extraction of the drawn integrator gave a gain of 3.710 at code 3 at tt, against 4.005 on the schematic (trim step of the inl bench, 27 C and 1.8 V, in `signoff sim signoff/bacsint.toml inl --corner tt` on the tree of commit 0d19846 with the layout listed, extracted, and on 0d19846 itself, schematic). After the change the same bench on commit f94713b gives 4.005 (extracted). Magic extracts about 114 fF between the plates a and b, of which about 99 fF comes from the MIM units themselves, and X carries about 114 fF in place of the schematic's 10 fF. The fixed segment of Ri was shortened from 65.87 to 58.17 um, so Ri at code 3 is 19.86 kohm in place of 21.64 kohm, and the extracted integrator gives 4.005 at code 3 again. Each trim step is now 10.1 % of the nominal Ri.
 
 The op-amp's drawing changed the units of the script that placed it
 --------------------------------------------------------------------
