@@ -1,5 +1,15 @@
-PYTHON ?= python3
+# the python3 that builds the environment, found before PATH turns to the environment
+ifndef SYSTEM_PYTHON
+SYSTEM_PYTHON := $(shell command -v python3)
+endif
+export SYSTEM_PYTHON
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
 SIGNOFF ?= signoff
+
+# every recipe, and every bench that signoff starts, takes python3 from the environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 FUNCTION_RUN = build/signoff/bacsint.sim.function
 
 CORNERS = tt ss_cold ff_hot
@@ -10,17 +20,28 @@ CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 CROSSING_BENCHES = function inl offset nonoverlap stability noise opamp trim_range
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all build layout gmid test logic signoff check clean opamp-gain trim-range crossings plots
+.PHONY: all build layout gmid test logic signoff check clean opamp-gain trim-range crossings plots macro
 
 all: build
 	$(SIGNOFF) sim signoff/bacsint.toml function --corner tt
 	@cat $(FUNCTION_RUN)/spec/function/tt/reads.txt
 
+# the environment is an included makefile, so make builds it before any goal
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(VENV)/ready.mk
+endif
+
+$(VENV)/ready.mk: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --requirement requirements.txt
+	echo "# $(VENV) holds requirements.txt" > $@
+
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build: build/csi_sequencer.spice build/layout/csi_integrator.gds
+build: build/csi_sequencer.spice build/layout/csi_sequencer.gds build/layout/csi_integrator.gds build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds
 
-layout: build/layout/csi_integrator.gds
+layout: build/layout/csi_integrator.gds build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds
 
 build/layout/csi_integrator.gds: layout/csi_integrator.tcl layout/csi_opamp.tcl
 	mkdir -p build/layout
@@ -28,12 +49,43 @@ build/layout/csi_integrator.gds: layout/csi_integrator.tcl layout/csi_opamp.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csi_integrator.tcl > magic.log 2>&1
 	test -s $@
 
-build/csi_sequencer.json: rtl/csi_sequencer.sv scripts/synth_sequencer.tcl
+build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds: build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	test -s $@
+
+# the sequencer's routed block from the stock flow; its final netlist, tap and fill
+# cells included, is what every simulation and LVS take
+FLOW_RESULTS = build/flow/results/sky130hd/csi_sequencer/base
+SEQUENCER_PORTS = clk,rst_n,comp_en,ph_s,ph_r,ph_d,ph_p
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+$(FLOW_RESULTS)/6_final.gds: rtl/csi_sequencer.sv flow/config.mk flow/constraint.sdc flow/pins.tcl flow/run_flow.py
 	mkdir -p build
-	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl > build/synth_sequencer.log
+	$(PYTHON) flow/run_flow.py > build/flow.txt
+	test -s $(FLOW_RESULTS)/6_final_cells.v
+
+build/layout/csi_sequencer.gds: $(FLOW_RESULTS)/6_final.gds scripts/routed_pins.py
+	mkdir -p build/layout
+	$(PYTHON) scripts/routed_pins.py $< $@
+
+build/csi_sequencer.json: $(FLOW_RESULTS)/6_final.gds
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_RESULTS)/6_final_cells.v; \
+		hierarchy -top csi_sequencer; write_json $@" > build/csi_sequencer.log
 
 build/csi_sequencer.spice: build/csi_sequencer.json scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py build/csi_sequencer.json $@
+	$(PYTHON) scripts/netlist_to_spice.py build/csi_sequencer.json $@ --ports $(SEQUENCER_PORTS) --no-wire-loads
+
+# the whole IP as one hard macro with its LEF abstract
+MACRO_LEAVES = $(foreach cell,csi_integrator csi_bias csi_nonoverlap csi_sequencer,build/layout/$(cell).gds)
+
+macro: build/layout/bacsint.gds
+
+build/layout/bacsint.gds: layout/bacsint.tcl $(MACRO_LEAVES)
+	rm -f $@ build/layout/bacsint.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bacsint.tcl > bacsint.log 2>&1
+	test -s $@ && test -s build/layout/bacsint.lef
 
 gmid:
 	$(PYTHON) -m model.gmid
@@ -44,14 +96,52 @@ test: build
 logic:
 	$(PYTHON) -m benches.logic
 
-# every configuration in signoff/, each to its verdict, and fail if any failed
+# every configuration in signoff/ side by side, each to its verdict in its own log, and fail if any failed
+CORES ?= $(shell nproc)
+SIGNOFF_LOGS = build/signoff-logs
+SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
+SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
+
+# signoff's own -j for each configuration, in eighths of CORES: the whole-IP configurations with
+# many corner runs get a share each, and every other one takes turns on the last core, the macro last
+SIGNOFF_SHARE_bacsint = 4
+SIGNOFF_SHARE_bacsint_2r = 3
+SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
+SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) bacsint_macro,$(SIGNOFF_NAMES)) $(filter bacsint_macro,$(SIGNOFF_NAMES))
+signoff_cores = $(shell echo $$(( ($(CORES) * $(or $(SIGNOFF_SHARE_$(1)),1) + 7) / 8 )))
+
+# each configuration of the lane waits for the one before it
+$(foreach pair,$(join $(addsuffix :,$(wordlist 2,$(words $(SIGNOFF_LANE)),$(SIGNOFF_LANE))),$(SIGNOFF_LANE)),\
+	$(if $(findstring :,$(pair)),$(eval signoff-$(firstword $(subst :, ,$(pair))): | signoff-$(lastword $(subst :, ,$(pair))))))
+
 signoff: build
-	@status=0; for config in $(RUN_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@rm -rf $(SIGNOFF_LOGS)
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_WIDE) lane) $(addprefix signoff-,$(SIGNOFF_WIDE) $(lastword $(SIGNOFF_LANE)))
+	@status=0; for name in $(SIGNOFF_NAMES); do \
+		echo "== signoff/$$name.toml"; tail -n 5 $(SIGNOFF_LOGS)/$$name.log; \
+		test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
+
+# the status file, not make's exit, carries the verdict, so the lane goes on after a failure
+.PHONY: $(SIGNOFF_TARGETS)
+$(SIGNOFF_TARGETS): signoff-%:
+	@mkdir -p $(SIGNOFF_LOGS)
+	@echo "signoff run -j $(call signoff_cores,$*) signoff/$*.toml > $(SIGNOFF_LOGS)/$*.log"
+	@start=$$(date +%s); $(SIGNOFF) run -j $(call signoff_cores,$*) signoff/$*.toml > $(SIGNOFF_LOGS)/$*.log 2>&1; \
+		status=$$?; echo $$status > $(SIGNOFF_LOGS)/$*.status; \
+		echo "signoff/$*.toml: exit $$status after $$(( $$(date +%s) - start )) s with -j $(call signoff_cores,$*)" >> $(SIGNOFF_LOGS)/$*.log
 
 # block benches that no row uses, at every corner
 opamp-gain trim-range:
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/bacsint.toml $(subst -,_,$(patsubst opamp-gain,opamp,$@)) --corner $$corner --out build/$@/$$corner || exit 1; \
+	done
+
+# the trim range as on silicon, with Magic's metal4-over-metal3 count taken off every MIM unit
+.PHONY: trim-range-silicon
+trim-range-silicon: build
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim crossings/silicon_mim.toml trim_range --corner $$corner --out build/$@/$$corner || exit 1; \
 	done
 
 check: test signoff
@@ -86,5 +176,4 @@ model-spread: $(MODEL_PARAMETERS)
 	$(PYTHON) -m model.records spread $^
 
 model-offset-plot: build/model/tt.json
-	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m scripts.model_offset_plot build/model/tt.json doc/model_offset.png

@@ -4,6 +4,7 @@ import sys
 
 from benches import trim
 from benches.spice import ROOT, environment, run
+from benches.wires import WIRES, read_wires, splice
 from measure.readout import check_spacing, ideal_errors, line_fit, read_outputs, supply_current, worst
 from measure.waveform import MeasurementError, read_table
 
@@ -31,14 +32,22 @@ save v(vout)
 """
 
 
-def function_deck(env, code):
-    """The plain function deck with the kit, the cells and the trim code of this corner."""
+def function_deck(env, code, wires=None):
+    """The plain function deck with the kit, the cells and the trim code of this corner, and the top level's
+    wire loads spliced into bacsint where the top is a schematic. Without wires the whole IP is a cell of
+    signoff's netlist, extracted with its wiring."""
     with open(DECK) as handle:
         text = handle.read()
     title, _, body = text.partition("\n")
+    top = ""
+    if wires:
+        with open(os.path.join(ROOT, "netlist", "bacsint.spice")) as handle:
+            subcircuit = handle.read()
+        with open(wires) as handle:
+            top = splice(subcircuit, handle.read())
     body, count = re.subn(r"^\.include netlist/bacsint\.spice$",
-                          f".include {env['header']}\n.include {env['netlist']}\n"
-                          f".include {ROOT}/netlist/bacsint.spice", body, flags=re.MULTILINE)
+                          lambda match: f".include {env['header']}\n.include {env['netlist']}\n{top}",
+                          body, flags=re.MULTILINE)
     if count != 1:
         raise MeasurementError(f"{DECK} includes netlist/bacsint.spice {count} times, expected once")
     body, count = re.subn(r"^\.param trim_code=\d+$", f".param trim_code={code}", body, flags=re.MULTILINE)
@@ -47,15 +56,18 @@ def function_deck(env, code):
     return f"{title}\n{body}"
 
 
-def main():
+def main(arguments):
     env = environment()
+    wires = None if "--extracted-top" in arguments else WIRES
+    if wires:
+        read_wires(wires)
     if env["corner"] == TYPICAL_CORNER:
         code = trim.NOMINAL_CODE
     else:
         log = run(trim_deck(env), "trim", env["folder"], [])
         gains, code = trim.parse(log, 4)
         print(f"trim_gain = {trim.mean(gains[code]):.4f}")
-    run(function_deck(env, code), "function", env["folder"], ["function.dat"])
+    run(function_deck(env, code, wires), "function", env["folder"], ["function.dat"])
 
     raw = read_table(os.path.join(env["folder"], "function.dat"), COLUMNS)
     table = {"time": raw["time"], "vout": raw["v(vout)"], "vsrc": raw["v(vsrc)"],
@@ -90,7 +102,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         print(f"function: {error}", file=sys.stderr)
         sys.exit(1)

@@ -47,6 +47,8 @@ def to_verilog(text, top="csi_sequencer"):
         pins = cells[kind]["ports"]
         if len(pins) != len(nodes):
             raise MeasurementError(f"{words[0]}: {len(nodes)} nodes for the {len(pins)} pins of {kind}")
+        if all(pin in POWER_PINS for pin in pins):
+            continue
         connections = []
         for pin, node in zip(pins, nodes):
             if pin in POWER_PINS:
@@ -68,3 +70,33 @@ def to_verilog(text, top="csi_sequencer"):
     lines += body
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def device_count(cells, name):
+    """Kit devices in a subcircuit, with every subcircuit that the text defines expanded."""
+    total = 0
+    for words in cells[name]["instances"]:
+        kind = [word for word in words if "=" not in word][-1]
+        if kind in cells:
+            total += device_count(cells, kind)
+        elif kind.startswith("sky130_fd_pr__"):
+            total += 1
+        else:
+            raise MeasurementError(f"{words[0]}: {kind} is neither a subcircuit nor a kit device")
+    return total
+
+
+def check_same_block(gates, simulated, kit, top="csi_sequencer"):
+    """The simulated sequencer, extracted or not, must hold exactly the devices of the gate netlist."""
+    cells = subcircuits(gates + "\n" + kit)
+    drawn = subcircuits(simulated)
+    for name, found in (("gate", cells), ("simulated", drawn)):
+        if top not in found:
+            raise MeasurementError(f"the {name} netlist holds no subcircuit {top}")
+    expected = device_count(cells, top)
+    if expected == 0:
+        raise MeasurementError(f"the gate netlist of {top} expands to no device")
+    count = device_count(drawn, top)
+    if count != expected:
+        raise MeasurementError(f"the simulated {top} holds {count} devices, the gate netlist {expected}")
+    return count

@@ -4,12 +4,13 @@ import subprocess
 import sys
 import tempfile
 
-from benches.gates import to_verilog
+from benches.gates import check_same_block, to_verilog
 from benches.spice import ROOT
 from measure.waveform import MeasurementError
 
 BENCH = "tb/csi_sequencer_tb.sv"
 RTL = "rtl/csi_sequencer.sv"
+GATE_NETLIST = "build/csi_sequencer.spice"
 FIGURES = ("failures", "unknowns")
 
 
@@ -44,18 +45,27 @@ def simulate(folder, label, sources, defines=()):
 
 
 def main():
+    # The drawn sequencer reaches SIGNOFF_NETLIST as its extraction, so the gate
+    # run takes the routed gate netlist that LVS matches to that extraction.
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()
+    try:
+        with open(os.path.join(ROOT, GATE_NETLIST)) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"no gate netlist of the routed sequencer ({error}); run make build") from error
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         raise MeasurementError("SIGNOFF_NETLIST is unset, so there is no transistor netlist to check")
     with open(netlist) as handle:
-        text = handle.read()
+        simulated = handle.read()
 
     # the kit's own port order stands in for any kit cell that the netlist does not define
     with open(os.path.join(kit_folder(), "spice", "sky130_fd_sc_hd.spice")) as handle:
-        gates = os.path.join(folder, "csi_sequencer_gates.v")
-        with open(gates, "w") as output:
-            output.write(to_verilog(text + "\n" + handle.read()))
+        kit = handle.read()
+    check_same_block(text, simulated, kit)
+    gates = os.path.join(folder, "csi_sequencer_gates.v")
+    with open(gates, "w") as output:
+        output.write(to_verilog(text + "\n" + kit))
 
     verilog = os.path.join(kit_folder(), "verilog")
     runs = [

@@ -1,3 +1,5 @@
+from benches.wires import load, read_wires
+
 SLOT_S = 200e-9
 ROTATION_S = 4 * SLOT_S
 FIRST_SLOT_S = 310e-9
@@ -6,6 +8,7 @@ READ_DELAY_S = 150e-9
 EDGE_S = 0.2e-9
 SOURCE_OHMS = 1e3
 VREF = 0.5
+LOADS = read_wires()
 
 # integrator 1 precharges in the first slot after reset, as in the sequencer
 FIRST_PRECHARGE_SLOT = {1: 0, 2: 1, 3: 2, 0: 3}
@@ -53,7 +56,7 @@ def phase_sources(integrator, suffix, supply="supply", comp="comp"):
         node = f"{phase}{suffix}"
         lines.append(f"v{node} {node}_source 0 {source}")
         lines.append(f"r{node} {node}_source {node} {SOURCE_OHMS:.6g}")
-        lines.append(f"cwire_{node} {node} 0 5f")
+        lines.append(f"cwire_{node} {node} 0 {load(LOADS, f'{phase}{integrator}'):.4g}")
     return lines
 
 
@@ -64,5 +67,6 @@ def driven_integrator(integrator, suffix, bias, trim="trim_bit0 trim_bit1 trim_b
     phases = " ".join(f"{phase}{suffix}" for phase in ("ph_s", "ph_r", "ph_d", "ph_p"))
     lines = [f"xdriver{suffix} {phases} {drives} vdd 0 csi_nonoverlap",
              f"xintegrator{suffix} vin vref vout {bias} {drives} {trim} vdd 0 csi_integrator"]
-    lines += [f"cwire_{switch}{suffix} {switch}{suffix} 0 3f" for switch in switches]
+    lines += [f"cwire_{switch}{suffix} {switch}{suffix} 0 {load(LOADS, f'{switch}_{integrator}'):.4g}"
+              for switch in switches]
     return lines

@@ -1,9 +1,10 @@
 import math
 import re
 
-from benches.rotation import (FIRST_SLOT_S, SLOT_S, VREF, driven_integrator, phase_sources, read_instant,
+from benches.rotation import (FIRST_SLOT_S, LOADS, SLOT_S, VREF, driven_integrator, phase_sources, read_instant,
                               sample_slot, slot_start)
 from benches.spice import analysis_temperatures
+from benches.wires import load
 from measure.waveform import MeasurementError
 
 NOMINAL_GAIN = 4.0
@@ -68,10 +69,8 @@ def circuit(integrators, input_node="vsrc"):
     lines += [
         "",
         "* bus wires and the 2 pF ADC sampling capacitor",
-        "cwire_vin vin 0 40f",
-        "cwire_vref vref 0 40f",
-        "cwire_vout vout 0 40f",
-        *[f"cwire_ib{k} ib{k} 0 10f" for k in range(4)],
+        *[f"cwire_{net} {net} 0 {load(LOADS, net):.4g}" for net in ("vin", "vref", "vout")],
+        *[f"cwire_ib{k} ib{k} 0 {load(LOADS, f'ib{k}'):.4g}" for k in range(4)],
         "xadc vout 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31",
         "",
         "* at the default reltol the step control left about 1 mV of noise on the Read outputs",

@@ -67,3 +67,19 @@ Each finding of the review of the architecture and of the review of the first ci
      - minor
      - the op-amp's open-loop deck (benches/opamp.sp) and the trim-range bench (benches/trim_range.py) are benches behind `make opamp-gain` and `make trim-range`, which no row uses, so CI does not run them
      - the figures quoted for R4 and R7 above
+   * - R15
+     - minor
+     - the trim search picks the code on silicon; the datasheet and the porting record say what Magic's extraction counts under each MIM top plate and what it means for the code
+     - partly. The trim-range bench with that count taken off every MIM unit (`make trim-range-silicon`) gives gains of 5.66 and 3.07 at codes 0 and 7 at tt, 4.53 and 2.44 at ss_cold, 7.12 and 3.98 at ff_hot, 3.8 to 4.8 % above the extracted figures of R4. A code is left to spare at both ends at tt and ss_cold, but at ff_hot the search would choose code 7, the last (tree of commit 82bdd06, extracted; pending row trim_range_silicon).
+   * - R16
+     - minor
+     - the Makefile builds build/venv from requirements.txt with pinned versions before any goal and puts its bin first on PATH for every recipe and signoff bench
+     - a fresh clone of commit 82bdd06 with this Makefile, an empty HOME and /usr/bin/python3 (Debian's 3.13) first on PATH: `make` built the environment, the sequencer and the layout and ran the function bench at tt (function_typical 1.737 mV, 11 min 48 s in all), and `make test` passed 140 tests
+   * - R17
+     - plan error
+     - the datasheet gives the gain and the top Read output at each corner and at -40, 27 and 105 C
+     - the inl bench at each corner with `--at temp=T` (commit 82bdd06, extracted): the top Read output lies from 1.216 V (ss, 1.62 V, 105 C) to 1.357 V (ff, 1.98 V, -40 C); top_read_output_hot stays pending
+   * - R18
+     - minor
+     - three recorded changes of the op-amp, none kept (doc/failures.rst)
+     - not covered. The best of them gives 73.0 and 70.5 dB at 0.45 V and 1.55 V at tt but 67.1 and 64.7 dB at 0.45 V and 1.73 V at ff_hot, with a unity-gain frequency of 24.0 MHz and a phase margin of 61.6 deg at tt (scratch copies on commit 82bdd06, schematic); opamp_gain_budget stays pending

@@ -52,3 +52,75 @@ The first model missed model_agreement at ss_cold
 -------------------------------------------------
 
 The first model, with the exact single-pole response of the op-amp over the window, A0 taken at each output level and the measured capacitance of X, agreed with the transistors within 1.09 and 1.49 mV at tt and ff_hot but gave 3.85 mV at ss_cold (model bench, extracted integrator). The transistors dipped near out = 0.8 V, where at 1.62 V and -40 C neither device of the SW2 transmission gate is well on and its resistance peaks at 7.2 kohm, and Ri moved by 0.7 % over the input range. The same dip gives the ss_cold INL of 2.0 mV. The model now takes the resistance of SW2 and SW3 in series with C at each output level, Ri at each input level, and the charge held on Ri's side of SW1, all from block runs, and agrees within 1.61, 0.54 and 2.36 mV at tt, ss_cold and ff_hot (CI run of commit 561d645).
+
+Extracted wiring of the delay chains lengthened the non-overlap gap
+--------------------------------------------------------------------
+
+Once csi_nonoverlap was drawn, the slow nodes of each delay chain carried 7 to 10 fF of wiring (x1 7.1 fF and x2 9.9 fF in the first drawing, mostly to vss) where the schematic had estimated 2 fF. The gap of the extracted driver with its switch gates as load rose from 4.74 ns (schematic) to 8.9 ns at tt and 13.9 ns at ss_cold, past the 12 ns maximum of the non-overlap row. Local nets were moved to their own low tracks, which left 7.0, 10.8 and 5.6 ns at tt, ss_cold and ff_hot, and a SW1 on-time 2 ns shorter, which lowered the gain at code 3 from 4.006 to 3.960 (inl bench at tt on the extracted leaves). The long-channel devices of both delay stages and the dummy gate went from l = 3.9 um to 2.7 um in the schematic and the drawing, which gives 5.16, 8.27 and 4.02 ns (`signoff run signoff/csi_nonoverlap.toml`, extracted driver).
+
+
+The op-amp's open-loop gain misses its budget
+---------------------------------------------
+
+The op-amp is budgeted for an A0 of 70 dB from out = 0.45 V to VDD - 0.25 V. Three changes were tried in scratch copies of netlist/csi_opamp.spice, each in the op-amp bench with the op-amp's supply current, its unity-gain frequency with the 2 pF load and its input noise printed as well, and in the stability bench on the integrator's schematic (`signoff sim` on the tree of commit 82bdd06, schematic op-amp). The first change lengthens the second stage and the PMOS bias row to L = 2 um at the same W/L (XM5 to XM8). The second lengthens the NMOS mirror to L = 4 um at the same W/L. The third joins both and widens the PMOS row by half again, for more headroom at the top of the range. Only the third reached 70 dB at tt, so only it was run at the other corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 16 16 22
+
+   * - figure
+     - as drawn
+     - second stage at L = 2 um
+     - mirror at L = 4 um
+     - both, PMOS row 1.5 times wider
+     - budget
+   * - A0 at 0.45 V and at VDD - 0.25 V, tt
+     - 69.9, 66.5 dB
+     - 72.4, 68.6 dB
+     - 70.6, 67.1 dB
+     - 73.0, 70.5 dB
+     - at least 70 dB
+   * - the same at ss_cold (top 1.37 V)
+     - 72.5, 69.6 dB
+     - not run
+     - not run
+     - 75.3, 73.2 dB
+     - at least 70 dB
+   * - the same at ff_hot (top 1.73 V)
+     - 63.8, 60.0 dB
+     - not run
+     - not run
+     - 67.1, 64.7 dB
+     - at least 70 dB
+   * - the same at ff, 105 C, 1.62 V, typical passives (top 1.37 V)
+     - not run
+     - not run
+     - not run
+     - 63.5, 61.4 dB
+     - at least 70 dB
+   * - unity-gain frequency with 2 pF at out = 0.9 V, tt, ss_cold, ff_hot
+     - 25.2, 31.6, 22.0 MHz
+     - 25.6 MHz at tt
+     - 23.9 MHz at tt
+     - 24.0, 30.0, 20.9 MHz
+     - 25 to 40 MHz
+   * - phase margin in the stability bench, worst case, tt
+     - 75.8 deg
+     - not run
+     - not run
+     - 61.6 deg
+     - at least 60 deg
+   * - input noise at 1 MHz, tt
+     - 20.5 nV/rtHz
+     - 19.8 nV/rtHz
+     - 18.5 nV/rtHz
+     - 17.4 nV/rtHz
+     - 10 nV/rtHz
+   * - supply current over the range, tt
+     - 271 to 277 uA
+     - 275 to 278 uA
+     - 271 to 277 uA
+     - 275 to 278 uA
+     - at most 300 uA
+
+None of the three is kept. The third meets the gain at tt and ss_cold, but at ff_hot it lies 3 to 5 dB short at both ends and at ff, 105 C and 1.62 V 6 to 9 dB short, while its unity-gain frequency falls under the 25 MHz floor at tt and its phase margin at tt falls by 14 deg. It would also change the length of every device in the op-amp's drawing (the shared PMOS row of XM5, XM7 and XM8, the mirror and the second stage), and so force a new layout, a new extraction and a new sizing of Ri. The longer devices cost no current and lower the noise slightly. The noise at 1 MHz is above 10 nV/rtHz in every version including the one drawn, while the integrated noise row is met (296 uV at the tt process and 105 C, against 600 uV). The gain at ff_hot is lost at every output level (68.5 dB at best as drawn), so the budget needs more intrinsic gain in both stages than a longer channel gives at this current, and it stays in signoff/pending (opamp_gain_budget). The INL row, which the budget serves, is met at every corner.

@@ -6,6 +6,7 @@ export WORK_HOME = $(PROJECT_HOME)/build/flow
 
 export VERILOG_FILES = $(PROJECT_HOME)/rtl/csi_sequencer.sv
 export SDC_FILE      = $(PROJECT_HOME)/flow/constraint.sdc
+export IO_CONSTRAINTS = $(PROJECT_HOME)/flow/pins.tcl
 
 # The ss library at -40 C is the slower of the two ss 1.60 V libraries (temperature
 # inversion), so it bounds setup over the full temperature range.

@@ -14,12 +14,16 @@ WORK = PROJECT / "build" / "flow"
 STAGE = Path("sky130hd") / "csi_sequencer" / "base"
 CORNERS = ["slow", "fast"]
 CORNER_REPORT = "6_corner_slack.rpt"
+CELL_NETLIST = "6_final_cells.v"
+GATE_NETLIST = PROJECT / "build" / "csi_sequencer.spice"
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 # The stock final report gives only the worst slack over all corners, so this
-# hook, run by the finish step after extraction, writes it for each corner.
+# hook, run by the finish step after extraction, writes it for each corner. It also
+# writes the netlist with the tap and fill cells, which the stock 6_final.v leaves out.
 CORNER_HOOK = """\
+write_verilog $::env(RESULTS_DIR)/%s
 set report [open $::env(REPORTS_DIR)/%s w]
 foreach scene $::env(CORNERS) {
   puts $report "corner $scene"
@@ -29,7 +33,7 @@ foreach scene $::env(CORNERS) {
   }
 }
 close $report
-""" % CORNER_REPORT
+""" % (CELL_NETLIST, CORNER_REPORT)
 
 
 class ReportError(Exception):
@@ -133,21 +137,35 @@ def collect(work):
     return setup, hold, drc + antenna
 
 
-def gate_netlist(work):
-    """Structural Verilog of the sequencer that the benches simulate, so that the flow routes that very circuit."""
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-    from benches.gates import to_verilog
+def routed_cells(text):
+    """Instance name and kit cell of every cell in the flow's netlist."""
+    cells = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\(", text, re.MULTILINE)
+    if not cells:
+        raise ReportError("the routed netlist holds no kit cell")
+    return sorted((name.lstrip("\\"), kind) for kind, name in cells)
+
+
+def kit_cells():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def check_simulated(work, simulated, gates=GATE_NETLIST, top="csi_sequencer"):
+    """The gate netlist must be the block that this flow run routed, and the simulated netlist must hold its devices."""
+    sys.path.insert(0, str(PROJECT))
+    from benches.gates import check_same_block, subcircuits
     from measure.waveform import MeasurementError
 
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    routed = routed_cells(read_report(work / "results" / STAGE / CELL_NETLIST))
+    gate_text = read_report(gates)
+    instances = subcircuits(gate_text).get(top, {}).get("instances", [])
+    kinds = sorted([word for word in words if "=" not in word][-1] for words in instances)
+    if sorted(kind for _, kind in routed) != kinds:
+        raise ReportError(f"the gate netlist has {len(instances)} cells, the routed block {len(routed)}, "
+                          "or their kinds differ: run make build")
     try:
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n" + kit.read_text()
-        verilog = to_verilog(text)
-    except (OSError, MeasurementError) as error:
-        raise ReportError(f"cannot take the sequencer from the simulated netlist: {error}") from error
-    path = work / "csi_sequencer_gates.v"
-    path.write_text(verilog)
-    return path
+        return check_same_block(gate_text, read_report(simulated), read_report(kit_cells()), top)
+    except MeasurementError as error:
+        raise ReportError(str(error)) from error
 
 
 def run_flow(work):
@@ -168,8 +186,6 @@ def run_flow(work):
         f"POST_FINAL_REPORT_TCL={hook}",
         "finish",
     ]
-    if os.environ.get("SIGNOFF_NETLIST"):
-        command.insert(-1, f"VERILOG_FILES={gate_netlist(work)}")
 
     # Point HOME and XDG_RUNTIME_DIR into the work folder, because KLayout, Yosys
     # and Qt keep state there. PYENV_ROOT is pinned since the python3 shims find
@@ -190,11 +206,16 @@ def run_flow(work):
 
 
 def main():
-    # under signoff the flow runs in the bench's own folder, on the netlist that the benches simulate
-    work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else WORK
+    # under signoff the figures come from the flow run of make build, whose routed
+    # netlist the benches simulate, so the flow is not run a second time
     try:
-        run_flow(work)
-        setup, hold, violations = collect(work)
+        if os.environ.get("SIGNOFF_DIR"):
+            if not os.environ.get("SIGNOFF_NETLIST"):
+                raise ReportError("SIGNOFF_NETLIST is unset, so the simulated sequencer cannot be compared")
+            check_simulated(WORK, os.environ["SIGNOFF_NETLIST"])
+        else:
+            run_flow(WORK)
+        setup, hold, violations = collect(WORK)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -5,21 +5,16 @@
 * stage the load of the first, and two short inverters restore the edge.
 * dlygate4sd3_1 stays out: its pfet fails the model check at ss and -40 c.
 
-XN1 x1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.9 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down sets the delay
+XN1 x1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down sets the delay
 XP1 x1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.05 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-up near XN1
-XN2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.9 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XN1, the load of stage one
+XN2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XN1, the load of stage one
 XP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.05 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XP1
-XLN vss x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.9 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy gate, as XN2
+XLN vss x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy gate, as XN2
 XLP vdd x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.05 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy gate, as XP2
 XN3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, light load on x2
 XP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ rise equal to fall
 XN4 y x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gate inputs
 XP4 y x3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ rise equal to fall
-
-* wire loads
-Cx1 x1 vss 2f
-Cx2 x2 vss 2f
-Cx3 x3 vss 2f
 .ends
 
 .subckt csi_nonoverlap_out a y y_b vdd vss wn=0.65 wp=2
@@ -36,10 +31,6 @@ XYN y t vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 XYP y t vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ rise equal to fall
 XBN y_b m vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ as XYN
 XBP y_b m vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as XYP
-
-* wire loads
-Ct t vss 2f
-Cm m vss 2f
 .ends
 
 .subckt csi_nonoverlap ph_s ph_r ph_d ph_p s1 s1_b s23 s23_b s4 s4_b s58 s58_b s9 s9_b vdd vss
@@ -66,15 +57,4 @@ XO9 open_d s9 s9_b vdd vss csi_nonoverlap_out wn=0.42 wp=1.26 $ 40 fF gates
 XO58 open_p s58 s58_b vdd vss csi_nonoverlap_out wn=1.3 wp=4 $ 150 fF gates
 * close_n is high while SW2 and SW3 are closed, so the outputs swap
 XO23 close_n s23_b s23 vdd vss csi_nonoverlap_out wn=1.3 wp=4 $ 150 fF gates
-
-* wire loads
-Cds delayed_s vss 2f
-Cdr delayed_r vss 2f
-Cdd delayed_d vss 2f
-Cdp delayed_p vss 3f
-Cos open_s vss 2f
-Cor open_r vss 2f
-Cod open_d vss 2f
-Cop open_p vss 2f
-Ccn close_n vss 2f
 .ends

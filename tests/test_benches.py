@@ -135,3 +135,29 @@ def test_gates_refuse_a_broken_netlist():
         to_verilog(text.replace(".subckt csi_sequencer", ".subckt other_block"))
     with pytest.raises(MeasurementError):
         to_verilog(text.replace("sky130_fd_sc_hd__clkinv_1\n", "sky130_fd_sc_hd__inv_9\n"))
+
+
+def test_gates_leave_out_cells_without_logic():
+    from benches.gates import to_verilog
+    text = read_case("sequencer_cells.spice").replace(
+        "Xu0 comp_en", "Xtap vss vdd sky130_fd_sc_hd__tapvpwrvgnd_1\nXu0 comp_en")
+    text += "\n.subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR\n.ends\n"
+    verilog = to_verilog(text)
+    assert "tapvpwrvgnd" not in verilog
+    assert "sky130_fd_sc_hd__clkinv_1 Xu0 (.A(comp_en), .Y(next_0));" in verilog
+
+
+def test_simulated_sequencer_must_hold_the_gate_devices():
+    from benches.gates import check_same_block
+    gates = read_case("sequencer_cells.spice")
+    kit = read_case("sequencer_drawn.spice")
+    extracted = ("\n.subckt csi_sequencer clk vdd vss\n"
+                 + "".join(f"X{i} a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" for i in range(5)) + ".ends\n")
+    assert check_same_block(gates, extracted, kit) == 5
+    assert check_same_block(gates, gates + kit, kit) == 5
+    with pytest.raises(MeasurementError):
+        check_same_block(gates, extracted.replace("X4 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n", ""), kit)
+    with pytest.raises(MeasurementError):
+        check_same_block(gates, extracted.replace("csi_sequencer", "other_block"), kit)
+    with pytest.raises(MeasurementError):
+        check_same_block(gates, gates, "")

@@ -114,3 +114,45 @@ def test_bus_bits_follow_their_index(tmp_path):
     text = convert_case(tmp_path, reverse_bus)
     assert "Xu_nand mid en vss vss vdd vdd y1 sky130_fd_sc_hd__nand2_1" in text
     assert "Xu2 mid vss vss vdd vdd y0 sky130_fd_sc_hd__inv_1" in text
+
+
+def test_port_order_and_drawn_block():
+    text = netlist_to_spice.convert(CASE, top="tiny", port_order=["z", "a", "en", "y"], wire_loads=False)
+    assert ".subckt tiny z a en y0 y1 vdd vss" in text.splitlines()
+    assert not [line for line in text.splitlines() if line.startswith("Cw_")]
+    assert "Xu_nand mid en vss vss vdd vdd y0 sky130_fd_sc_hd__nand2_1" in text
+
+
+def test_port_order_must_name_every_port():
+    with pytest.raises(netlist_to_spice.NetlistError):
+        netlist_to_spice.convert(CASE, top="tiny", port_order=["a", "en", "y"])
+    with pytest.raises(netlist_to_spice.NetlistError):
+        netlist_to_spice.convert(CASE, top="tiny", port_order=["a", "en", "y", "q"])
+
+
+def test_unconnected_pin_takes_its_direction_from_the_library(tmp_path):
+    def library_module(design):
+        del design["modules"]["tiny"]["cells"]["u_tie"]["port_directions"]["HI"]
+        design["modules"]["sky130_fd_sc_hd__conb_1"] = {
+            "ports": {"HI": {"direction": "output", "bits": [2]}, "LO": {"direction": "output", "bits": [3]}},
+            "cells": {}, "netnames": {},
+        }
+
+    def no_library(design):
+        del design["modules"]["tiny"]["cells"]["u_tie"]["port_directions"]["HI"]
+
+    for edit, fails in ((library_module, False), (no_library, True)):
+        design = json.loads(CASE.read_text())
+        edit(design)
+        path = tmp_path / "netlist.json"
+        path.write_text(json.dumps(design))
+        if fails:
+            with pytest.raises(netlist_to_spice.NetlistError):
+                netlist_to_spice.convert(path, top="tiny")
+        else:
+            assert "Xu_tie vss vss vdd vdd Xu_tie_HI_nc low sky130_fd_sc_hd__conb_1" in netlist_to_spice.convert(path, top="tiny")
+
+
+def test_names_never_start_with_a_digit():
+    assert netlist_to_spice.spice_name("_02_") == "n02"
+    assert netlist_to_spice.spice_name("\\ph_s_next[2]") == "ph_s_next_2"

@@ -87,13 +87,14 @@ One integrator is drawn by layout/csi_integrator.tcl, which places the op-amp dr
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer netlist and the layout, runs the whole IP at tt on the default 16-level staircase, and prints each Read output against VREF + 4 (VREF - Vin) |
-| `make check` | builds everything, runs the tests, then `signoff run` on each configuration in signoff/ |
+| `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ side by side, each with its log in build/signoff-logs/, and prints the end of each log |
 | `make layout` | draws the integrator |
 | `make -j6 -k crossings` | runs each block's bench once at the three crossings of the specification's ranges, into build/crossings/ |
 | `make opamp-gain`, `make trim-range` | the op-amp's open-loop gain over the output range, and the gain at codes 0 and 7, at every corner |
+| `make trim-range-silicon` | the gain at codes 0 and 7 at every corner with Magic's metal4-over-metal3 count taken off every MIM unit, as on silicon |
 | `make model-transfer model-spread model-offset-plot` | the model's 256-level transfer, its offset spread over 1000 draws, and its residual offset against an injected op-amp offset, into doc/ |
 | `make plots RUN="..."` | the datasheet's plots from build/signoff/bacsint, named with the run |
 
 The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/csi_integrator.gds doc/csi_integrator_layout.png`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
-The Python packages used are numpy, scipy, matplotlib and pytest, which .ci/run installs.
+The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc): 4 for signoff/bacsint.toml, 3 for signoff/bacsint_2r.toml, and the last eighth to the other configurations one after another, the macro last. On eight cores no more processes run than there are cores, and on fewer every share is still at least one core.

@@ -87,6 +87,16 @@ Ri is a fixed res_high_po segment and three binary segments, each shorted by an 
 
 A part is trimmed once, at 27 C and 1.8 V, and the code is then held over supply and temperature. The gain of each integrator is measured from two input levels, 20 and 180 mV below VREF, and all four integrators get the one code whose mean gain lies nearest 4. Separate codes are not used, because they could split the gains of neighbouring integrators by a whole step (74 mV at full scale). The benches run the same search in ngspice (benches/trim.py). The offset bench runs it on each mismatch draw, the inl and function benches on the part without mismatch, and the function bench keeps code 3 at tt.
 
+Magic's sky130A tech orders the MIM plane after metal4, so its extraction counts metal4 over metal3 under the top plate of every MIM unit (84 aF/um2, 43.9 fF on a 22.21 um unit extracted alone). In silicon the top plate shields that area. The extracted C is therefore about 4.4 % above the silicon's, and so is the op-amp's Miller capacitor, and a part on silicon reads about 4 % more gain at the same code than the benches. Ri was sized to the extracted gain, so the code that the benches show is not the code of a real part. The trim search measures every part and picks its code on silicon. The trim-range bench gives the gain at both ends of the range, at 27 C and 1.8 V on each corner's process and passives, on the extracted integrator as it is and with that count taken off every MIM unit (87.8 fF across C and 184.6 fF across the Miller capacitor, `make trim-range-silicon`, configuration crossings/silicon_mim.toml). The code for a gain of 4 is interpolated between both ends, with 1/G linear in the code.
+
+| corner | extracted, gain at codes 0 and 7 | code for a gain of 4 | as on silicon, gain at codes 0 and 7 | code for a gain of 4 |
+|---|---|---|---|---|
+| tt | 5.430, 2.948 | 2.97 | 5.659, 3.072 | 3.45 |
+| ss_cold | 4.367, 2.355 | 0.75 | 4.532, 2.444 | 1.09 |
+| ff_hot | 6.861, 3.803 | 6.23 | 7.121, 3.984 | 6.94 |
+
+These figures come from `signoff sim signoff/bacsint.toml trim_range` and `signoff sim crossings/silicon_mim.toml trim_range` at each corner, on the tree of commit 82bdd06 with that configuration and its bench added. On silicon the gain is 3.8 to 4.8 % higher at the same code. The range still reaches a gain of 4 at every corner, and at tt and ss_cold a code is left to spare at both ends. At ff_hot the search would choose code 7, the last code, whose gain of 3.984 lies 0.4 % under 4, so no code is left to spare at the top of the range there (signoff/pending, trim_range_silicon).
+
 ## Specifications
 
 The IP is judged at three corners of process, supply, temperature and passives.
@@ -128,6 +138,16 @@ The benches print further figures that no row judges. They come from the same ru
 | noise stored in Precharge, and of the Sample window | noise | 245 and 166 uV | 234 and 138 uV | 254 and 201 uV |
 | unity-gain frequency of the loop in Read | stability | 23.5 to 24.3 MHz | 24.8 to 27.7 MHz | 21.5 to 21.9 MHz |
 | settling from SW2 and SW3 closed to SW1 closed | nonoverlap | 50.1 ns | 49.5 ns | 50.3 ns |
+
+The gain and the top Read output of one integrator at each corner's process, supply and passives, at -40, 27 and 105 C, are given below. Each comes from `signoff sim signoff/bacsint.toml inl --corner C --at temp=T` on commit 82bdd06, on the extracted integrator, with the code of the corner's own 27 C trim step at 1.8 V held at the corner's supply and at T. The top Read output is that of the highest of the 16 levels, 200 mV below VREF.
+
+| corner | code | -40 C | 27 C | 105 C |
+|---|---|---|---|---|
+| tt, 1.8 V, typical passives | 3 | 4.204, 1.339 V | 4.006, 1.300 V | 3.764, 1.251 V |
+| ss, 1.62 V, high passives | 1 | 4.021, 1.302 V | 3.821, 1.263 V | 3.584, 1.216 V |
+| ff, 1.98 V, low passives | 6 | 4.296, 1.357 V | 4.098, 1.317 V | 3.849, 1.268 V |
+
+At every corner the gain falls by about 6 % from 27 to 105 C and rises by about 5 % from 27 to -40 C, mostly from the temperature coefficient of res_high_po. At ss the supply of 1.62 V lowers the gain by a further 2 % against the trim at 1.8 V. A top Read output of 1.28 V is therefore not reached at 105 C at any corner, nor at 27 C at ss and 1.62 V (signoff/pending, top_read_output_hot).
 
 The sequencer's rows run once, without transistor corners. The logic bench runs the RTL and the gate netlist read back from the sequencer's transistor netlist in Icarus, and the stock OpenROAD flow times its own slow and fast Liberty corners with a 5 % derate.
 
@@ -212,8 +232,9 @@ The items below stand in signoff/pending as the project's own rows. No specifica
 
 | item | state |
 |---|---|
-| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by 5 to 8 % at 105 C, so the top Read output is 1.267 V at ff_hot and 1.233 V at the ff, 105 C, 1.62 V crossing, short of the 1.28 V that the output range needs. |
-| op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. The op-amp bench gives 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, 61.2 dB at 1.45 V at ss_cold, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. The INL row is met at every corner and crossing regardless. |
+| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by 5 to 8 % at 105 C, so the top Read output is 1.267 V at ff_hot, 1.233 V at the ff, 105 C, 1.62 V crossing and 1.216 V at ss, 1.62 V, 105 C with high passives, short of the 1.28 V that the output range needs (see the table of gain against temperature above). |
+| op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. The op-amp bench gives 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). The INL row is met at every corner and crossing regardless. |
+| trim range on silicon | not met. With Magic's metal4-over-metal3 count taken off every MIM unit, the trim search at ff_hot's process and passives would choose code 7, the last code, so no code is left to spare at the top of the range (see Trim). |
 | layout of the whole IP | not drawn. Only the integrator and its op-amp are drawn and extracted, and the sequencer is placed and routed alone by the OpenROAD flow. The bias mirror and the non-overlap drivers are not drawn and are simulated as schematics with estimated wire loads. |
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range coarse and fine version with its range comparator is later work.

@@ -26,11 +26,13 @@ The 200 ns slot is kept. T is the time that SW1 is closed, which is the slot les
 
 ## Op-amp
 
-The original does not describe its op-amp in the sections cited. bacsint uses a PMOS-input two-stage Miller op-amp, because the inputs sit at VREF = 0.5 V, close to ground. The input pair is pfet_01v8_lvt (W = 240 um, L = 1 um, 12 fingers) on a 140 uA tail, for headroom at ss_cold and for noise and offset matching. The mirror load is nfet_01v8 at L = 2 um, the second stage runs at 130 uA, and a 4.2 pF Miller capacitor of four MIM units with a res_high_po nulling resistor sets the unity-gain frequency near 32 MHz. The op-amp's open-loop gain misses its 70 dB budget (66.5 dB at out = 1.55 V at tt) and stands in signoff/pending, although the INL is met at every corner.
+The original does not describe its op-amp in the sections cited. bacsint uses a PMOS-input two-stage Miller op-amp, because the inputs sit at VREF = 0.5 V, close to ground. The input pair is pfet_01v8_lvt (W = 240 um, L = 1 um, 12 fingers) on a 140 uA tail, for headroom at ss_cold and for noise and offset matching. The mirror load is nfet_01v8 at L = 2 um, the second stage runs at 130 uA, and a 4.2 pF Miller capacitor of four MIM units with a res_high_po nulling resistor sets the unity-gain frequency near 32 MHz. The op-amp's open-loop gain misses its 70 dB budget (66.5 dB at out = 1.55 V at tt and 60.0 dB at 1.73 V at ff_hot) and stands in signoff/pending, although the INL is met at every corner. Longer devices in the second stage and the mirror, with a wider PMOS row, reach 70 dB at tt and ss_cold but not at ff_hot, and cost unity-gain frequency and phase margin, so the drawn op-amp is unchanged (doc/failures.rst).
 
 ## Resistors and capacitor
 
 C drops from 26 pF to 2 pF, drawn as two cap_mim_m3_1 units of 22.21 um square. Its size is set by noise (8kT/C of Ri over the window is 144 uV at 105 C) and not by the swing. With T fixed and C smaller, Ri rises from about 490 ohm to 19.86 kohm at code 3, drawn in res_high_po (w = 1.41 um) as a fixed segment and three binary trim segments. Extraction added about 114 fF between the plates and about 114 fF on X, and the fixed segment was shortened to restore a gain of 4 on the extracted integrator (doc/failures.rst).
+
+Part of that extracted capacitance is not in silicon. Magic's sky130A tech orders the MIM plane after metal4, so it counts metal4 over metal3 under the top plate of every MIM unit at 84 aF/um2, 43.9 fF on one 22.21 um unit extracted alone and 87.8 fF across C, which the top plate shields in silicon. The extracted C is about 4.4 % high, and a part on silicon reads about 4 % more gain at the same code than the benches (3.8 to 4.8 % in the trim-range bench with the count taken off every MIM unit, `make trim-range-silicon`, on the tree of commit 82bdd06). Because Ri was sized to the extracted gain, the trim search picks the code on silicon. The range still reaches a gain of 4 at every corner, but at ff_hot's process and passives the search would then choose code 7, the last code, with a gain of 3.984 (the datasheet's Trim section gives both ends at every corner).
 
 The original sets R6/R5 from the ratio of two transmission gates' on-resistance and keeps that ratio flat against the input level (section III.B). bacsint draws R5 and R6 in res_high_po instead, so that their ratio holds over input level and corner. They come from one 5 kohm res_high_po unit (one unit for R5, four in series for R6), interdigitated with Ri's segments between end dummies. SW5 is four times the width of SW6, so the switch resistances in series keep the same ratio of 4.
 
