@@ -102,12 +102,13 @@ SIGNOFF_LOGS = build/signoff-logs
 SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
 SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
 
-# signoff's own -j for each configuration, in eighths of CORES: the whole-IP configurations with
-# many corner runs get a share each, and every other one takes turns on the last core, the macro last
-SIGNOFF_SHARE_bacsint = 4
-SIGNOFF_SHARE_bacsint_2r = 3
+# signoff's own -j for each configuration, in eighths of CORES: bacsint with its many corner runs
+# takes six, the macro's one long function run a lane of its own, and every other configuration
+# takes turns on the last core
+SIGNOFF_SHARE_bacsint = 6
+SIGNOFF_SHARE_bacsint_macro = 1
 SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
-SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) bacsint_macro,$(SIGNOFF_NAMES)) $(filter bacsint_macro,$(SIGNOFF_NAMES))
+SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE),$(SIGNOFF_NAMES))
 signoff_cores = $(shell echo $$(( ($(CORES) * $(or $(SIGNOFF_SHARE_$(1)),1) + 7) / 8 )))
 
 # each configuration of the lane waits for the one before it
@@ -177,3 +178,15 @@ model-spread: $(MODEL_PARAMETERS)
 
 model-offset-plot: build/model/tt.json
 	$(PYTHON) -m scripts.model_offset_plot build/model/tt.json doc/model_offset.png
+
+# the top level's wire loads for the benches of signoff/bacsint.toml, from the extracted macro less its
+# extracted leaves; benches/bacsint_wires.spice is committed, so run this after the macro moves
+WIRED_LEAVES = csi_integrator csi_bias csi_nonoverlap csi_sequencer
+
+.PHONY: wire-loads
+wire-loads: build/layout/bacsint.gds
+	$(SIGNOFF) extract signoff/bacsint_macro.toml bacsint
+	$(SIGNOFF) extract signoff/bacsint.toml $(WIRED_LEAVES)
+	$(PYTHON) scripts/wire_loads.py netlist/bacsint.spice build/extracted/bacsint.spice \
+		$(foreach cell,$(WIRED_LEAVES),build/extracted/$(cell).spice) --out benches/bacsint_wires.spice \
+		--source "the extraction of build/layout/bacsint.gds (make wire-loads)"

@@ -57,6 +57,9 @@ xadc vout 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * a counter flop toggled twice on one clock edge at the default truncation tolerance
 .options trtol=1
 
+* KLU solves the extracted whole IP about 1.5 times faster than the default sparse solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -15,8 +15,8 @@ TRIM_TEMP = 27
 FIRST_LEVEL = VREF - 0.02
 SECOND_LEVEL = VREF - 0.18
 
-# one code step moves 1/G by about 2.0 of the 24.2 kohm that set the gain at code 3
-STEP_SHARE = 0.084
+# one code step moves 1/G by about 2.7 of the 24.2 kohm that set the gain at code 3
+STEP_SHARE = 0.113
 
 
 def code_parameters():

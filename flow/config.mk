@@ -29,3 +29,6 @@ export PLACE_DENSITY = 0.40
 
 export TNS_END_PERCENT = 100
 export NUM_CORES = 2
+
+# every phase leaves the block straight from its flip-flop, with no port buffer between them
+export DONT_BUFFER_PORTS = 1

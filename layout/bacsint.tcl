@@ -91,19 +91,22 @@ set integrator_lift [expr {$track_base + 0.8 * 14 + 1.0 - [lindex $bbox(csi_inte
 load bacsint -force
 set y [expr {$sequencer_y + [lindex $bbox(csi_sequencer) 3] + 12.0}]
 foreach k {0 1 2 3} {
-    if {$k == 2} {
-        set bias_y $y
-        set y [expr {$y + [lindex $bbox(csi_bias) 3] + 10.0}]
-    }
     set row($k) $y
     set y [expr {$y + $row_pitch}]
 }
+
+# the bias sits in the driver column halfway between the ibias tracks of rows 1 and 2,
+# so that ib0 and ib3 run equally far and ib1 and ib2 take equal folds
+set ibias_offset [expr {$track_base + 0.8 * [llength $switches]}]
+set ib1_y [lindex [pin_of csi_bias ib1] 1]
+set ib2_y [lindex [pin_of csi_bias ib2] 1]
+set bias_y [expr {($row(1) + $row(2)) / 2.0 + $ibias_offset - ($ib1_y + $ib2_y) / 2.0}]
 set top_row_end [expr {$row(3) + $integrator_lift + [lindex $bbox(csi_integrator) 3]}]
 set width [expr {$integrator_x + [lindex $bbox(csi_integrator) 2] + 8.0}]
 set height [expr {$top_row_end + 8.0}]
 
 place csi_sequencer sequencer $sequencer_x $sequencer_y
-place csi_bias bias $driver_x [expr {$bias_y + 2.0}]
+place csi_bias bias $driver_x $bias_y
 foreach k {0 1 2 3} {
     place csi_nonoverlap driver$k $driver_x [expr {$row($k) - [lindex $bbox(csi_nonoverlap) 1]}]
     place csi_integrator integrator$k $integrator_x [expr {$row($k) + $integrator_lift}]
@@ -155,9 +158,9 @@ foreach k {0 1 2 3} {
     strap driver${k}_vss vss metal1 $driver_x $py [expr {$row($k) - 2.0}] 66.6
 }
 lassign [at bias csi_bias vdd] px py
-strap bias_vdd vdd metal1 $driver_x $py [expr {$bias_y - 5.2}] 68.1
+strap bias_vdd vdd metal1 $driver_x $py [expr {$bias_y - 7.2}] 68.1
 lassign [at bias csi_bias vss] px py
-strap bias_vss vss metal1 $driver_x $py [expr {$bias_y - 2.0}] 66.6
+strap bias_vss vss metal1 $driver_x $py [expr {$bias_y - 4.0}] 66.6
 
 # the sequencer's metal5 stripes run out to the ring
 foreach net {vdd vss} {
@@ -166,30 +169,92 @@ foreach net {vdd vss} {
     via via4 $ring_x($net) $py 1.6
 }
 
-# the integrators' supplies as straight metal4 straps from the ring's bottom to its top
-foreach net {vdd vss} {
-    lassign [at integrator0 csi_integrator $net] px py
-    set a [expr {$net eq "vdd" ? 1.0 : 4.6}]
-    wire integrator_${net}_strap metal4 $px $a $px [expr {$height - $a}]
-    via via4 $px $a 1.6
-    via via4 $px [expr {$height - $a}] 1.6
-    foreach k {0 1 2 3} {
-        lassign [at integrator$k csi_integrator $net] px py
-        via via3 $px $py
-    }
+# the integrators' supplies as wide metal4 straps from the ring's bottom to its top. Each
+# strap is fed at both ends and 14 um wide, so that at 0.3 mA a tap (the op-amps' 1.2 mA)
+# the estimate printed below stays near half a millivolt
+set strap_width 14.0
+lassign [at integrator0 csi_integrator vss] vss_x
+lassign [at integrator0 csi_integrator vdd] vdd_x
+set strap_span(vss) [list [expr {$vss_x - 3.5}] [expr {$vss_x - 3.5 + $strap_width}]]
+set strap_span(vdd) [list [expr {$vdd_x + 6.0 - $strap_width}] [expr {$vdd_x + 6.0}]]
+# sheet and cut resistances from the kit's Magic extraction table, at 27 C; metal4's tc1 of
+# 3.4e-3/K raises the strap's part by about a quarter at 105 C
+set tap_current 0.3e-3
+set metal4_sheet 0.047
+set via3_cut 3.41
+set via4_cut 0.38
+
+# magic's via cut arrays: via3 0.2 on a 0.4 pitch within 0.06, via4 0.8 on 1.6 within 0.19
+proc cuts {length border size pitch} {
+    return [expr {max(1, int(($length - 2 * $border + $pitch - $size) / $pitch))}]
 }
 
-# vin, vout and vref as straight metal4 buses past the four integrators to the top edge;
-# vref has a track of its own, since no switch current flows in it
-foreach net {vin vout vref} {
-    lassign [at integrator0 csi_integrator $net] px py
-    wire ${net}_bus metal4 $px $py $px $height
+# worst drop among the taps of a line fed at both ends, by superposition of the tap currents
+proc strap_drop {taps length ohm_per_um current} {
+    if {$length <= 0 || $ohm_per_um <= 0} { error "strap needs a positive length and resistance" }
+    set worst 0.0
+    foreach s $taps {
+        if {$s < 0 || $s > $length} { error "tap $s lies off the strap" }
+        set drop 0.0
+        foreach t $taps {
+            set drop [expr {$drop + $current * $ohm_per_um * min($s, $t) * ($length - max($s, $t)) / $length}]
+        }
+        set worst [expr {max($worst, $drop)}]
+    }
+    return $worst
+}
+
+foreach net {vdd vss} {
+    lassign $strap_span($net) left right
+    set center [expr {($left + $right) / 2.0}]
+    set a [expr {$net eq "vdd" ? 1.0 : 4.6}]
+    wire integrator_${net}_strap metal4 $center $a $center [expr {$height - $a}] $strap_width
+    foreach end [list $a [expr {$height - $a}]] {
+        rect via4 $left [expr {$end - 0.8}] $right [expr {$end + 0.8}]
+    }
+    set taps {}
     foreach k {0 1 2 3} {
         lassign [at integrator$k csi_integrator $net] px py
-        via via3 $px $py
+        rect via3 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$right - 0.3}] [expr {$py + 0.2}]
+        lappend taps [expr {$py - $a}]
     }
-    set edge($net) [list $px [expr {$height - 0.2}] metal4]
+
+    # the via4 row at one end is charged with all four taps
+    set length [expr {$height - 2 * $a}]
+    set ohm_per_um [expr {$metal4_sheet / $strap_width}]
+    set via3_ohm [expr {$via3_cut / [cuts [expr {$right - 0.3 - $px + 0.2}] 0.06 0.2 0.4]}]
+    set via4_ohm [expr {$via4_cut / [cuts $strap_width 0.19 0.8 1.6]}]
+    set worst [expr {[strap_drop $taps $length $ohm_per_um $tap_current] + $tap_current * ($via3_ohm + 4 * $via4_ohm)}]
+    puts [format "%s strap %.1f um wide, %.2f ohm end to end, worst drop %.3f mV at %.1f mA" \
+        $net $strap_width [expr {$ohm_per_um * $length}] [expr {$worst * 1e3}] [expr {4 * $tap_current * 1e3}]]
 }
+
+# vin and vout as straight metal4 buses past the four integrators to the top edge; vin
+# leaves its label's end of the track to clear the vss strap
+set bus_offset(vin) 13.4
+set bus_offset(vout) 0.0
+foreach net {vin vout} {
+    lassign [at integrator0 csi_integrator $net] px py
+    set x [expr {$px + $bus_offset($net)}]
+    wire ${net}_bus metal4 $x $py $x $height
+    foreach k {0 1 2 3} {
+        lassign [at integrator$k csi_integrator $net] px py
+        via via3 $x $py
+    }
+    set edge($net) [list $x [expr {$height - 0.2}] metal4]
+}
+
+# vref on a 3 um metal4 track of its own in the gap between the s58_b and s9 drops, where
+# no other metal4 lies; a row of via3 cuts joins it to each integrator's vref track
+set vref_width 3.0
+lassign [at integrator0 csi_integrator vref] px vref_bottom
+set vref_x [expr {$px + 20.4}]
+wire vref_bus metal4 $vref_x [expr {$vref_bottom - 0.2}] $vref_x $height $vref_width
+foreach k {0 1 2 3} {
+    lassign [at integrator$k csi_integrator vref] px py
+    rect via3 [expr {$vref_x - $vref_width / 2.0 + 0.3}] [expr {$py - 0.2}] [expr {$vref_x + $vref_width / 2.0 - 0.3}] [expr {$py + 0.2}]
+}
+set edge(vref) [list $vref_x [expr {$height - 0.2}] metal4]
 
 # channel below each integrator: one metal3 track a net, reached from its label by a metal4 drop
 set channel_nets [concat $switches ibias trim0 trim1 trim2]
@@ -231,16 +296,45 @@ foreach k {0 1 2 3} {
     }
 }
 
-# bias outputs to each integrator's ibias track through metal2 columns
-foreach k {0 1 2 3} {
+# bias outputs to each integrator's ibias track through metal2 columns beside the bias;
+# ib0 and ib3 run straight, ib1 and ib2 fold away from their tracks and back, by as much
+# as makes each wire exactly as long as ib0
+set ib_columns {0 {62.0 62.0} 1 {63.0 64.0} 2 {60.0 61.0} 3 {62.0 62.0}}
+proc ib_length {k {layer ""}} {
+    set total 0.0
+    foreach line $::wires {
+        lassign $line name wire_layer x1 y1 x2 y2
+        if {![string match "ib${k}_*" $name] && $name ne "integrator${k}_ibias_drop"} continue
+        if {$layer ne "" && $wire_layer ne $layer} continue
+        set total [expr {$total + abs($x2 - $x1) + abs($y2 - $y1)}]
+    }
+    return $total
+}
+foreach k {0 3 1 2} {
     lassign [at bias csi_bias ib$k] px py
-    set column [expr {62.0 + 1.0 * $k}]
+    lassign [dict get $ib_columns $k] column return
     lassign $track($k,ibias) track_y track_end
     wire ib${k}_out metal3 $column $py [expr {$px + 0.2}] $py
     via via2 $column $py
-    wire ib${k}_column metal2 $column $py $column $track_y 0.28
-    via via2 $column $track_y
-    wire ib${k}_track metal3 $column $track_y $track_end $track_y
+    if {$column == $return} {
+        wire ib${k}_column metal2 $column $py $column $track_y 0.28
+    } else {
+        set straight [expr {abs($track_y - $py) + ($px + 0.2 - $column) + ($track_end - $return) + abs($return - $column)}]
+        set fold [expr {([ib_length 0] - [ib_length 0 metal4] - $straight) / 2.0}]
+        set turn_y [expr {$track_y < $py ? $py + $fold : $py - $fold}]
+        wire ib${k}_column metal2 $column $py $column $turn_y 0.28
+        wire ib${k}_turn metal2 $column $turn_y $return $turn_y 0.28
+        foreach x [list $column $return] {
+            rect metal2 [expr {$x - 0.14}] [expr {$turn_y - 0.14}] [expr {$x + 0.14}] [expr {$turn_y + 0.14}]
+        }
+        wire ib${k}_return metal2 $return $turn_y $return $track_y 0.28
+    }
+    via via2 $return $track_y
+    wire ib${k}_track metal3 $return $track_y $track_end $track_y
+}
+foreach k {0 1 2 3} {
+    puts [format "ib%d %.3f um (metal2 %.3f, metal3 %.3f, metal4 %.3f)" $k [ib_length $k] \
+        [ib_length $k metal2] [ib_length $k metal3] [ib_length $k metal4]]
 }
 lassign [at bias csi_bias iref] px py
 wire iref_in metal3 0.0 $py [expr {$px + 0.2}] $py
@@ -270,7 +364,7 @@ foreach net {clk rst_n comp_en} {
 wire vss_tab metal4 30.0 0.0 30.0 4.6 1.6
 via via4 30.0 4.6 1.6
 set edge(vss) [list 30.0 0.2 metal4]
-set edge(vdd) [list 1.0 [expr {$height / 2.0}] metal4]
+set edge(vdd) [list 0.2 [expr {$height / 2.0}] metal4]
 
 # ports in the schematic's order, then the phase nets that benches probe
 load bacsint
@@ -295,5 +389,6 @@ select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "bacsint %.2f x %.2f um" [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]]]
 gds write bacsint.gds
-lef write bacsint.lef -toplayer
+# masterslice layers stay out of the abstract, so that the vdd and vss pins hold metal only
+lef write bacsint.lef -toplayer -nomaster
 quit -noprompt

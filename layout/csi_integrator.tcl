@@ -57,17 +57,17 @@ set top [expr {$row + 23.5}]
 
 # resistor row, r5 centred among the r6 units, end dummies tied to vss
 set resistors {
-    XRD0 vss vss 34.45
-    XRT2 vin rt2 34.45
-    XRT0 rt1 rt0 7.71
+    XRD0 vss vss 43.81
+    XRT2 vin rt2 43.81
+    XRT0 rt1 rt0 10.23
     XR6A out r6a 20.47
     XR6B r6a r6b 20.47
     XR5 x r5 20.47
     XR6C r6b r6c 20.47
     XR6D r6c r6 20.47
-    XRT1 rt2 rt1 16.62
-    XRI rt0 ri 58.17
-    XRD1 vss vss 58.17
+    XRT1 rt2 rt1 21.42
+    XRI rt0 ri 50.85
+    XRD1 vss vss 50.85
 }
 set x [expr {$x + 2.0}]
 foreach {name lower upper length} $resistors {

@@ -95,10 +95,10 @@ set num_threads=1
     log = run(deck, "trim", str(tmp_path), [])
     gains, chosen = trim.parse(log, 1)
 
-    # gain 5.3 - 0.3 code: 4.4 at code 3, predicted code 4.19, then codes 4 and 5 are run
-    assert sorted(gains) == [3, 4, 5]
+    # gain 5.3 - 0.3 code: 4.4 at code 3, predicted code 3.89, then code 4 is run beside it
+    assert sorted(gains) == [3, 4]
     assert gains[3][0] == pytest.approx(4.4, abs=1e-3)
-    assert gains[5][0] == pytest.approx(3.8, abs=1e-3)
+    assert gains[4][0] == pytest.approx(4.1, abs=1e-3)
     assert chosen == 4
 
 

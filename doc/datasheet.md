@@ -241,6 +241,29 @@ The noise row is an estimate from .noise, because ngspice has no periodic noise 
 
 ## Layout
 
-One integrator is drawn by layout/csi_integrator.tcl with the kit's device generators in Magic. The row holds C as two MIM units, Ri's four segments and the five R5 and R6 units interdigitated between end dummies, the switches with SW1 and SW6 beside their half-size dummies, and the op-amp. The op-amp's input pair is drawn ABBA in two-finger units and its mirror ABBA, each between dummies, and its Miller capacitor is four MIM units. The cell measures 340.9 um by 78.4 um.
+The whole IP is one hard macro of 826.1 um by 585.2 um (0.483 mm2), drawn by layout/bacsint.tcl in Magic from four drawn leaves, and Magic writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef). The four integrators are stacked at a pitch of 122 um in one orientation, each with its non-overlap driver beside its switch row. The bias mirror sits in the driver column at the middle of the stack, and its four ib wires are of equal length (856.9 um each, ib1 and ib2 folded on metal2 beside the mirror). The routed sequencer sits at the foot of the stack, its phase outputs on its top edge in driver order. vin and vout run as straight metal4 buses past the four integrators. vref runs on a 3 um metal4 track of its own, which carries no switch current, with no other metal4 within 18 um. vdd and vss form a ring (metal4 at the sides, metal5 at top and bottom) with 14 um metal4 straps to every integrator, which keeps the static drop from the ring below 0.5 mV at 1.2 mA by the script's own estimate (0.56 mV at 105 C). The script joins pins by straight named wires and is no router.
+
+![bacsint macro layout](bacsint_layout.png)
+
+| pin | edge | layer | position (um) |
+|---|---|---|---|
+| vin | top | metal4 | x 549.0 |
+| vout | top | metal4 | x 650.5 |
+| vref | top | metal4 | x 678.9 |
+| iref | left | metal3 | y 318.3 |
+| clk, rst_n, comp_en | bottom | metal2 | x 59.0, 59.9, 60.8 |
+| trim0_0 to trim0_2 | left | metal3 | y 134.1, 134.9, 135.7 |
+| trim1_0 to trim1_2 | left | metal3 | y 256.1, 256.9, 257.7 |
+| trim2_0 to trim2_2 | left | metal3 | y 378.1, 378.9, 379.7 |
+| trim3_0 to trim3_2 | left | metal3 | y 500.1, 500.9, 501.7 |
+| vdd | left | metal4 (metal5 in the LEF) | y 295.0 |
+| vss | bottom | metal4 (metal5 in the LEF) | x 30.0 |
+
+| leaf | script | size (um) | drawing |
+|---|---|---|---|
+| csi_integrator | layout/csi_integrator.tcl, layout/csi_opamp.tcl | 340.9 x 78.4 | C as two MIM units, Ri's four segments and the five R5 and R6 units interdigitated between end dummies, the switches with SW1 and SW6 beside their half-size dummies; the op-amp's input pair ABBA in two-finger units and its mirror ABBA, each between dummies, and its Miller capacitor as four MIM units |
+| csi_bias | layout/csi_bias.tcl | 211.0 x 14.2 | one row ib0 ib1 ib2 ib3 iref iref ib3 ib2 ib1 ib0 of 4 um by 16 um units between end dummies |
+| csi_nonoverlap | layout/csi_nonoverlap.tcl | 409.8 x 22.0 | the four delay chains side by side in one orientation, the kit's nand2_1 and nor2_1, and the output drivers |
+| csi_sequencer | the stock OpenROAD flow (flow/config.mk) | | placed and routed at the slow and fast corners with a 5 % derate; its final netlist, taps, clock buffers and resized cells included, is the gate netlist that every bench simulates |
 
 ![csi_integrator layout](csi_integrator_layout.png)
