@@ -39,7 +39,7 @@ $(VENV)/ready.mk: requirements.txt
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build: build/csi_sequencer.spice build/layout/csi_sequencer.gds build/layout/csi_integrator.gds build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds
+build: build/csi_sequencer.spice build/layout/csi_sequencer.gds build/layout/csi_integrator.gds build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds build/layout/bacsint.gds
 
 layout: build/layout/csi_integrator.gds build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds
 
@@ -102,13 +102,12 @@ SIGNOFF_LOGS = build/signoff-logs
 SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
 SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
 
-# signoff's own -j for each configuration, in eighths of CORES: bacsint with its many corner runs
-# takes six, the macro's one long function run a lane of its own, and every other configuration
-# takes turns on the last core
-SIGNOFF_SHARE_bacsint = 6
-SIGNOFF_SHARE_bacsint_macro = 1
+# signoff's own -j for each configuration, in eighths of CORES: bacsint takes seven, because signoff
+# starts its three long function runs only after the 24 offset runs, and every other configuration
+# takes turns on the last core, the macro with its one long function run last
+SIGNOFF_SHARE_bacsint = 7
 SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
-SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE),$(SIGNOFF_NAMES))
+SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) bacsint_macro,$(SIGNOFF_NAMES)) $(filter bacsint_macro,$(SIGNOFF_NAMES))
 signoff_cores = $(shell echo $$(( ($(CORES) * $(or $(SIGNOFF_SHARE_$(1)),1) + 7) / 8 )))
 
 # each configuration of the lane waits for the one before it

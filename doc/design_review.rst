@@ -25,8 +25,8 @@ Each finding of the review of the architecture and of the review of the first ci
      - function_typical on the function bench, 1.74 mV with a measured gain of 4.003 at tt; Ri was sized again for the extracted integrator (19.86 kohm at code 3), see doc/failures.rst (f94713b, extracted). The model takes the 1/wu term from the op-amp's GBW measured with its Sample load, and model_agreement is 1.61, 0.54 and 2.36 mV at tt, ss_cold and ff_hot (CI run of commit 561d645, model against the extracted integrator).
    * - R4
      - serious
-     - equal trim steps, code 3 nominal; since Ri was sized again for the extracted integrator each step is 10.1 % of the 19.86 kohm nominal, and Ri spans 0.69 to 1.40 of nominal
-     - the trim-range bench (`make trim-range`) gives gains of 5.43 and 2.95 at codes 0 and 7 at tt, 4.37 and 2.35 at ss_cold, 6.86 and 3.80 at ff_hot, at 27 C and 1.8 V (f94713b, extracted). The offset bench's trim search picks codes 3, 1 and 6 at tt, ss_cold and ff_hot, each with a code to spare (f94713b, extracted). The crossings are in doc/crossings.rst.
+     - equal trim steps, code 3 nominal; each step is 13 % of the 19.86 kohm nominal since the step was widened for silicon (R15), so Ri spans 0.61 to 1.52 of nominal
+     - the trim-range bench (`make trim-range`) gives gains of 6.03 and 2.76 at codes 0 and 7 at tt, 4.86 and 2.20 at ss_cold, 7.18 and 3.56 at ff_hot, at 27 C and 1.8 V (scratch clone of a3648e7 with the resistor lengths of 0ed0ad1, extracted). The chosen codes are 3, 1 and 6, each with a code to spare.
    * - R5
      - serious
      - one trim code for all four integrators
@@ -69,8 +69,8 @@ Each finding of the review of the architecture and of the review of the first ci
      - the figures quoted for R4 and R7 above
    * - R15
      - minor
-     - the trim search picks the code on silicon; the datasheet and the porting record say what Magic's extraction counts under each MIM top plate and what it means for the code
-     - partly. The trim-range bench with that count taken off every MIM unit (`make trim-range-silicon`) gives gains of 5.66 and 3.07 at codes 0 and 7 at tt, 4.53 and 2.44 at ss_cold, 7.12 and 3.98 at ff_hot, 3.8 to 4.8 % above the extracted figures of R4. A code is left to spare at both ends at tt and ss_cold, but at ff_hot the search would choose code 7, the last (tree of commit 82bdd06, extracted; pending row trim_range_silicon).
+     - the trim search picks the code on silicon; the datasheet and the porting record say what Magic's extraction counts under each MIM top plate and what it means for the code; the trim step was widened from 10.1 % to 13 % of nominal, because with 10.1 % the search at ff_hot on silicon needed code 7, the last
+     - the trim-range bench with that count taken off every MIM unit (`make trim-range-silicon`) gives codes for a gain of 4 of 3.43, 1.59 and 6.05 at tt, ss_cold and ff_hot, against 2.99, 1.25 and 5.47 as extracted, and the chosen codes 3, 2 and 6 on silicon and 3, 1 and 6 as extracted all leave a code to spare at both ends (scratch clone of a3648e7 with the resistor lengths of 0ed0ad1, extracted; Trim in the datasheet)
    * - R16
      - minor
      - the Makefile builds build/venv from requirements.txt with pinned versions before any goal and puts its bin first on PATH for every recipe and signoff bench
@@ -78,7 +78,7 @@ Each finding of the review of the architecture and of the review of the first ci
    * - R17
      - plan error
      - the datasheet gives the gain and the top Read output at each corner and at -40, 27 and 105 C
-     - the inl bench at each corner with `--at temp=T` (commit 82bdd06, extracted): the top Read output lies from 1.216 V (ss, 1.62 V, 105 C) to 1.357 V (ff, 1.98 V, -40 C); top_read_output_hot stays pending
+     - the inl bench at each corner with `--at temp=-40,27,105` (commit 0ed0ad1, extracted leaves): the top Read output lies from 1.231 V (ff, 1.98 V, 105 C, low passives) to 1.350 V (ss, 1.62 V, -40 C, high passives); top_read_output_hot stays pending with that figure
    * - R18
      - minor
      - three recorded changes of the op-amp, none kept (doc/failures.rst)

@@ -41,7 +41,7 @@ Once the block benches took their phases from pulse sources, the inl bench at tt
 The extracted integrator lost 7.4 % of its gain
 -----------------------------------------------
 
-The first extraction of the drawn integrator gave a gain of 3.710 at code 3 at tt, against 4.005 on the schematic (trim step of the inl bench, 27 C and 1.8 V, in `signoff sim signoff/bacsint.toml inl --corner tt` on the tree of commit 0d19846 with the layout listed, extracted, and on 0d19846 itself, schematic). After the change the same bench on commit f94713b gives 4.005 (extracted). Magic extracts about 114 fF between the plates a and b, of which about 99 fF comes from the MIM units themselves, and X carries about 114 fF in place of the schematic's 10 fF. The fixed segment of Ri was shortened from 65.87 to 58.17 um, so Ri at code 3 is 19.86 kohm in place of 21.64 kohm, and the extracted integrator gives 4.005 at code 3 again. Each trim step is now 10.1 % of the nominal Ri.
+The first extraction of the drawn integrator gave a gain of 3.710 at code 3 at tt, against 4.005 on the schematic (trim step of the inl bench, 27 C and 1.8 V, in `signoff sim signoff/bacsint.toml inl --corner tt` on the tree of commit 0d19846 with the layout listed, extracted, and on 0d19846 itself, schematic). After the change the same bench on commit f94713b gives 4.005 (extracted). Magic extracts about 114 fF between the plates a and b, of which about 99 fF comes from the MIM units themselves, and X carries about 114 fF in place of the schematic's 10 fF. The fixed segment of Ri was shortened from 65.87 to 58.17 um, so Ri at code 3 is 19.86 kohm in place of 21.64 kohm, and the extracted integrator gives 4.005 at code 3 again. Each trim step was then 10.1 % of the nominal Ri. It was later widened to 13 %, with XRI at 50.85 um, so that a code is left to spare at both ends on silicon (see the next note).
 
 The op-amp's drawing changed the units of the script that placed it
 --------------------------------------------------------------------
@@ -124,3 +124,13 @@ The op-amp is budgeted for an A0 of 70 dB from out = 0.45 V to VDD - 0.25 V. Thr
      - at most 300 uA
 
 None of the three is kept. The third meets the gain at tt and ss_cold, but at ff_hot it lies 3 to 5 dB short at both ends and at ff, 105 C and 1.62 V 6 to 9 dB short, while its unity-gain frequency falls under the 25 MHz floor at tt and its phase margin at tt falls by 14 deg. It would also change the length of every device in the op-amp's drawing (the shared PMOS row of XM5, XM7 and XM8, the mirror and the second stage), and so force a new layout, a new extraction and a new sizing of Ri. The longer devices cost no current and lower the noise slightly. The noise at 1 MHz is above 10 nV/rtHz in every version including the one drawn, while the integrated noise row is met (296 uV at the tt process and 105 C, against 600 uV). The gain at ff_hot is lost at every output level (68.5 dB at best as drawn), so the budget needs more intrinsic gain in both stages than a longer channel gives at this current, and it stays in signoff/pending (opamp_gain_budget). The INL row, which the budget serves, is met at every corner.
+
+The trim range left no code to spare on silicon
+------------------------------------------------
+
+With steps of 10.1 %, the trim-range bench with Magic's metal4-over-metal3 count taken off every MIM unit put the code for a gain of 4 at 6.94 at ff_hot, so the search on silicon would pick code 7, the last, while ss_cold as extracted needed 0.75 (`signoff sim crossings/silicon_mim.toml trim_range` and `signoff sim signoff/bacsint.toml trim_range` at each corner, tree of commit 82bdd06, extracted). The span of 6.2 codes did not fit the five codes from 1 to 6. The binary segments became 10.23, 21.42 and 43.81 um and the fixed segment 50.85 um, the same total at code 3, so each step is 13 % of the nominal Ri. The codes for a gain of 4 are now 1.25 to 6.05 over the corners, extracted and on silicon, and the gain at code 3 at tt stays 4.004 (inl bench, extracted). The trim then leaves the gain within about 6.5 % of 4 at 27 C in place of 5 %, which the offset spread absorbs.
+
+The function bench ran past its time-out on the extracted leaves
+------------------------------------------------------------------
+
+With every leaf extracted and the sequencer taken from the stock flow's routed netlist, the function bench at tt did not finish within signoff's 30 minutes, against 11 min 8 s with the schematic leaves and the project's own synthesis (`signoff sim signoff/bacsint.toml function --corner tt` on scratch copies of commit a3648e7 with five other simulations running). The routed netlist held 17 port buffers (clkdlybuf4s25_1) after the phase flip-flops, and the extracted sequencer carries 4777 parasitic capacitors. In 0.8 us of the same deck, run alone in ngspice beside four other simulations, the extracted sequencer took 5 min 2 s, 3 min 51 s with its capacitors removed, 5 min 2 s with its coupling capacitors lumped to ground, and 3 min 25 s with KLU in place of the default sparse solver. The function deck now selects KLU, the flow no longer buffers the ports (DONT_BUFFER_PORTS), so every phase leaves the block straight from its flip-flop as the architecture asks, and the function bench's time-out is 60 minutes.

@@ -18,30 +18,30 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below comes from the whole CI run of commit 561d645 in a fresh clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on signoff/bacsint.toml and signoff/csi_integrator.toml). That run took 19 min 42 s on eight cores and ended SIGNOFF PASS for both configurations. Every bench simulates the extracted integrator (Magic, capacitance only) with the bias mirror, the drivers and the sequencer as schematics; signoff's table calls such a row met on the schematic because not every block is drawn. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
+Every figure below comes from a fresh-clone run of commit 0ed0ad1 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/). Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers and the routed sequencer, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro, and signoff/bacsint.toml ended SIGNOFF PASS in 1735 s. The macro's own configuration judges the whole extracted IP. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | trim code (offset, inl, function) | | 3 | 1 | 6 |
-| function_typical, Read output against VREF + 4 (VREF - Vin) | 10 mV | 1.74 mV | | |
-| function_corners, Read output against its least-squares line | 8 mV | 0.17 mV | 1.97 mV | 0.24 mV |
-| measured gain and top Read output (function bench) | | 4.003, 1.299 V | 4.016, 1.301 V | 3.846, 1.267 V |
-| supply_current | 2 mA | 1.124 mA | | |
-| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.18 mV | 2.01 mV | 0.21 mV |
-| offset_spread after trim, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.13 to 0.50 mV | 0.05 to 0.42 mV | 0.37 to 0.62 mV |
-| the same seeds without compensation | | 5.9 to 16.3 mV | 6.0 to 16.4 mV | 5.5 to 15.7 mV |
-| gain spread among the four integrators at 27 C | | 0.24 to 0.89 % | 0.18 to 0.79 % | 0.22 to 0.78 % |
+| function_typical, Read output against VREF + 4 (VREF - Vin) | 10 mV | 3.16 mV | | |
+| function_typical of the whole extracted macro (bacsint_macro) | 10 mV | 2.43 mV | | |
+| function_corners, Read output against its least-squares line | 8 mV | 0.70 mV | 2.57 mV | 0.30 mV |
+| measured gain and top Read output (function bench) | | 3.993, 1.298 V | 4.233, 1.347 V | 3.653, 1.229 V |
+| supply_current | 2 mA | 1.186 mA (macro 1.188 mA) | | |
+| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.24 mV | 2.03 mV | 0.32 mV |
+| offset_spread after trim, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.20 to 0.56 mV | 0.16 to 0.85 mV | 0.29 to 1.01 mV |
+| the same seeds without compensation | | 4.4 to 16.9 mV | 4.6 to 17.8 mV | 4.2 to 15.7 mV |
 | noise at 105 C, .noise estimate | 600 uV (400 uV stretch) | 296 uV | 271 uV | 324 uV |
 | phase_margin, worst of Precharge, Sample and Read | 50 deg | 74.3 deg | 80.7 deg | 66.7 deg |
-| phase_margin of the integrator alone, bias from the bench (csi_integrator) | 50 deg | 74.4 deg | 80.9 deg | 66.7 deg |
-| nonoverlap, SW5/SW7/SW8 open to SW2/SW3 closed | 2 to 12 ns | 4.72 ns | 6.93 to 6.96 ns | 3.88 ns |
-| settling from SW2/SW3 closed to SW1 closed | | 50.1 ns | 49.5 ns | 50.3 ns |
-| model_agreement, model against a staircase of one trimmed integrator | 3 mV | 1.61 mV | 0.54 mV | 2.36 mV |
-| model gain against transistor gain (model bench) | | 4.010, 4.005 | 3.995, 4.020 | 3.856, 3.847 |
+| phase_margin, op-amp biased from the extracted mirror (csi_bias) | 50 deg | 74.3 deg | 80.7 deg | 66.7 deg |
+| phase_margin of the integrator alone, bias from the bench (csi_integrator) | 50 deg | 74.4 deg | 81.0 deg | 66.7 deg |
+| nonoverlap in the whole IP's wiring | 2 to 12 ns | 5.22 ns | 8.16 ns | 4.06 ns |
+| nonoverlap of the drawn driver alone (csi_nonoverlap) | 2 to 12 ns | 5.16 ns | 8.27 ns | 4.02 ns |
+| model_agreement, model against a staircase of one trimmed integrator | 3 mV | 2.51 mV | 2.38 mV | 2.49 mV |
 
-The drawn integrator passes DRC in KLayout's and Magic's decks and matches its schematic in LVS. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a short device in the driver's delay line fails nonoverlap at ff_hot (and lengthens T, the model's SW1 on-time), a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 17.47 ns, its worst hold slack 0.269 ns, and routing and antenna checks find no violation.
+The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS (2140 devices and 21 ports for the macro), and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.02 ns, its worst hold slack 0.273 ns, and routing and antenna checks find no violation.
 
-At ff_hot the gain trimmed at 27 C falls to 3.85, so the top Read output is 1.267 V, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst, the model's long records (a 256-level transfer and the offset spread over 1000 draws) in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
+At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.229 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The two-range version (signoff/bacsint_2r.toml) is not built, and its rows stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
 
 ## Ports
 
@@ -54,16 +54,25 @@ At ff_hot the gain trimmed at 27 C falls to 3.85, so the top Read output is 1.26
 | clk | input | 40 MHz clock; each phase slot is eight cycles |
 | rst_n | input | asynchronous reset, active low; every integrator discharges while it is low |
 | comp_en | input | offset compensation enable, sampled at each ring step |
-| trimK_0 to trimK_2 | input | static trim code of integrator K (code 3 is nominal, each step 10.1 % of the nominal Ri) |
+| trimK_0 to trimK_2 | input | static trim code of integrator K (code 3 is nominal, each step 13 % of the nominal Ri) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Trim
 
-The three trim pins of an integrator add segments of Ri in binary steps of about 10 % of its nominal 19.86 kohm, and code 3 gives a gain of 4 at tt. Ri rises with the code, so the gain falls with it. A part is trimmed once, at 27 C and 1.8 V. The gain of each integrator is measured from two input levels (20 and 180 mV below VREF), and all four integrators get the one code whose mean gain lies nearest 4, because separate codes could split neighbouring gains by a whole step. The code is then held over supply and temperature. The benches run this search in ngspice (benches/trim.py): offset on each mismatch draw, inl and function on the part without mismatch, and function keeps code 3 at tt.
+The three trim pins of an integrator add segments of Ri in binary steps of 13 % of its nominal 19.86 kohm, and code 3 gives a gain of 4 at tt. Ri rises with the code, so the gain falls with it. A part is trimmed once, at 27 C and 1.8 V. The gain of each integrator is measured from two input levels (20 and 180 mV below VREF), and all four integrators get the one code whose mean gain lies nearest 4, because separate codes could split neighbouring gains by a whole step. The code is then held over supply and temperature. The benches run this search in ngspice (benches/trim.py): offset on each mismatch draw, inl and function on the part without mismatch, and function keeps code 3 at tt.
 
 ## Layout
 
-One integrator is drawn by layout/csi_integrator.tcl, which places the op-amp drawn by layout/csi_opamp.tcl, with the kit's device generators in Magic (`make layout` writes build/layout/csi_integrator.gds). The row holds C as two MIM units, Ri's four segments and the five R5/R6 units interdigitated between end dummies, the switches with SW1 and SW6 beside their half-size dummies, and the op-amp. The op-amp's input pair is drawn ABBA in two-finger units and its mirror ABBA, each between dummies, and its Miller capacitor is four MIM units. The cell measures 340.9 um by 78.4 um.
+The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.tcl in Magic, which also writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef, never committed). The four integrators are stacked in one orientation, each with its non-overlap driver beside its switch row, the bias mirror sits at the middle of the stack with four ib wires of equal length, and the sequencer's routed block sits at the foot. vin and vout are straight metal4 buses, vref runs on a 3 um metal4 track of its own that carries no switch current, and vdd and vss form a ring with 14 um straps. Every port is a pin on the cell's edge; the pin table is in the datasheet.
+
+![bacsint macro layout](doc/bacsint_layout.png)
+
+| leaf | drawn by | size (um) |
+|---|---|---|
+| csi_integrator | layout/csi_integrator.tcl with layout/csi_opamp.tcl: C as two MIM units, Ri's four segments and the five R5 and R6 units interdigitated between end dummies, the switches with SW1 and SW6 beside their half-size dummies, the op-amp's input pair and mirror ABBA between dummies | 340.9 x 73.7 |
+| csi_bias | layout/csi_bias.tcl: one common-centroid row ib0 ib1 ib2 ib3 iref iref ib3 ib2 ib1 ib0 between end dummies | 211.0 x 14.2 |
+| csi_nonoverlap | layout/csi_nonoverlap.tcl: four delay chains side by side, the kit's nand2_1 and nor2_1, the output drivers | 409.8 x 22.0 |
+| csi_sequencer | the stock OpenROAD flow (flow/config.mk); its final routed netlist, converted with the kit's port lists, is the gate netlist that every bench simulates | |
 
 ![csi_integrator layout](doc/csi_integrator_layout.png)
 
@@ -88,13 +97,14 @@ One integrator is drawn by layout/csi_integrator.tcl, which places the op-amp dr
 |---|---|
 | `make` | builds the sequencer netlist and the layout, runs the whole IP at tt on the default 16-level staircase, and prints each Read output against VREF + 4 (VREF - Vin) |
 | `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ side by side, each with its log in build/signoff-logs/, and prints the end of each log |
-| `make layout` | draws the integrator |
+| `make layout`, `make macro` | draws the leaves, and the whole macro with its LEF |
+| `make wire-loads` | writes benches/bacsint_wires.spice, the top level's wire loads that signoff/bacsint.toml's benches add to the schematic top, from the extracted macro less its extracted leaves |
 | `make -j6 -k crossings` | runs each block's bench once at the three crossings of the specification's ranges, into build/crossings/ |
 | `make opamp-gain`, `make trim-range` | the op-amp's open-loop gain over the output range, and the gain at codes 0 and 7, at every corner |
 | `make trim-range-silicon` | the gain at codes 0 and 7 at every corner with Magic's metal4-over-metal3 count taken off every MIM unit, as on silicon |
 | `make model-transfer model-spread model-offset-plot` | the model's 256-level transfer, its offset spread over 1000 draws, and its residual offset against an injected op-amp offset, into doc/ |
 | `make plots RUN="..."` | the datasheet's plots from build/signoff/bacsint, named with the run |
 
-The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/csi_integrator.gds doc/csi_integrator_layout.png`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
+The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/bacsint.gds doc/bacsint_layout.png 900 660`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
-The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc): 4 for signoff/bacsint.toml, 3 for signoff/bacsint_2r.toml, and the last eighth to the other configurations one after another, the macro last. On eight cores no more processes run than there are cores, and on fewer every share is still at least one core.
+The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc): 7 for signoff/bacsint.toml, because signoff starts its three long function runs only after the 24 offset runs, and the last eighth to the other configurations one after another, signoff/bacsint_macro.toml with its one long function run last. On eight cores no more processes run than there are cores, and on fewer every share is still at least one core.

@@ -83,19 +83,19 @@ While rst_n is low every integrator discharges. After reset an integrator is arm
 
 ## Trim
 
-Ri is a fixed res_high_po segment and three binary segments, each shorted by an NMOS while its trim bit is low. The trim pins take static 1.8 V logic levels. One code step is about 10 % of the nominal Ri of 19.86 kohm at code 3, Ri rises with the code and the gain falls with it. Code 3 gives a gain of 4 at tt.
+Ri is a fixed res_high_po segment and three binary segments, each shorted by an NMOS while its trim bit is low. The trim pins take static 1.8 V logic levels. One code step is 13 % of the nominal Ri of 19.86 kohm at code 3, so Ri spans 0.61 to 1.52 of nominal. Ri rises with the code and the gain falls with it. Code 3 gives a gain of 4 at tt.
 
-A part is trimmed once, at 27 C and 1.8 V, and the code is then held over supply and temperature. The gain of each integrator is measured from two input levels, 20 and 180 mV below VREF, and all four integrators get the one code whose mean gain lies nearest 4. Separate codes are not used, because they could split the gains of neighbouring integrators by a whole step (74 mV at full scale). The benches run the same search in ngspice (benches/trim.py). The offset bench runs it on each mismatch draw, the inl and function benches on the part without mismatch, and the function bench keeps code 3 at tt.
+A part is trimmed once, at 27 C and 1.8 V, and the code is then held over supply and temperature. The gain of each integrator is measured from two input levels, 20 and 180 mV below VREF, and all four integrators get the one code whose mean gain lies nearest 4. Separate codes are not used, because they could split the gains of neighbouring integrators by a whole step (about 95 mV at full scale). The benches run the same search in ngspice (benches/trim.py). The offset bench runs it on each mismatch draw, the inl and function benches on the part without mismatch, and the function bench keeps code 3 at tt. After the search the gain lies within about half a step (6.5 %) of 4 at 27 C.
 
-Magic's sky130A tech orders the MIM plane after metal4, so its extraction counts metal4 over metal3 under the top plate of every MIM unit (84 aF/um2, 43.9 fF on a 22.21 um unit extracted alone). In silicon the top plate shields that area. The extracted C is therefore about 4.4 % above the silicon's, and so is the op-amp's Miller capacitor, and a part on silicon reads about 4 % more gain at the same code than the benches. Ri was sized to the extracted gain, so the code that the benches show is not the code of a real part. The trim search measures every part and picks its code on silicon. The trim-range bench gives the gain at both ends of the range, at 27 C and 1.8 V on each corner's process and passives, on the extracted integrator as it is and with that count taken off every MIM unit (87.8 fF across C and 184.6 fF across the Miller capacitor, `make trim-range-silicon`, configuration crossings/silicon_mim.toml). The code for a gain of 4 is interpolated between both ends, with 1/G linear in the code.
+Magic's sky130A tech orders the MIM plane after metal4, so its extraction counts metal4 over metal3 under the top plate of every MIM unit (84 aF/um2, 43.9 fF on a 22.21 um unit extracted alone). In silicon the top plate shields that area. The extracted C is therefore about 4.4 % above the silicon's, and so is the op-amp's Miller capacitor, and a part on silicon reads about 4 % more gain at the same code than the benches. Ri was sized to the extracted gain, so the code that the benches show is not the code of a real part. The trim search measures every part and picks its code on silicon. The step was widened from 10.1 % to 13 % so that the range keeps a code to spare at both ends on silicon as well. The trim-range bench gives the gain at both ends of the range, at 27 C and 1.8 V on each corner's process and passives, on the extracted integrator as it is and with that count taken off every MIM unit (272 fF across C and the Miller capacitor together, `make trim-range-silicon`, configuration crossings/silicon_mim.toml). The code for a gain of 4 is interpolated between both ends, with 1/G linear in the code.
 
-| corner | extracted, gain at codes 0 and 7 | code for a gain of 4 | as on silicon, gain at codes 0 and 7 | code for a gain of 4 |
-|---|---|---|---|---|
-| tt | 5.430, 2.948 | 2.97 | 5.659, 3.072 | 3.45 |
-| ss_cold | 4.367, 2.355 | 0.75 | 4.532, 2.444 | 1.09 |
-| ff_hot | 6.861, 3.803 | 6.23 | 7.121, 3.984 | 6.94 |
+| corner | extracted, gain at codes 0 and 7 | code for a gain of 4 | chosen code and its gain | as on silicon, gain at codes 0 and 7 | code for a gain of 4 | chosen code and its gain |
+|---|---|---|---|---|---|---|
+| tt | 6.034, 2.756 | 2.99 | 3, 4.004 | 6.353, 2.886 | 3.43 | 3, 4.210 |
+| ss_cold | 4.861, 2.200 | 1.25 | 1, 4.150 | 5.113, 2.299 | 1.59 | 2, 3.792 |
+| ff_hot | 7.181, 3.559 | 5.47 | 6, 3.850 | 7.127, 3.741 | 6.05 | 6, 4.048 |
 
-These figures come from `signoff sim signoff/bacsint.toml trim_range` and `signoff sim crossings/silicon_mim.toml trim_range` at each corner, on the tree of commit 82bdd06 with that configuration and its bench added. On silicon the gain is 3.8 to 4.8 % higher at the same code. The range still reaches a gain of 4 at every corner, and at tt and ss_cold a code is left to spare at both ends. At ff_hot the search would choose code 7, the last code, whose gain of 3.984 lies 0.4 % under 4, so no code is left to spare at the top of the range there (signoff/pending, trim_range_silicon).
+These figures come from `signoff sim signoff/bacsint.toml trim_range` and `signoff sim crossings/silicon_mim.toml trim_range` at each corner on the extracted integrator with the 13 % step (scratch clone of commit a3648e7 with the new resistor lengths, which commit 0ed0ad1 carries); the gains at the chosen codes come from a copy of the bench that ran those codes as well. Every chosen code lies between 1 and 6, so a code is left to spare at both ends as extracted and on silicon, and the largest gain error at the chosen code is 5.2 %.
 
 ## Specifications
 
@@ -107,75 +107,76 @@ The IP is judged at three corners of process, supply, temperature and passives.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 105 C | low |
 
-Every figure in this section comes from the CI run of commit 561d645, which builds everything from source in a clone of that commit, runs the tests and then `signoff run` on each configuration in signoff/. The whole run took 1182 s on eight cores. Every bench of that run simulates the extracted csi_integrator. The bias mirror and the non-overlap drivers are schematics with junction areas and estimated wire loads, and the function bench also clocks the transistor netlist of the synthesised sequencer. signoff's own tables (spec/table.md and spec/values.csv) label these figures schematic, and its log notes that csi_bias, csi_nonoverlap and csi_sequencer are simulated from their SPICE netlists with no layout extracted. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
+Every figure in this section comes from a fresh-clone run of commit 0ed0ad1 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/). Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, and the sequencer's routed block from the stock flow, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. signoff/bacsint.toml ended SIGNOFF PASS, with 14 of 14 rows and 3 of 3 planted faults, in 1735 s. That commit's build did not draw the macro, so its configuration was run in the same clone after `make macro` (1069 s), where every check and function_typical passed and only a stale pending row was refused; the build draws the macro since. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 1.74 mV | tt only | tt only | extracted integrators |
-| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.17 mV | 1.97 mV | 0.24 mV | extracted integrators |
-| supply_current of the whole IP | at most 2 mA | 1.124 mA | tt only | tt only | extracted integrators |
-| inl, one integrator, 16 levels, 150 ns into Read | at most 4 mV | 0.18 mV | 2.01 mV | 0.21 mV | extracted integrator |
-| offset_spread, eight seeds, least to worst | at most 8 mV (stretch 4 mV) | 0.13 to 0.50 mV | 0.05 to 0.42 mV | 0.37 to 0.62 mV | extracted integrators |
-| noise at 105 C, Precharge-stored plus Sample-window, .noise estimate | at most 600 uV (stretch 400 uV) | 296 uV | 271 uV | 324 uV | extracted integrator |
-| phase_margin, worst of Precharge, Sample and Read | at least 50 deg | 74.3 deg | 80.7 deg | 66.7 deg | extracted integrator |
-| nonoverlap, SW5, SW7 and SW8 open to SW2 and SW3 closed | 2 to 12 ns | 4.72 ns | 6.93 to 6.96 ns | 3.88 ns | extracted integrator as load |
-| model_agreement, model against transistors on the Read output | within 3 mV | 1.61 mV | 0.54 mV | 2.36 mV | model against extracted integrator |
+| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 3.16 mV | tt only | tt only | extracted leaves |
+| function_typical of the whole extracted macro (signoff/bacsint_macro.toml) | at most 10 mV | 2.43 mV | tt only | tt only | extracted macro |
+| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.70 mV | 2.57 mV | 0.30 mV | extracted leaves |
+| supply_current of the whole IP | at most 2 mA | 1.186 mA (1.188 mA for the extracted macro) | tt only | tt only | extracted leaves |
+| inl, one integrator, 16 levels, 150 ns into Read | at most 4 mV | 0.24 mV | 2.03 mV | 0.32 mV | extracted leaves |
+| offset_spread, eight seeds, least to worst | at most 8 mV (stretch 4 mV) | 0.20 to 0.56 mV | 0.16 to 0.85 mV | 0.29 to 1.01 mV | extracted leaves |
+| noise at 105 C, Precharge-stored plus Sample-window, .noise estimate | at most 600 uV (stretch 400 uV) | 296 uV | 271 uV | 324 uV | extracted integrator and mirror |
+| phase_margin, worst of Precharge, Sample and Read | at least 50 deg | 74.3 deg | 80.7 deg | 66.7 deg | extracted integrator and mirror |
+| nonoverlap, SW5, SW7 and SW8 open to SW2 and SW3 closed | 2 to 12 ns | 5.22 ns | 8.16 ns | 4.06 ns | extracted driver and integrator, macro wire loads |
+| model_agreement, model against transistors on the Read output | within 3 mV | 2.51 mV | 2.38 mV | 2.49 mV | model against extracted leaves |
 
-function_typical is judged at tt alone, because the nominal code sets the nominal gain at tt only, and the specification states the supply current at 1.8 V and 27 C. Every row is met at every corner, and both stretch rows are met as well, so the run ends SIGNOFF PASS.
+function_typical is judged at tt alone, because the nominal code sets the nominal gain at tt only, and the specification states the supply current at 1.8 V and 27 C. Every row is met at every corner, and both stretch rows are met as well.
 
 The benches print further figures that no row judges. They come from the same run and the same netlists.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | trim code of the 27 C search | offset, inl, function | 3 | 1 | 6 |
-| mean gain at that code, 27 C and 1.8 V, eight seeds | offset | 4.000 to 4.011 | 3.896 to 3.911 | 4.055 to 4.068 |
-| gain spread among the four integrators, eight seeds | offset | 0.24 to 0.89 % | 0.18 to 0.79 % | 0.22 to 0.78 % |
-| offset spread without compensation, same seeds | offset | 5.9 to 16.3 mV | 6.0 to 16.4 mV | 5.5 to 15.7 mV |
-| gain of one integrator at the corner | inl | 4.006 | 4.021 | 3.849 |
-| top Read output of one integrator | inl | 1.300 V | 1.302 V | 1.268 V |
-| gain and top Read output of the whole IP | function | 4.003, 1.299 V | 4.016, 1.301 V | 3.846, 1.267 V |
-| supply current of the whole IP | function | 1.124 mA | 1.091 mA | 1.169 mA |
-| noise stored in Precharge, and of the Sample window | noise | 245 and 166 uV | 234 and 138 uV | 254 and 201 uV |
-| unity-gain frequency of the loop in Read | stability | 23.5 to 24.3 MHz | 24.8 to 27.7 MHz | 21.5 to 21.9 MHz |
-| settling from SW2 and SW3 closed to SW1 closed | nonoverlap | 50.1 ns | 49.5 ns | 50.3 ns |
+| gain spread among the four integrators at 27 C, eight seeds | offset | 0.37 to 0.80 % | 0.38 to 0.94 % | 0.30 to 0.87 % |
+| offset spread without compensation, same seeds | offset | 4.4 to 16.9 mV | 4.6 to 17.8 mV | 4.2 to 15.7 mV |
+| mean gain at the chosen code, 27 C and 1.8 V | function | 4.003 (code 3) | 4.149 | 3.856 |
+| gain of one integrator at the corner | inl | 4.004 | 4.259 | 3.662 |
+| top Read output of one integrator | inl | 1.299 V | 1.350 V | 1.231 V |
+| gain and top Read output of the whole IP | function | 3.993, 1.298 V | 4.233, 1.347 V | 3.653, 1.229 V |
+| supply current of the whole IP | function | 1.186 mA | 1.145 mA | 1.231 mA |
+| unity-gain frequency of the op-amp with its Sample load | model | 33.9 MHz | 35.3 MHz | 32.4 MHz |
+| settling from SW2 and SW3 closed to SW1 closed | nonoverlap | 49.5 ns | 48.6 ns | 49.8 ns |
 
-The gain and the top Read output of one integrator at each corner's process, supply and passives, at -40, 27 and 105 C, are given below. Each comes from `signoff sim signoff/bacsint.toml inl --corner C --at temp=T` on commit 82bdd06, on the extracted integrator, with the code of the corner's own 27 C trim step at 1.8 V held at the corner's supply and at T. The top Read output is that of the highest of the 16 levels, 200 mV below VREF.
+The gain and the top Read output of one integrator at each corner's process, supply and passives, at -40, 27 and 105 C, are given below. Each comes from `signoff sim signoff/bacsint.toml inl --corner C --at temp=-40,27,105` on commit 0ed0ad1, on the extracted leaves, with the code of the corner's own 27 C trim step at 1.8 V held at the corner's supply and at each temperature. The top Read output is that of the highest of the 16 levels, 200 mV below VREF.
 
 | corner | code | -40 C | 27 C | 105 C |
 |---|---|---|---|---|
-| tt, 1.8 V, typical passives | 3 | 4.204, 1.339 V | 4.006, 1.300 V | 3.764, 1.251 V |
-| ss, 1.62 V, high passives | 1 | 4.021, 1.302 V | 3.821, 1.263 V | 3.584, 1.216 V |
-| ff, 1.98 V, low passives | 6 | 4.296, 1.357 V | 4.098, 1.317 V | 3.849, 1.268 V |
+| tt, 1.8 V, typical passives | 3 | 4.198, 1.338 V | 4.004, 1.299 V | 3.766, 1.252 V |
+| ss, 1.62 V, high passives | 1 | 4.259, 1.350 V | 4.049, 1.309 V | 3.801, 1.259 V |
+| ff, 1.98 V, low passives | 6 | 4.074, 1.313 V | 3.893, 1.277 V | 3.662, 1.231 V |
 
-At every corner the gain falls by about 6 % from 27 to 105 C and rises by about 5 % from 27 to -40 C, mostly from the temperature coefficient of res_high_po. At ss the supply of 1.62 V lowers the gain by a further 2 % against the trim at 1.8 V. A top Read output of 1.28 V is therefore not reached at 105 C at any corner, nor at 27 C at ss and 1.62 V (signoff/pending, top_read_output_hot).
+At every corner the gain falls by about 6 % from 27 to 105 C and rises by about 5 % from 27 to -40 C, mostly from the temperature coefficient of res_high_po. With three trim pins, a trim held from 27 C and the kit's resistors as modelled, a top Read output of 1.28 V at 105 C is out of reach at any corner, and at ff with low passives the chosen code leaves the gain 2.7 % under 4 already at 27 C (signoff/pending, top_read_output_hot).
 
-The sequencer's rows run once, without transistor corners. The logic bench runs the RTL and the gate netlist read back from the sequencer's transistor netlist in Icarus, and the stock OpenROAD flow times its own slow and fast Liberty corners with a 5 % derate.
+The sequencer's rows run once, without transistor corners. The logic bench runs the RTL, and the gate netlist read back from the stock flow's final routed netlist that every bench simulates, in Icarus, and the stock OpenROAD flow times its own slow and fast Liberty corners with a 5 % derate.
 
 | row | limit | figure | source |
 |---|---|---|---|
 | logic_bench, failed checks against the reference model | 0 | 0 | Icarus, RTL and gate netlist |
 | logic_reset, outputs still unknown after reset | 0 | 0 | Icarus, RTL and gate netlist |
-| flow_setup_slack, worst at slow and fast | at least 0 ns | 17.47 ns | OpenROAD, routed |
-| flow_hold_slack, worst at slow and fast | at least 0 ns | 0.269 ns | OpenROAD, routed |
+| flow_setup_slack, worst at slow and fast | at least 0 ns | 18.02 ns | OpenROAD, routed |
+| flow_hold_slack, worst at slow and fast | at least 0 ns | 0.273 ns | OpenROAD, routed |
 | flow_violations, routing and antenna | 0 | 0 | OpenROAD, routed |
 
-The drawn integrator is also judged alone in its own configuration of kind analog (signoff/csi_integrator.toml), in the same CI run, which ends SIGNOFF PASS for it.
+Each drawn leaf and the macro are also judged in a configuration of kind analog of their own, in the same run. Each ends SIGNOFF PASS (the macro as described above).
 
-| check | result |
-|---|---|
-| DRC | no error (antenna and density rules are not run) |
-| LVS | match |
-| phase_margin of the extracted integrator with a bench bias current, worst of seven cases | 74.4 deg at tt, 80.9 deg at ss_cold, 66.7 deg at ff_hot (at least 50 deg) |
-| planted layout fault, SW6's NMOS gate on the drive of its PMOS | caught by LVS |
+| configuration | checks | result |
+|---|---|---|
+| signoff/csi_integrator.toml | DRC, LVS, pex, phase_margin of the integrator alone with a bench bias current, planted layout fault | no DRC error, LVS match, 74.4, 81.0 and 66.7 deg at tt, ss_cold and ff_hot (at least 50), the fault (SW6's NMOS gate on the drive of its PMOS) caught by LVS |
+| signoff/csi_bias.toml | DRC, LVS, pex, phase_margin with the integrator biased from the extracted mirror | no DRC error, LVS match, 74.3, 80.7 and 66.7 deg |
+| signoff/csi_nonoverlap.toml | DRC, LVS, pex, nonoverlap of the driver alone with its integrator's switch gates as load | no DRC error, LVS match, 5.16, 8.27 and 4.02 ns (2 to 12 ns) |
+| signoff/bacsint_macro.toml | DRC, LVS, pex and LEF of the whole macro, function_typical on the whole extracted macro at tt | no DRC error, 2140 devices and 21 ports match, LEF true of the layout, 2.43 mV (at most 10 mV) |
 
-The planted faults of signoff/bacsint.toml are caught in the same run, each rerunning its own row at every corner in a patched copy.
+Antenna and density rules are not run by any of these checks.
+
+The planted faults of signoff/bacsint.toml are caught in the same run, each rerunning its own row at every corner in a patched copy whose leaves are drawn again.
 
 | planted fault | row that fails |
 |---|---|
-| XN2 of the driver's delay line drawn at l = 0.39 um in place of 3.9 um, which shortens the gap and lengthens T, the SW1 on-time that the model takes | nonoverlap, 1.33 ns at ff_hot |
-| XM1 of the bias mirror drawn at w = 80 um in place of 8 um, so ib1 mirrors ten times the reference | inl at tt and ff_hot |
-| the sequencer's Precharge end test written <= in place of <, so ph_p stays high through count 6 | logic_bench |
-| area | 26 727 um2 |
+| XN2 of every delay chain of the driver drawn and listed at l = 10.8 um in place of 2.7 um, so SW2 and SW3 close long after SW5, SW7 and SW8 open | nonoverlap, 12.0 to 20.6 ns over the corners |
+| both units of XM1 of the bias mirror drawn and listed at w = 40 um in place of 4 um, so ib1 mirrors ten times the reference | inl, 7.3 to 46.6 mV over the corners |
+| the sequencer's Precharge end test written <= in place of <, so ph_p stays high through count 6 | logic_bench, 126 failed checks |
 
 ## Crossings
 
@@ -183,7 +184,7 @@ The CI corners pair slow transistors with high passives and a low supply with co
 
 ## Plots
 
-The plots are drawn by scripts/plots.py from the run folder of the CI run of commit 561d645 (`make plots RUN="CI run of commit 561d645"` after `make check`). Each names that run in its title, and every curve comes from the extracted integrator.
+The plots are drawn by scripts/plots.py from the run folder of the fresh-clone run of commit 0ed0ad1 (`make plots RUN="fresh-clone run of commit 0ed0ad1"` after `make check`). Each names that run in its title, and every curve comes from the extracted leaves.
 
 ![Transfer and INL](transfer_inl.png)
 
@@ -232,12 +233,29 @@ The items below stand in signoff/pending as the project's own rows. No specifica
 
 | item | state |
 |---|---|
-| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by 5 to 8 % at 105 C, so the top Read output is 1.267 V at ff_hot, 1.233 V at the ff, 105 C, 1.62 V crossing and 1.216 V at ss, 1.62 V, 105 C with high passives, short of the 1.28 V that the output range needs (see the table of gain against temperature above). |
+| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.231 V at ff, 1.98 V, 105 C with low passives, 1.252 V at tt and 105 C and 1.259 V at ss, 1.62 V, 105 C, short of the 1.28 V that the output range needs (see the table of gain against temperature above). |
 | op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. The op-amp bench gives 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). The INL row is met at every corner and crossing regardless. |
-| trim range on silicon | not met. With Magic's metal4-over-metal3 count taken off every MIM unit, the trim search at ff_hot's process and passives would choose code 7, the last code, so no code is left to spare at the top of the range (see Trim). |
-| layout of the whole IP | not drawn. Only the integrator and its op-amp are drawn and extracted, and the sequencer is placed and routed alone by the OpenROAD flow. The bias mirror and the non-overlap drivers are not drawn and are simulated as schematics with estimated wire loads. |
 
-The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range coarse and fine version with its range comparator is later work.
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range coarse and fine version with its range comparator is later work; its configuration (signoff/bacsint_2r.toml) stands with every row pending.
+
+## Budgets against the design
+
+The plan budgeted each block before it was built. Where the design has moved, the figure it now has is given with the run that gives it.
+
+| quantity | budget | now | run |
+|---|---|---|---|
+| Ri + RSW1 + Rs at the chosen code | 19.86 kohm of res_high_po at code 3 | 20.39 kohm at tt (code 3), 17.00 kohm at ss_cold (code 1), 25.29 kohm at ff_hot (code 6) | model bench, fresh-clone run of commit 0ed0ad1, extracted leaves |
+| C | 2 pF, cap_mim_m3_1 | 2.167 pF with wiring at tt, of which 87.8 fF is Magic's metal4-over-metal3 count | model bench, run of 0ed0ad1; extracted integrator of 82bdd06 |
+| trim step | 10.1 % of nominal | 13 % of nominal, widened so that a code is left to spare at both ends on silicon | trim-range bench, Trim above |
+| op-amp A0 from 0.45 V to VDD - 0.25 V | at least 70 dB | 69.9 and 66.5 dB at tt, 72.5 and 69.6 dB at ss_cold (1.37 V), 63.8 and 60.0 dB at ff_hot (1.73 V) | copy of the op-amp bench with those levels, 82bdd06, schematic |
+| op-amp GBW | 25 to 40 MHz | 25.2, 31.6 and 22.0 MHz open loop with 2 pF; 23.5 to 24.3, 24.8 to 27.7 and 21.5 to 21.9 MHz in the Read loop | op-amp bench (schematic); stability bench, 561d645, extracted |
+| op-amp input noise | at most 10 nV/rtHz | 20.5 nV/rtHz at 1 MHz at tt (14.7 at ss_cold, 28.5 at ff_hot) | copy of the op-amp bench, 82bdd06, schematic |
+| op-amp quiescent current | at most 300 uA | 271 to 277 uA at tt | copy of the op-amp bench, 82bdd06, schematic |
+| t_no | 5 ns at tt | 5.22 ns at tt in the whole IP's wiring, 5.16, 8.27 and 4.02 ns on the driver alone | nonoverlap bench of signoff/bacsint.toml and signoff/csi_nonoverlap.toml, 0ed0ad1, extracted |
+| supply | op-amps 1.2 mA, bias 0.05 mA, drivers and sequencer 0.25 mA, 2 mA in all | 1.186 mA for the whole IP at tt | function bench, run of 0ed0ad1, extracted leaves |
+| noise at 105 C | 370 uV (Precharge-stored 210, Sample window 158 uV) | 296, 271 and 324 uV; Precharge-stored 245, 234 and 254 uV and Sample window 166, 138 and 201 uV, both over their shares | noise bench, 561d645, extracted |
+
+The op-amp's input noise density is about twice its budget, and the output noise row is still met at every corner.
 
 ## Layout
 

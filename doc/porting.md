@@ -42,7 +42,7 @@ Every switch is a transmission gate of an nfet_01v8 at L = 0.15 um and a pfet_01
 
 ## Trim
 
-The original notes that Ri must be adjusted for parasitic resistance and capacitance, and that this adjustment also moves the gain (section III.B). In bacsint, res_high_po varies by about 15 % and the MIM capacitor by about 14 % over the corners, so Ri carries three trim pins in equal steps of about 10 % of its nominal value, with code 3 nominal. Because the gain and the compensation both depend on G = R6/R5 = 4, one trim sets both. A part is trimmed once at 27 C and 1.8 V, with one code for all four integrators, and the code is held over supply and temperature. The gain trimmed near 4 at 27 C falls by 5 to 8 % at 105 C, so the top Read output at ff_hot reaches 1.267 V and not 1.28 V (signoff/pending).
+The original notes that Ri must be adjusted for parasitic resistance and capacitance, and that this adjustment also moves the gain (section III.B). In bacsint, res_high_po varies by about 15 % and the MIM capacitor by about 14 % over the corners, so Ri carries three trim pins in equal steps of 13 % of its nominal value, with code 3 nominal. The step is wider than the corners alone need, because the extracted C counts metal4 over metal3 under each MIM top plate and a part on silicon therefore reads about 4 % more gain at the same code (see the datasheet's Trim section). Because the gain and the compensation both depend on G = R6/R5 = 4, one trim sets both. A part is trimmed once at 27 C and 1.8 V, with one code for all four integrators, and the code is held over supply and temperature. The gain trimmed near 4 at 27 C falls by 5 to 8 % at 105 C, so the top Read output at ff_hot reaches 1.267 V and not 1.28 V (signoff/pending).
 
 ## Sequencer
 
