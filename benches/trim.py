@@ -73,8 +73,9 @@ def circuit(integrators, input_node="vsrc"):
         *[f"cwire_ib{k} ib{k} 0 {load(LOADS, f'ib{k}'):.4g}" for k in range(4)],
         "xadc vout 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31",
         "",
-        "* at the default reltol the step control left about 1 mV of noise on the Read outputs",
-        ".options reltol=1e-4",
+        "* at the default reltol the step control left about 1 mV of noise on the Read outputs; KLU is",
+        "* the faster solver here and gives the same figures",
+        ".options reltol=1e-4 klu",
     ]
     return "\n".join(lines)
 
