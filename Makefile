@@ -102,10 +102,11 @@ SIGNOFF_LOGS = build/signoff-logs
 SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
 SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
 
-# signoff's own -j for each configuration, in eighths of CORES: bacsint takes them all, because signoff
+# signoff's own -j for each configuration, in eighths of CORES: bacsint takes seven, because signoff
 # starts its three long function runs only after the 24 offset runs, and every other configuration
-# takes turns in one more process beside it, the macro with its one long function run last
-SIGNOFF_SHARE_bacsint = 8
+# takes turns on the last core, the macro with its one long function run last; with all eight to
+# bacsint the nine processes reached the function runs two minutes later
+SIGNOFF_SHARE_bacsint = 7
 SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
 SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) bacsint_macro,$(SIGNOFF_NAMES)) $(filter bacsint_macro,$(SIGNOFF_NAMES))
 signoff_cores = $(shell echo $$(( ($(CORES) * $(or $(SIGNOFF_SHARE_$(1)),1) + 7) / 8 )))

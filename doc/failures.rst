@@ -134,3 +134,8 @@ The function bench ran past its time-out on the extracted leaves
 ------------------------------------------------------------------
 
 With every leaf extracted and the sequencer taken from the stock flow's routed netlist, the function bench at tt did not finish within signoff's 30 minutes, against 11 min 8 s with the schematic leaves and the project's own synthesis (`signoff sim signoff/bacsint.toml function --corner tt` on scratch copies of commit a3648e7 with five other simulations running). The routed netlist held 17 port buffers (clkdlybuf4s25_1) after the phase flip-flops, and the extracted sequencer carries 4777 parasitic capacitors. In 0.8 us of the same deck, run alone in ngspice beside four other simulations, the extracted sequencer took 5 min 2 s, 3 min 51 s with its capacitors removed, 5 min 2 s with its coupling capacitors lumped to ground, and 3 min 25 s with KLU in place of the default sparse solver. The function deck now selects KLU, and so do the block benches' transient decks (the inl bench at ss_cold took 34 s in place of 40 s with the same figures), the flow no longer buffers the ports (DONT_BUFFER_PORTS), so every phase leaves the block straight from its flip-flop as the architecture asks, and the function bench's time-out is 60 minutes.
+
+The whole CI run takes longer than 30 minutes
+----------------------------------------------
+
+With every leaf extracted, a fresh-clone `bash .ci/run` took 1972 s on commit 041a9e8 (signoff/bacsint.toml at -j 7) and 2116 s on commit 10af314 (at -j 8), against 30 minutes allowed. The critical path is signoff/bacsint.toml. signoff starts its runs in the order of the rows, so the three function runs start only after the 24 offset runs, 7 minutes into the sign-off at -j 7 and 9 minutes at -j 8, and each function run then takes 17 to 23 minutes on the extracted leaves; the same deck varied by a fifth between runs on this machine. Of 261 s for 0.8 us of the deck, ngspice spent 83 s expanding subcircuits and parameters and 130 s loading devices. The share of bacsint is back at seven cores. Not fixed yet.

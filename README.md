@@ -63,9 +63,18 @@ The three trim pins of an integrator add segments of Ri in binary steps of 13 % 
 
 ## Layout
 
-The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.tcl in Magic, which also writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef, never committed). The four integrators are stacked in one orientation, each with its non-overlap driver beside its switch row, the bias mirror sits at the middle of the stack with four ib wires of equal length, and the sequencer's routed block sits at the foot. vin and vout are straight metal4 buses, vref runs on a 3 um metal4 track of its own that carries no switch current, and vdd and vss form a ring with 14 um straps. Every port is a pin on the cell's edge; the pin table is in the datasheet.
+The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.tcl in Magic, which also writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef, never committed). The four integrators are stacked in one orientation, each with its non-overlap driver beside its switch row, the bias mirror sits at the middle of the stack with four ib wires of equal length, and the sequencer's routed block sits at the foot. vin and vout are straight metal4 buses, vref runs on a 3 um metal4 track of its own that carries no switch current, and vdd and vss form a ring with 14 um straps. Every port is a pin on the cell's edge.
 
 ![bacsint macro layout](doc/bacsint_layout.png)
+
+| pin | edge | layer | position (um) |
+|---|---|---|---|
+| vin, vout, vref | top | metal4 | x 549.0, 650.5, 678.9 |
+| iref | left | metal3 | y 318.3 |
+| clk, rst_n, comp_en | bottom | metal2 | x 59.0, 59.9, 60.8 |
+| trimK_0 to trimK_2 | left | metal3 | y 134.1 + 122 K, in steps of 0.8 |
+| vdd | left | metal4 (metal5 in the LEF) | y 295.0 |
+| vss | bottom | metal4 (metal5 in the LEF) | x 30.0 |
 
 | leaf | drawn by | size (um) |
 |---|---|---|
@@ -107,4 +116,4 @@ The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.
 
 The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/bacsint.gds doc/bacsint_layout.png 900 660`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
-The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc): all eight for signoff/bacsint.toml, because signoff starts its three long function runs only after the 24 offset runs, and one more process beside it in which the other configurations run one after another, signoff/bacsint_macro.toml with its one long function run last. On eight cores that is nine processes while the offset runs last, and four once only the function runs are left.
+The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc): seven for signoff/bacsint.toml, because signoff starts its three long function runs only after the 24 offset runs, and the last eighth to the other configurations one after another, signoff/bacsint_macro.toml with its one long function run last. On eight cores no more processes run than there are cores, and on fewer every share is still at least one core.
