@@ -74,7 +74,7 @@ Each finding of the review of the architecture and of the review of the first ci
    * - R16
      - minor
      - the Makefile builds build/venv from requirements.txt with pinned versions before any goal and puts its bin first on PATH for every recipe and signoff bench
-     - a fresh clone of commit 82bdd06 with this Makefile, an empty HOME and /usr/bin/python3 (Debian's 3.13) first on PATH: `make` built the environment, the sequencer and the layout and ran the function bench at tt (function_typical 1.737 mV, 11 min 48 s in all), and `make test` passed 140 tests. `bash .ci/run` in fresh clones of commits 041a9e8 and 10af314 with an empty HOME built the environment and passed 167 tests, and every configuration ended SIGNOFF PASS but bacsint_2r, whose rows are pending (SIGNOFF OPEN).
+     - a fresh clone of commit 82bdd06 with this Makefile, an empty HOME and /usr/bin/python3 (Debian's 3.13) first on PATH: `make` built the environment, the sequencer and the layout and ran the function bench at tt (function_typical 1.737 mV, 11 min 48 s in all), and `make test` passed 140 tests. `bash .ci/run` in fresh clones of commits 041a9e8, 10af314 and 51991cf with an empty HOME built the environment and passed 167 tests, and every configuration ended SIGNOFF PASS but bacsint_2r, whose rows are pending (SIGNOFF OPEN).
    * - R17
      - plan error
      - the datasheet gives the gain and the top Read output at each corner and at -40, 27 and 105 C

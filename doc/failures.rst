@@ -138,4 +138,4 @@ With every leaf extracted and the sequencer taken from the stock flow's routed n
 The whole CI run takes longer than 30 minutes
 ----------------------------------------------
 
-With every leaf extracted, a fresh-clone `bash .ci/run` took 1972 s on commit 041a9e8 (signoff/bacsint.toml at -j 7) and 2116 s on commit 10af314 (at -j 8), against 30 minutes allowed. The critical path is signoff/bacsint.toml. signoff starts its runs in the order of the rows, so the three function runs start only after the 24 offset runs, 7 minutes into the sign-off at -j 7 and 9 minutes at -j 8, and each function run then takes 17 to 23 minutes on the extracted leaves; the same deck varied by a fifth between runs on this machine. Of 261 s for 0.8 us of the deck, ngspice spent 83 s expanding subcircuits and parameters and 130 s loading devices. The share of bacsint is back at seven cores. Not fixed yet.
+With every leaf extracted, a fresh-clone `bash .ci/run` took 1972 s on commit 041a9e8 (signoff/bacsint.toml at -j 7), 2116 s on commit 10af314 (at -j 8) and 1854 s on commit 51991cf (at -j 7 again, with KLU in the block benches), against 30 minutes allowed. The critical path is signoff/bacsint.toml. signoff starts its runs in the order of the rows, so the three function runs start only after the 24 offset runs, 7 minutes into the sign-off at -j 7 and 9 minutes at -j 8, and each function run then takes 17 to 23 minutes on the extracted leaves; the same deck varied by a fifth between runs on this machine. Of 261 s for 0.8 us of the deck, ngspice spent 83 s expanding subcircuits and parameters and 130 s loading devices. The share of bacsint is back at seven cores. Not fixed yet.

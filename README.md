@@ -18,7 +18,7 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below comes from a fresh-clone run of commit 0ed0ad1 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/). Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers and the routed sequencer, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro, and signoff/bacsint.toml ended SIGNOFF PASS in 1735 s. The macro's own configuration judges the whole extracted IP. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
+Every figure below comes from a fresh-clone run of commit 0ed0ad1 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/). Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers and the routed sequencer, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro, and signoff/bacsint.toml ended SIGNOFF PASS in 1735 s. The last fresh-clone run, of commit 51991cf, gave the same figures, ended SIGNOFF PASS for every configuration but the unbuilt two-range version (SIGNOFF OPEN, its rows pending) and took 1854 s in all, over the 30 minutes allowed (signoff/pending, ci_time). The macro's own configuration judges the whole extracted IP. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
