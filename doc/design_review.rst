@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the review of the architecture and of the review of the first circuit is listed with its severity, its fix and the test or run that covers it now. Figures marked f94713b come from `signoff sim` of each bench at each corner on commit f94713b, where every bench simulates the extracted integrator (the op-amp bench alone simulates the op-amp's schematic). Where a finding is not covered yet, the reason is given.
+Each finding of the review of the architecture, of the review of the first circuit, of the review of the signed-off integrator and of the review of the hard macro and the two-range plan is listed with its severity, its fix and the test or run that covers it now. Figures marked f94713b come from `signoff sim` of each bench at each corner on commit f94713b, where every bench simulates the extracted integrator (the op-amp bench alone simulates the op-amp's schematic). Where a finding is not covered yet, the reason is given.
 
 .. list-table::
    :header-rows: 1
@@ -83,3 +83,27 @@ Each finding of the review of the architecture and of the review of the first ci
      - minor
      - three recorded changes of the op-amp, none kept (doc/failures.rst)
      - not covered. The best of them gives 73.0 and 70.5 dB at 0.45 V and 1.55 V at tt but 67.1 and 64.7 dB at 0.45 V and 1.73 V at ff_hot, with a unity-gain frequency of 24.0 MHz and a phase margin of 61.6 deg at tt (scratch copies on commit 82bdd06, schematic); opamp_gain_budget stays pending
+   * - R19
+     - fatal
+     - the two-range plan opens the output mux at count 0 of every Read slot and closes it from count 2
+     - not yet. The two-range version is not built (signoff/pending, bacsint_2r rows).
+   * - R20
+     - serious
+     - rng is judged against vout_f at the strobe, with the comparator's 20 mV offset budget as tolerance
+     - not yet. The two-range version is not built.
+   * - R21
+     - serious
+     - eight op-amps at most 1.8 mA, by fewer units in csi_opamp or a smaller reference in the two-range top
+     - not yet. The op-amp is unchanged and draws 271 to 277 uA at tt (copy of the op-amp bench, commit 82bdd06, schematic).
+   * - R22
+     - serious
+     - every simulation, the logic bench's gate-level run and LVS take the stock flow's final routed netlist, converted with the kit's port lists, taps and fill included on both sides
+     - LVS of the whole macro in signoff/bacsint_macro.toml (2140 devices and 21 ports match), signoff's match of the routed block in signoff/bacsint.toml, and the logic bench's gate-level run on the routed netlist, which first checks that the extracted sequencer holds exactly the devices of that netlist (0 failures and 0 unknowns; fresh-clone run of commit 51991cf)
+   * - R23
+     - serious
+     - the two-range staircase changes range in blocks of four slots, and the recovery row judges each fine integrator's own fine Read after its own coarse-range Sample
+     - not yet. The two-range version is not built.
+   * - R24
+     - minor
+     - the configurations run side by side (`make signoff`), and the CI time is given with every run
+     - partly. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, over the 30 minutes allowed (signoff/pending, ci_time). No two-range function run exists yet to time.

@@ -139,3 +139,18 @@ The whole CI run takes longer than 30 minutes
 ----------------------------------------------
 
 With every leaf extracted, a fresh-clone `bash .ci/run` took 1972 s on commit 041a9e8 (signoff/bacsint.toml at -j 7), 2116 s on commit 10af314 (at -j 8) and 1854 s on commit 51991cf (at -j 7 again, with KLU in the block benches), against 30 minutes allowed. The critical path is signoff/bacsint.toml. signoff starts its runs in the order of the rows, so the three function runs start only after the 24 offset runs, 7 minutes into the sign-off at -j 7 and 9 minutes at -j 8, and each function run then takes 17 to 23 minutes on the extracted leaves; the same deck varied by a fifth between runs on this machine. Of 261 s for 0.8 us of the deck, ngspice spent 83 s expanding subcircuits and parameters and 130 s loading devices. The share of bacsint is back at seven cores. Not fixed yet.
+
+The macro's first LEF put the vdd pin off its metal
+----------------------------------------------------
+
+Magic's plain `lef write` of the first macro gave a vdd pin on li1 that the LEF check refused ("PIN vdd is off its net's li1", `signoff run signoff/bacsint_macro.toml --only lef` on the first drawing), and listed an nwell layer under vdd. The LEF is now written with `lef write bacsint.lef -toplayer -nomaster`, which keeps only the top metal of each pin and no well layer, and the check passes.
+
+The routed sequencer's ports had no metal under their labels
+-------------------------------------------------------------
+
+The stock flow draws each pin stub of the routed block on the pin layer alone and names the buses ph_s[0] and so on, so signoff's extraction of the routed GDS found the port labels on nothing. scripts/routed_pins.py copies every stub onto its metal and renames the labels as the schematic has them (ph_s0, vdd, vss); `signoff extract signoff/bacsint.toml csi_sequencer` then matches the routed block (tests/test_routed_pins.py).
+
+The first macro floorplan missed three points of the plan
+----------------------------------------------------------
+
+In the first drawing of layout/bacsint.tcl ib1 and ib2 were one row pitch (122 um) shorter than ib0 and ib3, vref was a 0.4 um metal4 bus 1.2 um from the s58 drops, and the supply straps were 0.4 um of metal4, about 60 ohm over the height (11.6 mV at 1.2 mA by a resistor-ladder estimate in a scratch script that is not kept). ib1 and ib2 now fold on metal2 beside the bias so that all four are 856.9 um, vref is a 3 um track with no other metal4 within 18 um, and the straps are 14 um wide (0.444 mV by the estimate that layout/bacsint.tcl prints); DRC, LVS and the LEF check pass on the new drawing (`signoff run signoff/bacsint_macro.toml`, fresh-clone run of commit 51991cf).

@@ -63,7 +63,7 @@ The three trim pins of an integrator add segments of Ri in binary steps of 13 % 
 
 ## Layout
 
-The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.tcl in Magic, which also writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef, never committed). The four integrators are stacked in one orientation, each with its non-overlap driver beside its switch row, the bias mirror sits at the middle of the stack with four ib wires of equal length, and the sequencer's routed block sits at the foot. vin and vout are straight metal4 buses, vref runs on a 3 um metal4 track of its own that carries no switch current, and vdd and vss form a ring with 14 um straps. Every port is a pin on the cell's edge.
+The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.tcl in Magic, which also writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef, never committed). The four integrators are stacked in one orientation, each with its non-overlap driver beside its switch row, the bias mirror sits at the middle of the stack with four ib wires of equal length, and the sequencer's routed block sits at the foot. vin and vout are straight metal4 buses, vref runs on a 3 um metal4 track of its own that carries no switch current, and vdd and vss form a ring with 14 um straps. Every port is a pin on the cell's edge. The sizes below are those that `make macro` and the leaf scripts gave in the fresh-clone run of commit 51991cf.
 
 ![bacsint macro layout](doc/bacsint_layout.png)
 

@@ -259,7 +259,7 @@ The op-amp's input noise density is about twice its budget, and the output noise
 
 ## Layout
 
-The whole IP is one hard macro of 826.1 um by 585.2 um (0.483 mm2), drawn by layout/bacsint.tcl in Magic from four drawn leaves, and Magic writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef). The four integrators are stacked at a pitch of 122 um in one orientation, each with its non-overlap driver beside its switch row. The bias mirror sits in the driver column at the middle of the stack, and its four ib wires are of equal length (856.9 um each, ib1 and ib2 folded on metal2 beside the mirror). The routed sequencer sits at the foot of the stack, its phase outputs on its top edge in driver order. vin and vout run as straight metal4 buses past the four integrators. vref runs on a 3 um metal4 track of its own, which carries no switch current, with no other metal4 within 18 um. vdd and vss form a ring (metal4 at the sides, metal5 at top and bottom) with 14 um metal4 straps to every integrator, which keeps the static drop from the ring below 0.5 mV at 1.2 mA by the script's own estimate (0.56 mV at 105 C). The script joins pins by straight named wires and is no router.
+The whole IP is one hard macro of 826.1 um by 585.2 um (0.483 mm2), drawn by layout/bacsint.tcl in Magic from four drawn leaves, and Magic writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef). The four integrators are stacked at a pitch of 122 um in one orientation, each with its non-overlap driver beside its switch row. The bias mirror sits in the driver column at the middle of the stack, and its four ib wires are of equal length (856.9 um each, ib1 and ib2 folded on metal2 beside the mirror). The routed sequencer sits at the foot of the stack, its phase outputs on its top edge in driver order. vin and vout run as straight metal4 buses past the four integrators. vref runs on a 3 um metal4 track of its own, which carries no switch current, with no other metal4 within 18 um. vdd and vss form a ring (metal4 at the sides, metal5 at top and bottom) with 14 um metal4 straps to every integrator, which keeps the static drop from the ring below 0.5 mV at 1.2 mA by the script's own estimate (about 0.56 mV at 105 C, with metal4 about 26 % more resistive). The script joins pins by straight named wires and is no router. The size, the ib wire lengths and the drop estimate (0.444 mV on vdd, 0.405 mV on vss) are those that `make macro` printed and wrote in the fresh-clone run of commit 51991cf; the pin positions are the label positions of the same script.
 
 ![bacsint macro layout](bacsint_layout.png)
 
