@@ -20,7 +20,7 @@ CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 CROSSING_BENCHES = function inl offset nonoverlap stability noise opamp trim_range
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all build layout gmid test logic signoff check clean opamp-gain trim-range crossings plots macro
+.PHONY: all build layout gmid test logic signoff check clean opamp-gain trim-range crossings plots macro function-compare
 
 all: build
 	$(SIGNOFF) sim signoff/bacsint.toml function --corner tt
@@ -102,13 +102,13 @@ SIGNOFF_LOGS = build/signoff-logs
 SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
 SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
 
-# signoff's own -j for each configuration, in eighths of CORES: bacsint takes seven, because signoff
-# starts its three long function runs only after the 24 offset runs, and every other configuration
-# takes turns on the last core, the macro with its one long function run last; with all eight to
-# bacsint the nine processes reached the function runs two minutes later
-SIGNOFF_SHARE_bacsint = 7
+# signoff's own -j for each configuration, in eighths of CORES: the macro's one long transistor run is the
+# critical path, so it starts first on a core of its own; bacsint takes six, and the other configurations
+# take turns on the last core
+SIGNOFF_SHARE_bacsint = 6
+SIGNOFF_FIRST = $(filter bacsint_macro,$(SIGNOFF_NAMES))
 SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
-SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) bacsint_macro,$(SIGNOFF_NAMES)) $(filter bacsint_macro,$(SIGNOFF_NAMES))
+SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) $(SIGNOFF_FIRST),$(SIGNOFF_NAMES))
 signoff_cores = $(shell echo $$(( ($(CORES) * $(or $(SIGNOFF_SHARE_$(1)),1) + 7) / 8 )))
 
 # each configuration of the lane waits for the one before it
@@ -117,7 +117,8 @@ $(foreach pair,$(join $(addsuffix :,$(wordlist 2,$(words $(SIGNOFF_LANE)),$(SIGN
 
 signoff: build
 	@rm -rf $(SIGNOFF_LOGS)
-	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_WIDE) lane) $(addprefix signoff-,$(SIGNOFF_WIDE) $(lastword $(SIGNOFF_LANE)))
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_FIRST) $(SIGNOFF_WIDE) lane) \
+		$(addprefix signoff-,$(SIGNOFF_FIRST) $(SIGNOFF_WIDE) $(lastword $(SIGNOFF_LANE)))
 	@status=0; for name in $(SIGNOFF_NAMES); do \
 		echo "== signoff/$$name.toml"; tail -n 5 $(SIGNOFF_LOGS)/$$name.log; \
 		test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
@@ -190,3 +191,14 @@ wire-loads: build/layout/bacsint.gds
 	$(PYTHON) scripts/wire_loads.py netlist/bacsint.spice build/extracted/bacsint.spice \
 		$(foreach cell,$(WIRED_LEAVES),build/extracted/$(cell).spice) --out benches/bacsint_wires.spice \
 		--source "the extraction of build/layout/bacsint.gds (make wire-loads)"
+
+# the function deck at tt with the sequencer co-simulated and with its extracted transistors, and the
+# difference of every Read (make -j2 function-compare runs both decks side by side)
+COMPARE = build/function-compare
+
+function-compare: $(COMPARE)/function/reads.txt $(COMPARE)/function_transistor/reads.txt
+	$(PYTHON) scripts/function_compare.py $^ | tee $(COMPARE)/difference.txt
+
+$(COMPARE)/%/reads.txt: build
+	$(SIGNOFF) sim signoff/bacsint.toml $* --corner tt --out $(COMPARE)/$*/run
+	cp $(COMPARE)/$*/run/spec/$*/tt/reads.txt $@

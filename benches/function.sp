@@ -54,8 +54,9 @@ xdut vin vref vout iref clk rst_n comp_en
 * ADC sampling capacitor, 2 pF
 xadc vout 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* a counter flop toggled twice on one clock edge at the default truncation tolerance
-.options trtol=1
+* Default truncation tolerance: the routed, extracted sequencer counts every edge with it, and the Read
+* spacing check fails a slot of seven or nine cycles. ngspice sets trtol=1 by itself where the sequencer
+* is co-simulated, for its XSPICE devices.
 
 * KLU solves the extracted whole IP about 1.5 times faster than the default sparse solver
 .options klu

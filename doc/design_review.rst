@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the review of the architecture, of the review of the first circuit, of the review of the signed-off integrator and of the review of the hard macro and the two-range plan is listed with its severity, its fix and the test or run that covers it now. Figures marked f94713b come from `signoff sim` of each bench at each corner on commit f94713b, where every bench simulates the extracted integrator (the op-amp bench alone simulates the op-amp's schematic). Where a finding is not covered yet, the reason is given.
+Each finding of the review of the architecture, of the review of the first circuit, of the review of the signed-off integrator, of the review of the hard macro and the two-range plan, of the review of the drawn macro and of the review of the plan's changes for the SoC macro is listed with its severity, its fix and the test or run that covers it now. Figures marked f94713b come from `signoff sim` of each bench at each corner on commit f94713b, where every bench simulates the extracted integrator (the op-amp bench alone simulates the op-amp's schematic). Where a finding is not covered yet, the reason is given.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,39 @@ Each finding of the review of the architecture, of the review of the first circu
      - minor
      - the configurations run side by side (`make signoff`), and the CI time is given with every run
      - partly. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, over the 30 minutes allowed (signoff/pending, ci_time). No two-range function run exists yet to time.
+   * - R25
+     - serious
+     - each signal pin of the LEF a stub on the boundary on its layer, at least the layer's minimum width wide and 1 um deep, and the rest of its net obstruction, with a test that reads the LEF that `make macro` writes
+     - not yet. The LEF is still written with `lef write -toplayer`, so most pins have no shape on the boundary (signoff/pending, macro_lef_pins).
+   * - R26
+     - serious
+     - each driver folded beside its integrator's switch row within the row's height, so that the row pitch is the integrator's height and its channel and the macro is at most 0.22 mm2
+     - not yet. The macro is still 826.1 um by 585.2 um, 0.483 mm2 (signoff/pending, macro_area).
+   * - R27
+     - serious
+     - the locked rows start with the function rows; the function bench co-simulates the routed gate netlist in Icarus (d_cosim) at every corner; the sequencer bench runs the extracted transistor sequencer alone at every corner against the RTL's phase edges; the whole extracted macro keeps its transistor sequencer at tt; `make function-compare` records every Read both ways
+     - FIGURES_R27
+   * - R28
+     - minor
+     - vin's resistance from its pin within 4 ohm between any two integrators, by a wider bus or an equal-length feed, printed by the layout script and checked by a test of its wire list
+     - not yet. vin is still one 0.4 um metal4 bus (signoff/pending, vin_resistance).
+   * - R29
+     - serious
+     - both thresholds of every adc_bridge into d_cosim at VDD/2 of the corner; the function bench fails on any unknown phase after reset; every bridge delay and the d_cosim delay are set
+     - FIGURES_R29
+   * - R30
+     - minor
+     - the macro's configuration starts first in `make signoff`, on a core of its own; its function deck runs at the default truncation tolerance, since the routed sequencer counts every edge with it and the Read spacing check fails a miscounted slot (doc/failures.rst)
+     - FIGURES_R30
+   * - R31
+     - serious
+     - idd_ma of the function bench is the co-simulated run's supply current plus that of the extracted sequencer run alone with its loads over its second rotation after reset, both printed, and the whole extracted macro's current beside it in the README
+     - FIGURES_R31
+   * - R32
+     - serious
+     - the LEF obstructs the whole macro on every routing layer, metal5 included, but for the pins, with a LEF test that fails on an uncovered layer
+     - not yet. The SoC abstract is not drawn (signoff/pending, macro_lef_pins).
+   * - R33
+     - serious
+     - the vdd and vss pins are the ring and its straps themselves (USE POWER, USE GROUND) on metal4 and metal5, reaching the boundary and wide enough for the supply current
+     - not yet. The SoC abstract is not drawn (signoff/pending, macro_lef_pins).

@@ -18,6 +18,8 @@ The sequencer counter stepped twice on one clock edge
 
 With `tran 1n` at the default truncation tolerance, a counter flop whose output feeds back to its own input through one gate toggled twice on one edge, about once in 80 edges, so a slot lasted seven cycles (scratch decks of the sequencer alone at tt, schematic). A 0.1 ns step counted every edge correctly, so the error is numerical and not a hold failure. Every deck that clocks the sequencer sets `.options trtol=1`, at about 50 % more run time.
 
+The routed sequencer that the macro holds does not show it. Its extraction, clocked alone through 100 ohm at the default truncation tolerance with 50 fF on every phase, put all 125 phase edges of 256 clock edges on the right clock edge (scratch deck of 6.7 us at tt, 679 s), and the sequencer bench at the default tolerance found no wrong edge at tt. The whole extracted macro at the default tolerance ran its function deck in 480 s against 1012 s with `trtol=1`, every slot lasted 200 ns, and every Read lay within 0.35 mV of the run at `trtol=1` (error_mv 2.731 against 2.427 mV; scratch copies of commit 150497a at tt, extracted macro). The function deck therefore runs at the default tolerance, and its Read spacing check fails any slot of seven or nine cycles. The sequencer bench keeps `trtol=1`, because it measures edge times and the default tolerance moved its mean clock-to-phase delay by 0.11 ns.
+
 Noise integrated at the op-amp output counted the nulling resistor to 10 GHz
 ----------------------------------------------------------------------------
 
@@ -154,3 +156,24 @@ The first macro floorplan missed three points of the plan
 ----------------------------------------------------------
 
 In the first drawing of layout/bacsint.tcl ib1 and ib2 were one row pitch (122 um) shorter than ib0 and ib3, vref was a 0.4 um metal4 bus 1.2 um from the s58 drops, and the supply straps were 0.4 um of metal4, about 60 ohm over the height (11.6 mV at 1.2 mA by a resistor-ladder estimate in a scratch script that is not kept). ib1 and ib2 now fold on metal2 beside the bias so that all four are 856.9 um, vref is a 3 um track with no other metal4 within 18 um, and the straps are 14 um wide (0.444 mV by the estimate that layout/bacsint.tcl prints); DRC, LVS and the LEF check pass on the new drawing (`signoff run signoff/bacsint_macro.toml`, fresh-clone run of commit 51991cf).
+
+The co-simulated sequencer read its clock as unknown
+----------------------------------------------------
+
+An adc_bridge gives an unknown level between in_low and in_high, and a clock edge through 100 ohm leaves timepoints inside that band. The kit's flip-flop primitive holds on an unknown clock only where D equals Q, so the lowest counter bit, whose D is always its inverse, went unknown, and the ring and every phase followed. With a band of 0.6 to 1.2 V a probe deck of the co-simulated sequencer counted 68 cycles with an unknown phase in 2 us (probe at tt). Every bridge into d_cosim now has both thresholds at VDD/2 of the corner, and the function bench fails on any unknown phase after reset.
+
+The co-simulation ran back in time
+-----------------------------------
+
+With the flip-flops' clock-to-Q inside Icarus (the kit's `UNIT_DELAY`) and a d_cosim delay shorter than it, ngspice cut the analog step that brought the clock and went back to a time that Icarus had already passed ("time reversal" in the Icarus shim, which the bench refuses as an error). The flip-flops now answer 1 ps after the clock in Icarus, the shortest rest of the clock-to-Q is the d_cosim delay, and each phase gets its own rise and fall delay in a d_buffer after it.
+
+The clock bridge read the clock late
+------------------------------------
+
+The adc_bridge samples clk at the first timepoint past VDD/2, which lay up to 0.2 ns after the crossing on a linear edge in a probe deck. An idle bench source in the co-simulated subcircuit now places a timepoint 1 ps after every clock crossing, and the phases then left within -2 to +8 ps of their target in the probe.
+
+The co-simulated phases are a little longer than the transistor phases
+-----------------------------------------------------------------------
+
+The co-simulated sequencer gives each phase the Liberty clock-to-Q of its flip-flop from the flip-flop's own clock pin. The extracted transistor sequencer adds the two clkbuf_16 stages of its clock tree and the 100 ohm source, and rises later after the clock than it falls (1.54 ns against 1.09 ns at tt in the sequencer bench), so its phase pulses are about 0.25 ns shorter. At tt the co-simulated function deck gave a gain of 4.003 against 3.993, and Reads higher by 0 to 2.21 mV, rising with the level (function bench with each sequencer, scratch runs on the tree of commit 150497a, extracted leaves). Both lie well inside the function rows. `make function-compare` records the difference, and the whole extracted macro keeps its transistor sequencer at tt.
+
