@@ -156,7 +156,13 @@ def main(arguments):
 
     errors = ideal_errors(reads)
     slope, intercept, residual = line_fit(reads)
-    supply = supply_figures(table, sequencer.alone_current(env) if cosimulated else None)
+    # supply_current is judged at tt alone, so only there does the sequencer run alone for its current
+    if cosimulated and env["corner"] == TYPICAL_CORNER:
+        supply = supply_figures(table, sequencer.alone_current(env))
+    elif cosimulated:
+        supply = {"idd_cosim_ma": supply_figures(table)["idd_ma"]}
+    else:
+        supply = supply_figures(table)
 
     with open(os.path.join(env["folder"], "reads.txt"), "w") as report:
         report.write(f"trim code {code}\n")
