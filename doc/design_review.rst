@@ -118,7 +118,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R27
      - serious
      - the locked rows start with the function rows; the function bench co-simulates the routed gate netlist in Icarus (d_cosim) at every corner; the sequencer bench runs the extracted transistor sequencer alone at every corner against the RTL's phase edges; the whole extracted macro keeps its transistor sequencer at tt; `make function-compare` records every Read both ways
-     - FIGURES_R27
+     - the fresh-clone CI of commit 4bcd96b: function_corners 0.39, 2.13 and 0.30 mV at tt, ss_cold and ff_hot with the sequencer co-simulated, one function run at ss_cold in 136 s against 1357 s with the transistor sequencer (commit 1e836f9), sequencer_edges 0 and sequencer_skew 0.79, 1.52 and 0.72 ns at the three corners, function_typical 2.73 mV on the whole extracted macro with its transistor sequencer, and 1047 s for the whole CI. `make -j2 function-compare` on the same commit puts the co-simulated Reads 0 to 2.21 mV above the transistor ones at tt (datasheet, Sequencer in the benches).
    * - R28
      - minor
      - vin's resistance from its pin within 4 ohm between any two integrators, by a wider bus or an equal-length feed, printed by the layout script and checked by a test of its wire list
@@ -126,15 +126,15 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R29
      - serious
      - both thresholds of every adc_bridge into d_cosim at VDD/2 of the corner; the function bench fails on any unknown phase after reset; every bridge delay and the d_cosim delay are set
-     - FIGURES_R29
+     - the function bench's unknowns figure, 0 at tt, ss_cold and ff_hot (fresh-clone CI of commit 4bcd96b), which fails the run unless it is 0, and tests/test_cosim.py, which checks the count and fails a log without the check's proof line. A probe deck with a band of 0.6 to 1.2 V counted 68 cycles with an unknown phase in 2 us (doc/failures.rst).
    * - R30
      - minor
      - the macro's configuration starts first in `make signoff`, on a core of its own; its function deck runs at the default truncation tolerance, since the routed sequencer counts every edge with it and the Read spacing check fails a miscounted slot (doc/failures.rst)
-     - FIGURES_R30
+     - the fresh-clone CI of commit 4bcd96b: signoff/bacsint_macro.toml ended SIGNOFF PASS in 469 s, its function run on the whole extracted macro taking 427 s, and the whole CI took 1047 s. The same function run took 1012 s at `trtol=1` and 480 s at the default tolerance, with every Read within 0.35 mV (scratch copies of commit 150497a, doc/failures.rst).
    * - R31
      - serious
      - idd_ma of the function bench is the co-simulated run's supply current plus that of the extracted sequencer run alone with its loads over its second rotation after reset, both printed, and the whole extracted macro's current beside it in the README
-     - FIGURES_R31
+     - supply_current at tt, 1.186 mA: 1.117 mA from the co-simulated run and 0.069 mA from the extracted sequencer alone, both printed, against 1.190 mA for the whole extracted macro with its transistor sequencer (fresh-clone CI of commit 4bcd96b). The sequencer draws more than the 0.045 mA that the review estimated. The two-range supply budget is not built yet.
    * - R32
      - serious
      - the LEF obstructs the whole macro on every routing layer, metal5 included, but for the pins, with a LEF test that fails on an uncovered layer

@@ -175,5 +175,5 @@ The adc_bridge samples clk at the first timepoint past VDD/2, which lay up to 0.
 The co-simulated phases are a little longer than the transistor phases
 -----------------------------------------------------------------------
 
-The co-simulated sequencer gives each phase the Liberty clock-to-Q of its flip-flop from the flip-flop's own clock pin. The extracted transistor sequencer adds the two clkbuf_16 stages of its clock tree and the 100 ohm source, and rises later after the clock than it falls (1.54 ns against 1.09 ns at tt in the sequencer bench), so its phase pulses are about 0.25 ns shorter. At tt the co-simulated function deck gave a gain of 4.003 against 3.993, and Reads higher by 0 to 2.21 mV, rising with the level (function bench with each sequencer, scratch runs on the tree of commit 150497a, extracted leaves). Both lie well inside the function rows. `make function-compare` records the difference, and the whole extracted macro keeps its transistor sequencer at tt.
+The co-simulated sequencer gives each phase the Liberty clock-to-Q of its flip-flop from the flip-flop's own clock pin. The extracted transistor sequencer adds the two clkbuf_16 stages of its clock tree and the 100 ohm source, and rises later after the clock than it falls (1.54 ns against 1.09 ns at tt in the sequencer bench), so its phase pulses are about 0.25 ns shorter. At tt the co-simulated function deck gave a gain of 4.003 against 3.993, and Reads higher by 0 to 2.21 mV, rising with the level (`make -j2 function-compare` on commit 4bcd96b, extracted leaves, both decks at `trtol=1`). Both lie well inside the function rows. `make function-compare` records the difference, and the whole extracted macro keeps its transistor sequencer at tt.
 

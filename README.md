@@ -18,16 +18,18 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below comes from a fresh-clone run of commit 0ed0ad1 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/). Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers and the routed sequencer, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro, and signoff/bacsint.toml ended SIGNOFF PASS in 1735 s. The last fresh-clone run, of commit 51991cf, gave the same figures, ended SIGNOFF PASS for every configuration but the unbuilt two-range version (SIGNOFF OPEN, its rows pending) and took 1854 s in all, over the 30 minutes allowed (signoff/pending, ci_time). The macro's own configuration judges the whole extracted IP. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
+Every figure below comes from a fresh-clone run of commit 4bcd96b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/). It took 1047 s in all on eight cores. Every configuration ended SIGNOFF PASS but the unbuilt two-range version (SIGNOFF OPEN, its rows pending): signoff/bacsint.toml in 959 s and signoff/bacsint_macro.toml in 469 s. Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus, and the sequencer bench runs the extracted routed sequencer alone. The macro's own configuration judges the whole extracted IP with its transistor sequencer. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | trim code (offset, inl, function) | | 3 | 1 | 6 |
-| function_typical, Read output against VREF + 4 (VREF - Vin) | 10 mV | 3.16 mV | | |
-| function_typical of the whole extracted macro (bacsint_macro) | 10 mV | 2.43 mV | | |
-| function_corners, Read output against its least-squares line | 8 mV | 0.70 mV | 2.57 mV | 0.30 mV |
-| measured gain and top Read output (function bench) | | 3.993, 1.298 V | 4.233, 1.347 V | 3.653, 1.229 V |
-| supply_current | 2 mA | 1.186 mA (macro 1.188 mA) | | |
+| function_typical, Read output against VREF + 4 (VREF - Vin), sequencer co-simulated | 10 mV | 1.43 mV | | |
+| function_typical of the whole extracted macro, transistor sequencer (bacsint_macro) | 10 mV | 2.73 mV | | |
+| function_corners, Read output against its least-squares line | 8 mV | 0.39 mV | 2.13 mV | 0.30 mV |
+| measured gain and top Read output (function bench) | | 4.003, 1.300 V | 4.263, 1.352 V | 3.660, 1.231 V |
+| unknown sequencer outputs after reset (function bench) | 0 | 0 | 0 | 0 |
+| supply_current: co-simulated run plus the extracted sequencer alone | 2 mA | 1.186 mA (1.117 + 0.069) | | |
+| supply current of the whole extracted macro (bacsint_macro) | | 1.190 mA | | |
 | inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.24 mV | 2.03 mV | 0.32 mV |
 | offset_spread after trim, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.20 to 0.56 mV | 0.16 to 0.85 mV | 0.29 to 1.01 mV |
 | the same seeds without compensation | | 4.4 to 16.9 mV | 4.6 to 17.8 mV | 4.2 to 15.7 mV |
@@ -38,10 +40,14 @@ Every figure below comes from a fresh-clone run of commit 0ed0ad1 with an empty 
 | nonoverlap in the whole IP's wiring | 2 to 12 ns | 5.22 ns | 8.16 ns | 4.06 ns |
 | nonoverlap of the drawn driver alone (csi_nonoverlap) | 2 to 12 ns | 5.16 ns | 8.27 ns | 4.02 ns |
 | model_agreement, model against a staircase of one trimmed integrator | 3 mV | 2.51 mV | 2.38 mV | 2.49 mV |
+| sequencer_edges, phase edges of the extracted sequencer on another clock edge than the RTL gives | 0 | 0 | 0 | 0 |
+| sequencer_skew, worst spread of the phase edges of one clock edge | 2 ns | 0.79 ns | 1.52 ns | 0.72 ns |
+
+One function run at ss_cold takes 136 s with the sequencer co-simulated, against 1357 s for the same deck with the extracted transistor sequencer (`signoff sim signoff/bacsint.toml function --corner ss_cold` on commit 1e836f9, run beside other simulations on the same machine). At tt the function bench also runs the extracted sequencer alone over two rotations for its supply current, and takes 478 s. `make -j2 function-compare` runs the function deck at tt with both sequencers. On commit 4bcd96b the co-simulated Reads lie 0 to 2.21 mV above the transistor ones, rising with the level, because the extracted sequencer's phases are a little shorter (doc/failures.rst, and the datasheet for every Read).
 
 The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS (2140 devices and 21 ports for the macro), and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.02 ns, its worst hold slack 0.273 ns, and routing and antenna checks find no violation.
 
-At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.229 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The two-range version (signoff/bacsint_2r.toml) is not built, and its rows stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
+At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.231 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The two-range version (signoff/bacsint_2r.toml) is not built, and its rows stand in signoff/pending. So do three items of the macro as an SoC takes it: a LEF whose pins all lie on the edge with the ring as its power pins and every routing layer obstructed, the compact floorplan of at most 0.22 mm2, and vin's resistance matched within 4 ohm between integrators. The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
 
 ## Ports
 
@@ -113,7 +119,8 @@ The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.
 | `make trim-range-silicon` | the gain at codes 0 and 7 at every corner with Magic's metal4-over-metal3 count taken off every MIM unit, as on silicon |
 | `make model-transfer model-spread model-offset-plot` | the model's 256-level transfer, its offset spread over 1000 draws, and its residual offset against an injected op-amp offset, into doc/ |
 | `make plots RUN="..."` | the datasheet's plots from build/signoff/bacsint, named with the run |
+| `make -j2 function-compare` | the function deck at tt with the sequencer co-simulated and with its extracted transistors, and the difference of every Read, into build/function-compare/ |
 
-The project needs `signoff`, the sign-off tool installed on the machine, and ngspice, Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/bacsint.gds doc/bacsint_layout.png 900 660`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
+The project needs `signoff`, the sign-off tool installed on the machine, and ngspice with its d_cosim bridge to Icarus (ivlng), Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/bacsint.gds doc/bacsint_layout.png 900 660`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
-The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc): seven for signoff/bacsint.toml, because signoff starts its three long function runs only after the 24 offset runs, and the last eighth to the other configurations one after another, signoff/bacsint_macro.toml with its one long function run last. On eight cores no more processes run than there are cores, and on fewer every share is still at least one core.
+The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc). signoff/bacsint_macro.toml starts first on one eighth, because its function run on the whole extracted macro with the transistor sequencer is the longest. signoff/bacsint.toml takes six eighths, and the last eighth serves the other configurations one after another. On eight cores no more processes run than there are cores, and on fewer every share is still at least one core.

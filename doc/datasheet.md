@@ -107,14 +107,14 @@ The IP is judged at three corners of process, supply, temperature and passives.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 105 C | low |
 
-Every figure in this section comes from a fresh-clone run of commit 0ed0ad1 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/). Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, and the sequencer's routed block from the stock flow, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. signoff/bacsint.toml ended SIGNOFF PASS, with 14 of 14 rows and 3 of 3 planted faults, in 1735 s. That commit's build did not draw the macro, so its configuration was run in the same clone after `make macro` (1069 s), where every check and function_typical passed and only a stale pending row was refused; the build draws the macro since. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
+Every figure in this section comes from a fresh-clone run of commit 4bcd96b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/, 1047 s in all on eight cores). Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus (see Sequencer in the benches below), and the sequencer bench runs the sequencer's routed block, extracted, alone. signoff/bacsint.toml ended SIGNOFF PASS, with 16 of 16 rows and 3 of 3 planted faults, in 959 s. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 3.16 mV | tt only | tt only | extracted leaves |
-| function_typical of the whole extracted macro (signoff/bacsint_macro.toml) | at most 10 mV | 2.43 mV | tt only | tt only | extracted macro |
-| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.70 mV | 2.57 mV | 0.30 mV | extracted leaves |
-| supply_current of the whole IP | at most 2 mA | 1.186 mA (1.188 mA for the extracted macro) | tt only | tt only | extracted leaves |
+| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 1.43 mV | tt only | tt only | extracted leaves, sequencer co-simulated |
+| function_typical of the whole extracted macro (signoff/bacsint_macro.toml) | at most 10 mV | 2.73 mV | tt only | tt only | extracted macro with its transistor sequencer |
+| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.39 mV | 2.13 mV | 0.30 mV | extracted leaves, sequencer co-simulated |
+| supply_current of the whole IP | at most 2 mA | 1.186 mA: 1.117 mA co-simulated and 0.069 mA of the sequencer alone (1.190 mA for the extracted macro) | tt only | tt only | extracted leaves and sequencer |
 | inl, one integrator, 16 levels, 150 ns into Read | at most 4 mV | 0.24 mV | 2.03 mV | 0.32 mV | extracted leaves |
 | offset_spread, eight seeds, least to worst | at most 8 mV (stretch 4 mV) | 0.20 to 0.56 mV | 0.16 to 0.85 mV | 0.29 to 1.01 mV | extracted leaves |
 | noise at 105 C, Precharge-stored plus Sample-window, .noise estimate | at most 600 uV (stretch 400 uV) | 296 uV | 271 uV | 324 uV | extracted integrator and mirror |
@@ -124,6 +124,15 @@ Every figure in this section comes from a fresh-clone run of commit 0ed0ad1 with
 
 function_typical is judged at tt alone, because the nominal code sets the nominal gain at tt only, and the specification states the supply current at 1.8 V and 27 C. Every row is met at every corner, and both stretch rows are met as well.
 
+The sequencer's routed block is judged alone at transistor level by two rows of the project, which the specification does not state. The sequencer bench clocks the extracted block from reset for two rotations through the function bench's sources, with the wire loads and the four extracted drivers of the macro as its load, and compares its phase edges with those of the RTL under the same stimulus in Icarus. The skew limit keeps the least non-overlap margin above the 2 ns floor (4.06 ns at ff_hot).
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sequencer_edges, phase edges on another clock edge than the RTL gives, 64 clock edges | 0 | 0 | 0 | 0 |
+| sequencer_skew, worst spread of the phase edges of one clock edge | at most 2 ns | 0.79 ns | 1.52 ns | 0.72 ns |
+| mean clock-to-phase delay, rising and falling phases | | 1.54, 1.09 ns | 2.71, 1.73 ns | 1.21, 0.81 ns |
+| supply current of the sequencer alone, second rotation | | 0.069 mA | 0.060 mA | 0.083 mA |
+
 The benches print further figures that no row judges. They come from the same run and the same netlists.
 
 | figure | bench | tt | ss_cold | ff_hot |
@@ -131,11 +140,11 @@ The benches print further figures that no row judges. They come from the same ru
 | trim code of the 27 C search | offset, inl, function | 3 | 1 | 6 |
 | gain spread among the four integrators at 27 C, eight seeds | offset | 0.37 to 0.80 % | 0.38 to 0.94 % | 0.30 to 0.87 % |
 | offset spread without compensation, same seeds | offset | 4.4 to 16.9 mV | 4.6 to 17.8 mV | 4.2 to 15.7 mV |
-| mean gain at the chosen code, 27 C and 1.8 V | function | 4.003 (code 3) | 4.149 | 3.856 |
+| mean gain at the chosen code, 27 C and 1.8 V | function | code 3 | 4.149 | 3.856 |
 | gain of one integrator at the corner | inl | 4.004 | 4.259 | 3.662 |
 | top Read output of one integrator | inl | 1.299 V | 1.350 V | 1.231 V |
-| gain and top Read output of the whole IP | function | 3.993, 1.298 V | 4.233, 1.347 V | 3.653, 1.229 V |
-| supply current of the whole IP | function | 1.186 mA | 1.145 mA | 1.231 mA |
+| gain and top Read output of the whole IP | function | 4.003, 1.300 V | 4.263, 1.352 V | 3.660, 1.231 V |
+| supply current of the whole IP less its sequencer, co-simulated | function | 1.117 mA | 1.085 mA | 1.148 mA |
 | unity-gain frequency of the op-amp with its Sample load | model | 33.9 MHz | 35.3 MHz | 32.4 MHz |
 | settling from SW2 and SW3 closed to SW1 closed | nonoverlap | 49.5 ns | 48.6 ns | 49.8 ns |
 
@@ -159,14 +168,14 @@ The sequencer's rows run once, without transistor corners. The logic bench runs 
 | flow_hold_slack, worst at slow and fast | at least 0 ns | 0.273 ns | OpenROAD, routed |
 | flow_violations, routing and antenna | 0 | 0 | OpenROAD, routed |
 
-Each drawn leaf and the macro are also judged in a configuration of kind analog of their own, in the same run. Each ends SIGNOFF PASS (the macro as described above).
+Each drawn leaf and the macro are also judged in a configuration of kind analog of their own, in the same run. Each ends SIGNOFF PASS.
 
 | configuration | checks | result |
 |---|---|---|
 | signoff/csi_integrator.toml | DRC, LVS, pex, phase_margin of the integrator alone with a bench bias current, planted layout fault | no DRC error, LVS match, 74.4, 81.0 and 66.7 deg at tt, ss_cold and ff_hot (at least 50), the fault (SW6's NMOS gate on the drive of its PMOS) caught by LVS |
 | signoff/csi_bias.toml | DRC, LVS, pex, phase_margin with the integrator biased from the extracted mirror | no DRC error, LVS match, 74.3, 80.7 and 66.7 deg |
 | signoff/csi_nonoverlap.toml | DRC, LVS, pex, nonoverlap of the driver alone with its integrator's switch gates as load | no DRC error, LVS match, 5.16, 8.27 and 4.02 ns (2 to 12 ns) |
-| signoff/bacsint_macro.toml | DRC, LVS, pex and LEF of the whole macro, function_typical on the whole extracted macro at tt | no DRC error, 2140 devices and 21 ports match, LEF true of the layout, 2.43 mV (at most 10 mV) |
+| signoff/bacsint_macro.toml | DRC, LVS, pex and LEF of the whole macro, function_typical on the whole extracted macro with its transistor sequencer at tt | no DRC error, LVS match, LEF true of the layout, 2.73 mV (at most 10 mV) in 469 s |
 
 Antenna and density rules are not run by any of these checks.
 
@@ -177,6 +186,31 @@ The planted faults of signoff/bacsint.toml are caught in the same run, each reru
 | XN2 of every delay chain of the driver drawn and listed at l = 10.8 um in place of 2.7 um, so SW2 and SW3 close long after SW5, SW7 and SW8 open | nonoverlap, 12.0 to 20.6 ns over the corners |
 | both units of XM1 of the bias mirror drawn and listed at w = 40 um in place of 4 um, so ib1 mirrors ten times the reference | inl, 7.3 to 46.6 mV over the corners |
 | the sequencer's Precharge end test written <= in place of <, so ph_p stays high through count 6 | logic_bench, 126 failed checks |
+
+## Sequencer in the benches
+
+The transistor sequencer once took 94 % of the function deck's time, so the function bench co-simulates the sequencer's routed gate netlist in Icarus through ngspice's d_cosim at every corner. The gate netlist is the one that the logic bench runs, read back from the stock flow's final routed netlist. Its clock, reset and comp_en enter through adc bridges whose two thresholds both sit at VDD/2 of the corner, because a real clock edge would otherwise read as unknown and drive the counter and every phase to x. Each of its 16 phases leaves through a dac bridge with the Liberty clock-to-Q and output edge of the flip-flop that drives it, at the corner's nearest Liberty and at the line's load, and then through that flip-flop's output resistance into the wire loads and drivers of the macro. Every bridge delay and the d_cosim delay are set, and the bench fails on any unknown phase after reset. Icarus draws nothing from vdd, so at tt the bench also runs the extracted sequencer alone with its loads and adds its supply current. The whole extracted macro keeps its transistor sequencer in signoff/bacsint_macro.toml.
+
+`make -j2 function-compare` runs the function deck at tt with both sequencers and pairs every Read. In the run of commit 4bcd96b the co-simulated Reads lie higher by 0 to 2.21 mV, rising with the level, with a gain of 4.003 against 3.993. The extracted sequencer rises later after the clock than it falls (1.54 ns against 1.09 ns), so its phase pulses, Sample included, are a little shorter than the co-simulated ones. Both decks ran at `trtol=1`, which ngspice sets by itself for the co-simulated one. The transistor deck took 1045 s and the co-simulated deck, with its sequencer run alone, 481 s.
+
+| Read | integrator | start (us) | co-simulated (V) | transistor (V) | difference (mV) |
+|---|---|---|---|---|---|
+| 0 | 1 | 0.7113 | 0.49879 | 0.49879 | +0.00 |
+| 1 | 2 | 0.9114 | 0.55202 | 0.55189 | +0.13 |
+| 2 | 3 | 1.1115 | 0.60524 | 0.60494 | +0.30 |
+| 3 | 0 | 1.3112 | 0.65870 | 0.65836 | +0.34 |
+| 4 | 1 | 1.5113 | 0.71208 | 0.71157 | +0.51 |
+| 5 | 2 | 1.7114 | 0.76542 | 0.76469 | +0.73 |
+| 6 | 3 | 1.9115 | 0.81873 | 0.81780 | +0.93 |
+| 7 | 0 | 2.1112 | 0.87230 | 0.87151 | +0.79 |
+| 8 | 1 | 2.3113 | 0.92556 | 0.92455 | +1.01 |
+| 9 | 2 | 2.5114 | 0.97878 | 0.97746 | +1.32 |
+| 10 | 3 | 2.7115 | 1.03201 | 1.03044 | +1.57 |
+| 11 | 0 | 2.9112 | 1.08578 | 1.08456 | +1.22 |
+| 12 | 1 | 3.1113 | 1.13912 | 1.13760 | +1.52 |
+| 13 | 2 | 3.3114 | 1.19242 | 1.19052 | +1.90 |
+| 14 | 3 | 3.5115 | 1.24569 | 1.24348 | +2.21 |
+| 15 | 0 | 3.7112 | 1.29958 | 1.29789 | +1.69 |
 
 ## Crossings
 
@@ -235,6 +269,9 @@ The items below stand in signoff/pending as the project's own rows. No specifica
 |---|---|
 | top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.231 V at ff, 1.98 V, 105 C with low passives, 1.252 V at tt and 105 C and 1.259 V at ss, 1.62 V, 105 C, short of the 1.28 V that the output range needs (see the table of gain against temperature above). |
 | op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. The op-amp bench gives 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). The INL row is met at every corner and crossing regardless. |
+| LEF of the macro for an SoC | not built. The LEF is written with `lef write -toplayer`, so 13 of its 21 pins have no shape on the edge, vdd and vss are not the ring and its straps, and the obstruction leaves metal5 and the gaps between the MIM units open. |
+| compact floorplan | not built. The macro is 0.483 mm2 against at most 0.22 mm2, because each driver lies as one row of 409.8 um beside its integrator. |
+| vin's resistance between integrators | not met. vin is one 0.4 um metal4 bus, and its resistance from the pin differs by about 43 ohm between integrators 0 and 3, over the 4 ohm allowed, which a capacitance-only extraction does not show. |
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range coarse and fine version with its range comparator is later work; its configuration (signoff/bacsint_2r.toml) stands with every row pending.
 
@@ -252,7 +289,7 @@ The plan budgeted each block before it was built. Where the design has moved, th
 | op-amp input noise | at most 10 nV/rtHz | 20.5 nV/rtHz at 1 MHz at tt (14.7 at ss_cold, 28.5 at ff_hot) | copy of the op-amp bench, 82bdd06, schematic |
 | op-amp quiescent current | at most 300 uA | 271 to 277 uA at tt | copy of the op-amp bench, 82bdd06, schematic |
 | t_no | 5 ns at tt | 5.22 ns at tt in the whole IP's wiring, 5.16, 8.27 and 4.02 ns on the driver alone | nonoverlap bench of signoff/bacsint.toml and signoff/csi_nonoverlap.toml, 0ed0ad1, extracted |
-| supply | op-amps 1.2 mA, bias 0.05 mA, drivers and sequencer 0.25 mA, 2 mA in all | 1.186 mA for the whole IP at tt | function bench, run of 0ed0ad1, extracted leaves |
+| supply | op-amps 1.2 mA, bias 0.05 mA, drivers and sequencer 0.25 mA, 2 mA in all | 1.186 mA for the whole IP at tt, of which 0.069 mA is the sequencer's | function bench, fresh-clone run of 4bcd96b, extracted leaves and sequencer |
 | noise at 105 C | 370 uV (Precharge-stored 210, Sample window 158 uV) | 296, 271 and 324 uV; Precharge-stored 245, 234 and 254 uV and Sample window 166, 138 and 201 uV, both over their shares | noise bench, 561d645, extracted |
 
 The op-amp's input noise density is about twice its budget, and the output noise row is still met at every corner.
