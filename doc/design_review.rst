@@ -106,7 +106,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R24
      - minor
      - the configurations run side by side (`make signoff`), and the CI time is given with every run
-     - partly. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, over the 30 minutes allowed (signoff/pending, ci_time). No two-range function run exists yet to time.
+     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, and 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30). No two-range function run exists yet to time.
    * - R25
      - serious
      - each signal pin of the LEF a stub on the boundary on its layer, at least the layer's minimum width wide and 1 um deep, and the rest of its net obstruction, with a test that reads the LEF that `make macro` writes

@@ -18,7 +18,7 @@ The sequencer counter stepped twice on one clock edge
 
 With `tran 1n` at the default truncation tolerance, a counter flop whose output feeds back to its own input through one gate toggled twice on one edge, about once in 80 edges, so a slot lasted seven cycles (scratch decks of the sequencer alone at tt, schematic). A 0.1 ns step counted every edge correctly, so the error is numerical and not a hold failure. Every deck that clocks the sequencer sets `.options trtol=1`, at about 50 % more run time.
 
-The routed sequencer that the macro holds does not show it. Its extraction, clocked alone through 100 ohm at the default truncation tolerance with 50 fF on every phase, put all 125 phase edges of 256 clock edges on the right clock edge (scratch deck of 6.7 us at tt, 679 s), and the sequencer bench at the default tolerance found no wrong edge at tt. The whole extracted macro at the default tolerance ran its function deck in 480 s against 1012 s with `trtol=1`, every slot lasted 200 ns, and every Read lay within 0.35 mV of the run at `trtol=1` (error_mv 2.731 against 2.427 mV; scratch copies of commit 150497a at tt, extracted macro). The function deck therefore runs at the default tolerance, and its Read spacing check fails any slot of seven or nine cycles. The sequencer bench keeps `trtol=1`, because it measures edge times and the default tolerance moved its mean clock-to-phase delay by 0.11 ns.
+The routed sequencer that the macro holds does not show it. Its extraction, clocked alone through 100 ohm at the default truncation tolerance with 50 fF on every phase, put all 125 phase edges of 256 clock edges on the right clock edge (scratch deck of 6.7 us at tt, 679 s), and a scratch copy of the sequencer bench at the default tolerance found no wrong edge at tt (extracted sequencer). The whole extracted macro at the default tolerance ran its function deck in 480 s against 1012 s with `trtol=1`, every slot lasted 200 ns, and every Read lay within 0.35 mV of the run at `trtol=1` (error_mv 2.731 against 2.427 mV; scratch copies of commit 150497a at tt, extracted macro). The function deck therefore runs at the default tolerance, and its Read spacing check fails any slot of seven or nine cycles. The sequencer bench keeps `trtol=1`, because it measures edge times and the default tolerance moved its mean clock-to-phase delay by 0.11 ns.
 
 Noise integrated at the op-amp output counted the nulling resistor to 10 GHz
 ----------------------------------------------------------------------------
@@ -140,7 +140,7 @@ With every leaf extracted and the sequencer taken from the stock flow's routed n
 The whole CI run takes longer than 30 minutes
 ----------------------------------------------
 
-With every leaf extracted, a fresh-clone `bash .ci/run` took 1972 s on commit 041a9e8 (signoff/bacsint.toml at -j 7), 2116 s on commit 10af314 (at -j 8) and 1854 s on commit 51991cf (at -j 7 again, with KLU in the block benches), against 30 minutes allowed. The critical path is signoff/bacsint.toml. signoff starts its runs in the order of the rows, so the three function runs start only after the 24 offset runs, 7 minutes into the sign-off at -j 7 and 9 minutes at -j 8, and each function run then takes 17 to 23 minutes on the extracted leaves; the same deck varied by a fifth between runs on this machine. Of 261 s for 0.8 us of the deck, ngspice spent 83 s expanding subcircuits and parameters and 130 s loading devices. The share of bacsint is back at seven cores. Not fixed yet.
+With every leaf extracted, a fresh-clone `bash .ci/run` took 1972 s on commit 041a9e8 (signoff/bacsint.toml at -j 7), 2116 s on commit 10af314 (at -j 8) and 1854 s on commit 51991cf (at -j 7 again, with KLU in the block benches), against 30 minutes allowed. The critical path is signoff/bacsint.toml. signoff starts its runs in the order of the rows, so the three function runs start only after the 24 offset runs, 7 minutes into the sign-off at -j 7 and 9 minutes at -j 8, and each function run then takes 17 to 23 minutes on the extracted leaves; the same deck varied by a fifth between runs on this machine. Of 261 s for 0.8 us of the deck, ngspice spent 83 s expanding subcircuits and parameters and 130 s loading devices. Fixed since: the function bench co-simulates the sequencer, the locked rows start with the function rows, and the macro's configuration starts first on a core of its own, so a fresh-clone `bash .ci/run` of commit 4bcd96b took 1047 s.
 
 The macro's first LEF put the vdd pin off its metal
 ----------------------------------------------------
@@ -160,7 +160,7 @@ In the first drawing of layout/bacsint.tcl ib1 and ib2 were one row pitch (122 u
 The co-simulated sequencer read its clock as unknown
 ----------------------------------------------------
 
-An adc_bridge gives an unknown level between in_low and in_high, and a clock edge through 100 ohm leaves timepoints inside that band. The kit's flip-flop primitive holds on an unknown clock only where D equals Q, so the lowest counter bit, whose D is always its inverse, went unknown, and the ring and every phase followed. With a band of 0.6 to 1.2 V a probe deck of the co-simulated sequencer counted 68 cycles with an unknown phase in 2 us (probe at tt). Every bridge into d_cosim now has both thresholds at VDD/2 of the corner, and the function bench fails on any unknown phase after reset.
+An adc_bridge gives an unknown level between in_low and in_high, and a clock edge through 100 ohm leaves timepoints inside that band. The kit's flip-flop primitive holds on an unknown clock only where D equals Q, so the lowest counter bit, whose D is always its inverse, went unknown, and the ring and every phase followed. With a band of 0.6 to 1.2 V a probe deck of the co-simulated sequencer alone counted 68 cycles with an unknown phase in 2 us (scratch probe deck at tt, not kept). Every bridge into d_cosim now has both thresholds at VDD/2 of the corner, and the function bench fails on any unknown phase after reset.
 
 The co-simulation ran back in time
 -----------------------------------
@@ -170,10 +170,10 @@ With the flip-flops' clock-to-Q inside Icarus (the kit's `UNIT_DELAY`) and a d_c
 The clock bridge read the clock late
 ------------------------------------
 
-The adc_bridge samples clk at the first timepoint past VDD/2, which lay up to 0.2 ns after the crossing on a linear edge in a probe deck. An idle bench source in the co-simulated subcircuit now places a timepoint 1 ps after every clock crossing, and the phases then left within -2 to +8 ps of their target in the probe.
+The adc_bridge samples clk at the first timepoint past VDD/2, which lay up to 0.2 ns after the crossing on a linear edge (scratch probe deck of the co-simulated sequencer alone at tt, not kept). An idle bench source in the co-simulated subcircuit now places a timepoint 1 ps after every clock crossing, and the phases then left within -2 to +8 ps of their target in the probe.
 
 The co-simulated phases are a little longer than the transistor phases
 -----------------------------------------------------------------------
 
-The co-simulated sequencer gives each phase the Liberty clock-to-Q of its flip-flop from the flip-flop's own clock pin. The extracted transistor sequencer adds the two clkbuf_16 stages of its clock tree and the 100 ohm source, and rises later after the clock than it falls (1.54 ns against 1.09 ns at tt in the sequencer bench), so its phase pulses are about 0.25 ns shorter. At tt the co-simulated function deck gave a gain of 4.003 against 3.993, and Reads higher by 0 to 2.21 mV, rising with the level (`make -j2 function-compare` on commit 4bcd96b, extracted leaves, both decks at `trtol=1`). Both lie well inside the function rows. `make function-compare` records the difference, and the whole extracted macro keeps its transistor sequencer at tt.
+The co-simulated sequencer gives each phase the Liberty clock-to-Q of its flip-flop from the flip-flop's own clock pin. The extracted transistor sequencer adds the two clkbuf_16 stages of its clock tree and the 100 ohm source, and rises later after the clock than it falls (1.54 ns against 1.09 ns at tt in the sequencer bench of the fresh-clone CI of commit 4bcd96b, extracted), so its phase pulses are about 0.25 ns shorter. At tt the co-simulated function deck gave a gain of 4.003 against 3.993, and Reads higher by 0 to 2.21 mV, rising with the level (`make -j2 function-compare` on commit 4bcd96b, extracted leaves, both decks at `trtol=1`). Both lie well inside the function rows. `make function-compare` records the difference, and the whole extracted macro keeps its transistor sequencer at tt.
 
