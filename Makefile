@@ -82,7 +82,7 @@ MACRO_LEAVES = $(foreach cell,csi_integrator csi_bias csi_nonoverlap csi_sequenc
 
 macro: build/layout/bacsint.gds
 
-build/layout/bacsint.gds: layout/bacsint.tcl $(MACRO_LEAVES)
+build/layout/bacsint.gds: layout/bacsint.tcl layout/bacsint_pins.tcl $(MACRO_LEAVES)
 	rm -f $@ build/layout/bacsint.lef
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bacsint.tcl > bacsint.log 2>&1
 	test -s $@ && test -s build/layout/bacsint.lef

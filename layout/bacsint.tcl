@@ -113,14 +113,24 @@ foreach k {0 1 2 3} {
 }
 
 # supply ring, vdd outside on the edge, vss inside; sides on metal4, top and bottom on metal5
+# the ring and the straps that reach the edge are the power pins; each piece is listed in power
+set power {}
+proc power_wire {net name layer x1 y1 x2 y2 width} {
+    wire $name $layer $x1 $y1 $x2 $y2 $width
+    set half [expr {$width / 2.0}]
+    lappend ::power [list $net $layer [expr {min($x1, $x2) - ($x1 == $x2 ? $half : 0)}] \
+        [expr {min($y1, $y2) - ($y1 == $y2 ? $half : 0)}] [expr {max($x1, $x2) + ($x1 == $x2 ? $half : 0)}] \
+        [expr {max($y1, $y2) + ($y1 == $y2 ? $half : 0)}]]
+}
+
 proc ring {net offset} {
     set a [expr {$offset + 1.0}]
     set w $::width
     set h $::height
-    wire ${net}_ring_left metal4 $a $offset $a [expr {$h - $offset}] 2.0
-    wire ${net}_ring_right metal4 [expr {$w - $a}] $offset [expr {$w - $a}] [expr {$h - $offset}] 2.0
-    wire ${net}_ring_bottom metal5 $offset $a [expr {$w - $offset}] $a 2.0
-    wire ${net}_ring_top metal5 $offset [expr {$h - $a}] [expr {$w - $offset}] [expr {$h - $a}] 2.0
+    power_wire $net ${net}_ring_left metal4 $a $offset $a [expr {$h - $offset}] 2.0
+    power_wire $net ${net}_ring_right metal4 [expr {$w - $a}] $offset [expr {$w - $a}] [expr {$h - $offset}] 2.0
+    power_wire $net ${net}_ring_bottom metal5 $offset $a [expr {$w - $offset}] $a 2.0
+    power_wire $net ${net}_ring_top metal5 $offset [expr {$h - $a}] [expr {$w - $offset}] [expr {$h - $a}] 2.0
     foreach x [list $a [expr {$w - $a}]] {
         foreach y [list $a [expr {$h - $a}]] { via via4 $x $y 1.6 }
     }
@@ -208,7 +218,7 @@ foreach net {vdd vss} {
     lassign $strap_span($net) left right
     set center [expr {($left + $right) / 2.0}]
     set a [expr {$net eq "vdd" ? 1.0 : 4.6}]
-    wire integrator_${net}_strap metal4 $center $a $center [expr {$height - $a}] $strap_width
+    power_wire $net integrator_${net}_strap metal4 $center 0.0 $center $height $strap_width
     foreach end [list $a [expr {$height - $a}]] {
         rect via4 $left [expr {$end - 0.8}] $right [expr {$end + 0.8}]
     }
@@ -241,7 +251,7 @@ foreach net {vin vout} {
         lassign [at integrator$k csi_integrator $net] px py
         via via3 $x $py
     }
-    set edge($net) [list $x [expr {$height - 0.2}] metal4]
+    set edge($net) [list $x $height metal4 0.4]
 }
 
 # vref on a 3 um metal4 track of its own in the gap between the s58_b and s9 drops, where
@@ -254,7 +264,7 @@ foreach k {0 1 2 3} {
     lassign [at integrator$k csi_integrator vref] px py
     rect via3 [expr {$vref_x - $vref_width / 2.0 + 0.3}] [expr {$py - 0.2}] [expr {$vref_x + $vref_width / 2.0 - 0.3}] [expr {$py + 0.2}]
 }
-set edge(vref) [list $vref_x [expr {$height - 0.2}] metal4]
+set edge(vref) [list $vref_x $height metal4 $vref_width]
 
 # channel below each integrator: one metal3 track a net, reached from its label by a metal4 drop
 set channel_nets [concat $switches ibias trim0 trim1 trim2]
@@ -292,7 +302,7 @@ foreach k {0 1 2 3} {
     foreach bit {0 1 2} {
         lassign $track($k,trim$bit) track_y track_end
         wire trim${k}_${bit}_track metal3 0.0 $track_y $track_end $track_y
-        set edge(trim${k}_$bit) [list 0.2 $track_y metal3]
+        set edge(trim${k}_$bit) [list 0.0 $track_y metal3 0.4]
     }
 }
 
@@ -338,7 +348,7 @@ foreach k {0 1 2 3} {
 }
 lassign [at bias csi_bias iref] px py
 wire iref_in metal3 0.0 $py [expr {$px + 0.2}] $py
-set edge(iref) [list 0.2 $py metal3]
+set edge(iref) [list 0.0 $py metal3 0.4]
 
 # phases from the sequencer's top edge straight up to each driver's inputs
 foreach k {0 1 2 3} {
@@ -357,28 +367,7 @@ foreach k {0 1 2 3} {
 foreach net {clk rst_n comp_en} {
     lassign [at sequencer csi_sequencer $net] sx sy
     wire ${net}_in metal2 $sx 0.0 $sx $sequencer_y 0.28
-    set edge($net) [list $sx 0.2 metal2]
-}
-
-# vss reaches the bottom edge by a metal4 tab under the vdd ring
-wire vss_tab metal4 30.0 0.0 30.0 4.6 1.6
-via via4 30.0 4.6 1.6
-set edge(vss) [list 30.0 0.2 metal4]
-set edge(vdd) [list 0.2 [expr {$height / 2.0}] metal4]
-
-# ports in the schematic's order, then the phase nets that benches probe
-load bacsint
-set index 0
-foreach net {vin vref vout iref clk rst_n comp_en trim0_0 trim0_1 trim0_2 trim1_0 trim1_1 trim1_2 trim2_0 trim2_1 trim2_2 trim3_0 trim3_1 trim3_2 vdd vss} {
-    lassign $edge($net) x y layer
-    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
-    label $net center $layer
-    port make [incr index]
-}
-foreach net {ph_r0 ph_r1 ph_r2 ph_r3} {
-    lassign $inner($net) x y layer
-    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
-    label $net center $layer
+    set edge($net) [list $sx 0.0 metal2 0.28]
 }
 
 set file [open bacsint_wires.txt w]
@@ -388,7 +377,7 @@ close $file
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "bacsint %.2f x %.2f um" [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]]]
-gds write bacsint.gds
-# masterslice layers stay out of the abstract, so that the vdd and vss pins hold metal only
-lef write bacsint.lef -toplayer -nomaster
+
+# pins, labels and the abstract
+source [file join [file dirname [info script]] bacsint_pins.tcl]
 quit -noprompt
