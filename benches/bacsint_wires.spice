@@ -1,66 +1,66 @@
 * wire loads of the top level of bacsint, node to vss, written by scripts/wire_loads.py from the extraction of build/layout/bacsint.gds (make wire-loads)
 * each is the net's capacitance in the extracted macro less what the extractions of its leaves hold,
 * and the benches of signoff/bacsint.toml splice them into the bacsint schematic
-cwire_ib0 ib0 vss 119.79f
-cwire_ib1 ib1 vss 117.59f
-cwire_ib2 ib2 vss 118.32f
-cwire_ib3 ib3 vss 122.05f
-cwire_ph_d0 ph_d0 vss 8.59f
-cwire_ph_d1 ph_d1 vss 23.02f
-cwire_ph_d2 ph_d2 vss 37.64f
-cwire_ph_d3 ph_d3 vss 51.89f
-cwire_ph_p0 ph_p0 vss 7.37f
-cwire_ph_p1 ph_p1 vss 21.99f
-cwire_ph_p2 ph_p2 vss 36.79f
-cwire_ph_p3 ph_p3 vss 42.40f
-cwire_ph_r0 ph_r0 vss 7.29f
-cwire_ph_r1 ph_r1 vss 21.92f
-cwire_ph_r2 ph_r2 vss 36.72f
-cwire_ph_r3 ph_r3 vss 51.15f
-cwire_ph_s0 ph_s0 vss 8.20f
-cwire_ph_s1 ph_s1 vss 20.70f
-cwire_ph_s2 ph_s2 vss 35.35f
-cwire_ph_s3 ph_s3 vss 49.57f
-cwire_s1_0 s1_0 vss 29.92f
-cwire_s1_1 s1_1 vss 30.01f
-cwire_s1_2 s1_2 vss 30.01f
-cwire_s1_3 s1_3 vss 30.01f
-cwire_s1_b_0 s1_b_0 vss 37.58f
-cwire_s1_b_1 s1_b_1 vss 37.66f
-cwire_s1_b_2 s1_b_2 vss 37.66f
-cwire_s1_b_3 s1_b_3 vss 37.66f
-cwire_s23_0 s23_0 vss 38.86f
-cwire_s23_1 s23_1 vss 38.94f
-cwire_s23_2 s23_2 vss 38.94f
-cwire_s23_3 s23_3 vss 38.94f
-cwire_s23_b_0 s23_b_0 vss 40.76f
-cwire_s23_b_1 s23_b_1 vss 40.84f
-cwire_s23_b_2 s23_b_2 vss 40.84f
-cwire_s23_b_3 s23_b_3 vss 40.84f
-cwire_s4_0 s4_0 vss 43.26f
-cwire_s4_1 s4_1 vss 44.04f
-cwire_s4_2 s4_2 vss 44.04f
-cwire_s4_3 s4_3 vss 44.04f
-cwire_s4_b_0 s4_b_0 vss 43.90f
-cwire_s4_b_1 s4_b_1 vss 44.31f
-cwire_s4_b_2 s4_b_2 vss 44.31f
-cwire_s4_b_3 s4_b_3 vss 44.31f
-cwire_s58_0 s58_0 vss 45.25f
-cwire_s58_1 s58_1 vss 45.45f
-cwire_s58_2 s58_2 vss 45.45f
-cwire_s58_3 s58_3 vss 45.45f
-cwire_s58_b_0 s58_b_0 vss 45.93f
-cwire_s58_b_1 s58_b_1 vss 46.27f
-cwire_s58_b_2 s58_b_2 vss 46.27f
-cwire_s58_b_3 s58_b_3 vss 46.27f
-cwire_s9_0 s9_0 vss 50.56f
-cwire_s9_1 s9_1 vss 51.02f
-cwire_s9_2 s9_2 vss 51.02f
-cwire_s9_3 s9_3 vss 51.02f
-cwire_s9_b_0 s9_b_0 vss 52.80f
-cwire_s9_b_1 s9_b_1 vss 53.19f
-cwire_s9_b_2 s9_b_2 vss 53.19f
-cwire_s9_b_3 s9_b_3 vss 53.19f
-cwire_vin vin vss 53.36f
-cwire_vout vout vss 40.62f
-cwire_vref vref vss 63.24f
+cwire_ib0 ib0 vss 64.43f
+cwire_ib1 ib1 vss 64.74f
+cwire_ib2 ib2 vss 62.60f
+cwire_ib3 ib3 vss 63.14f
+cwire_ph_d0 ph_d0 vss 19.04f
+cwire_ph_d1 ph_d1 vss 18.47f
+cwire_ph_d2 ph_d2 vss 32.09f
+cwire_ph_d3 ph_d3 vss 43.74f
+cwire_ph_p0 ph_p0 vss 17.79f
+cwire_ph_p1 ph_p1 vss 18.82f
+cwire_ph_p2 ph_p2 vss 32.45f
+cwire_ph_p3 ph_p3 vss 37.54f
+cwire_ph_r0 ph_r0 vss 20.49f
+cwire_ph_r1 ph_r1 vss 17.21f
+cwire_ph_r2 ph_r2 vss 30.80f
+cwire_ph_r3 ph_r3 vss 42.35f
+cwire_ph_s0 ph_s0 vss 16.81f
+cwire_ph_s1 ph_s1 vss 16.72f
+cwire_ph_s2 ph_s2 vss 28.51f
+cwire_ph_s3 ph_s3 vss 40.42f
+cwire_s1_0 s1_0 vss 36.55f
+cwire_s1_1 s1_1 vss 36.21f
+cwire_s1_2 s1_2 vss 36.33f
+cwire_s1_3 s1_3 vss 36.21f
+cwire_s1_b_0 s1_b_0 vss 45.88f
+cwire_s1_b_1 s1_b_1 vss 46.16f
+cwire_s1_b_2 s1_b_2 vss 46.44f
+cwire_s1_b_3 s1_b_3 vss 46.16f
+cwire_s23_0 s23_0 vss 50.13f
+cwire_s23_1 s23_1 vss 50.39f
+cwire_s23_2 s23_2 vss 50.63f
+cwire_s23_3 s23_3 vss 50.40f
+cwire_s23_b_0 s23_b_0 vss 51.11f
+cwire_s23_b_1 s23_b_1 vss 51.45f
+cwire_s23_b_2 s23_b_2 vss 51.66f
+cwire_s23_b_3 s23_b_3 vss 51.45f
+cwire_s4_0 s4_0 vss 49.68f
+cwire_s4_1 s4_1 vss 50.71f
+cwire_s4_2 s4_2 vss 50.90f
+cwire_s4_3 s4_3 vss 50.72f
+cwire_s4_b_0 s4_b_0 vss 50.90f
+cwire_s4_b_1 s4_b_1 vss 51.62f
+cwire_s4_b_2 s4_b_2 vss 51.82f
+cwire_s4_b_3 s4_b_3 vss 51.63f
+cwire_s58_0 s58_0 vss 54.39f
+cwire_s58_1 s58_1 vss 55.01f
+cwire_s58_2 s58_2 vss 55.17f
+cwire_s58_3 s58_3 vss 55.01f
+cwire_s58_b_0 s58_b_0 vss 55.52f
+cwire_s58_b_1 s58_b_1 vss 56.27f
+cwire_s58_b_2 s58_b_2 vss 56.44f
+cwire_s58_b_3 s58_b_3 vss 56.28f
+cwire_s9_0 s9_0 vss 59.45f
+cwire_s9_1 s9_1 vss 60.34f
+cwire_s9_2 s9_2 vss 60.47f
+cwire_s9_3 s9_3 vss 60.34f
+cwire_s9_b_0 s9_b_0 vss 58.76f
+cwire_s9_b_1 s9_b_1 vss 59.48f
+cwire_s9_b_2 s9_b_2 vss 59.35f
+cwire_s9_b_3 s9_b_3 vss 59.28f
+cwire_vin vin vss 106.18f
+cwire_vout vout vss 34.90f
+cwire_vref vref vss 58.30f

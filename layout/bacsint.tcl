@@ -75,45 +75,90 @@ gds read csi_nonoverlap.gds
 gds read csi_sequencer.gds
 foreach cell {csi_integrator csi_bias csi_nonoverlap csi_sequencer} { leaf $cell }
 
+
+# a via listed in the wire list as a point, so that the estimates can be checked against it
+proc tap {name type x y} {
+    via $type $x $y
+    lappend ::wires [format "%-28s %-7s %9.3f %9.3f %9.3f %9.3f %5.2f" $name $type $x $y $x $y 0.4]
+}
+
+# the edge of a leaf that a label lies on
+proc side_of {cell net} {
+    lassign [pin_of $cell $net] px py
+    load bacsint
+    lassign $::bbox($cell) x1 y1 x2 y2
+    set distances [list left [expr {$px - $x1}] right [expr {$x2 - $px}] bottom [expr {$py - $y1}] top [expr {$y2 - $py}]]
+    set side left
+    set least 1e9
+    foreach {name distance} $distances {
+        if {$distance < $least} { set side $name; set least $distance }
+    }
+    return $side
+}
+
+proc width_of {cell} { lassign $::bbox($cell) x1 y1 x2 y2; return [expr {$x2 - $x1}] }
+proc height_of {cell} { lassign $::bbox($cell) x1 y1 x2 y2; return [expr {$y2 - $y1}] }
+
 set switches {s1 s1_b s23 s23_b s4 s4_b s58 s58_b s9 s9_b}
 set phases {ph_s ph_r ph_d ph_p}
+set channel_nets [concat $switches ibias trim0 trim1 trim2]
 
-# floorplan: the sequencer at the bottom, then rows of driver and integrator, the bias in the middle
-set sequencer_x 10.0
-set sequencer_y 10.0
-set driver_x 70.0
-set gap_x [expr {$driver_x + [lindex $bbox(csi_nonoverlap) 2] + 1.2}]
-set integrator_x [expr {$gap_x + 0.8 * [llength $switches] + 3.0}]
-set row_pitch 122.0
-set track_base 23.0
-set integrator_lift [expr {$track_base + 0.8 * 14 + 1.0 - [lindex $bbox(csi_integrator) 1]}]
+# floorplan, left to right: the ring, the sequencer at the foot of a narrow strip, a channel of
+# 16 phase columns, the drivers' supply columns, the drivers, the gap columns to the channels,
+# and the integrators stacked in one orientation with the bias between rows 1 and 2
+set ring_inner 5.6
+set sequencer_x 8.0
+set sequencer_w [width_of csi_sequencer]
+set channel_x [expr {$sequencer_x + $sequencer_w + 2.0}]
+set supply_x(vdd) [expr {$channel_x + 0.8 * 16 + 1.6}]
+set supply_x(vss) [expr {$supply_x(vdd) + 3.6}]
+set driver_x [expr {$supply_x(vss) + 3.0}]
+set gap_x [expr {$driver_x + [width_of csi_nonoverlap] + 1.2}]
+set ib_x [expr {$gap_x + 0.8 * [llength $switches] + 0.4}]
+set integrator_left [expr {$ib_x + 0.8 * 8 + 1.2}]
+set width [expr {$integrator_left + [width_of csi_integrator] + 7.0}]
+
+# rows: a channel of 14 metal3 tracks, then the integrator above it
+set row_pitch 87.5
+set track_base 1.0
+set integrator_lift [expr {$track_base + 0.8 * [llength $channel_nets] + 1.4}]
+set bias_gap [expr {[height_of csi_bias] + 1.8}]
+set row(0) 8.0
+set row(1) [expr {$row(0) + $row_pitch}]
+set row(2) [expr {$row(1) + $row_pitch + $bias_gap}]
+set row(3) [expr {$row(2) + $row_pitch}]
+set height [expr {$row(3) + $integrator_lift + [height_of csi_integrator] + 7.0}]
+set bias_y [expr {$row(1) + $integrator_lift + [height_of csi_integrator] + 0.9}]
+
+# a driver that clears the channel sits level with its integrator, a taller one on the row's foot
+set driver_h [height_of csi_nonoverlap]
+if {$driver_h > $row_pitch - 2.0} { error "csi_nonoverlap is $driver_h um tall, over the row" }
+set driver_lift [expr {$driver_h <= $row_pitch - $integrator_lift - 1.0 ? $integrator_lift : 0.4}]
+
+# the sequencer's turning tracks need room under it when its phases leave by the bottom
+set below 0
+foreach k {0 1 2 3} {
+    foreach phase $phases { if {[side_of csi_sequencer $phase$k] eq "bottom"} { incr below } }
+}
+set sequencer_y [expr {$ring_inner + 1.6 + 0.8 * $below}]
 
 load bacsint -force
-set y [expr {$sequencer_y + [lindex $bbox(csi_sequencer) 3] + 12.0}]
+lassign $bbox(csi_sequencer) sx1 sy1
+place csi_sequencer sequencer [expr {$sequencer_x - $sx1}] [expr {$sequencer_y - $sy1}]
+lassign $bbox(csi_bias) bx1 by1
+place csi_bias bias [expr {$integrator_left - $bx1}] [expr {$bias_y - $by1}]
+lassign $bbox(csi_nonoverlap) dx1 dy1
+lassign $bbox(csi_integrator) ix1 iy1
 foreach k {0 1 2 3} {
-    set row($k) $y
-    set y [expr {$y + $row_pitch}]
+    place csi_nonoverlap driver$k [expr {$driver_x - $dx1}] [expr {$row($k) + $driver_lift - $dy1}]
+    place csi_integrator integrator$k [expr {$integrator_left - $ix1}] [expr {$row($k) + $integrator_lift - $iy1}]
+}
+if {[lindex $bbox(csi_sequencer) 3] - $sy1 + $sequencer_y + 0.8 * (16 - $below) + 2.0 > $bias_y} {
+    error "the sequencer reaches the bias strip"
 }
 
-# the bias sits in the driver column halfway between the ibias tracks of rows 1 and 2,
-# so that ib0 and ib3 run equally far and ib1 and ib2 take equal folds
-set ibias_offset [expr {$track_base + 0.8 * [llength $switches]}]
-set ib1_y [lindex [pin_of csi_bias ib1] 1]
-set ib2_y [lindex [pin_of csi_bias ib2] 1]
-set bias_y [expr {($row(1) + $row(2)) / 2.0 + $ibias_offset - ($ib1_y + $ib2_y) / 2.0}]
-set top_row_end [expr {$row(3) + $integrator_lift + [lindex $bbox(csi_integrator) 3]}]
-set width [expr {$integrator_x + [lindex $bbox(csi_integrator) 2] + 8.0}]
-set height [expr {$top_row_end + 8.0}]
-
-place csi_sequencer sequencer $sequencer_x $sequencer_y
-place csi_bias bias $driver_x $bias_y
-foreach k {0 1 2 3} {
-    place csi_nonoverlap driver$k $driver_x [expr {$row($k) - [lindex $bbox(csi_nonoverlap) 1]}]
-    place csi_integrator integrator$k $integrator_x [expr {$row($k) + $integrator_lift}]
-}
-
-# supply ring, vdd outside on the edge, vss inside; sides on metal4, top and bottom on metal5
-# the ring and the straps that reach the edge are the power pins; each piece is listed in power
+# supply ring, vdd outside on the edge, vss inside; sides on metal4, top and bottom on metal5.
+# The ring and the straps that reach the edge are the power pins, each piece listed in power.
 set power {}
 proc power_wire {net name layer x1 y1 x2 y2 width} {
     wire $name $layer $x1 $y1 $x2 $y2 $width
@@ -137,45 +182,43 @@ proc ring {net offset} {
 }
 ring vdd 0.0
 ring vss 3.6
+set ring_y(vdd) 1.0
+set ring_y(vss) 4.6
 set ring_x(vdd) 1.0
 set ring_x(vss) 4.6
 
-# a leaf's supply rail on metal1 or metal2 at its left edge, lifted to metal4 and dropped
-# to a metal5 strap that runs to the ring's left side
-proc strap {name net layer x y strap_y column} {
-    if {$layer eq "metal1"} {
-        wire ${name}_rail metal1 [expr {$column - 0.4}] $y [expr {$x + 0.5}] $y 0.8
-        via via1 $column $y
-        wire ${name}_lift2 metal2 $column $y [expr {$column + 0.8}] $y
-        via via2 [expr {$column + 0.8}] $y
-        wire ${name}_lift3 metal3 $column $y [expr {$column + 0.8}] $y
-    } else {
-        wire ${name}_rail metal2 [expr {$column + 0.4}] $y [expr {$x + 0.5}] $y 0.8
-        via via2 [expr {$column + 0.8}] $y
-        wire ${name}_lift3 metal3 $column $y [expr {$column + 0.8}] $y
-    }
-    via via3 $column $y
-    wire ${name}_drop metal4 $column $y $column $strap_y
-    via via4 $column $strap_y 1.6
-    wire ${name}_strap metal5 $::ring_x($net) $strap_y [expr {$column + 0.8}] $strap_y 1.6
-    via via4 $::ring_x($net) $strap_y 1.6
+# the drivers and the bias draw from two metal4 columns that run from edge to edge, fed by
+# the ring's top and bottom
+foreach net {vdd vss} {
+    set x $supply_x($net)
+    power_wire $net driver_${net}_column metal4 $x 0.0 $x $height 2.0
+    foreach y [list $ring_y($net) [expr {$height - $ring_y($net)}]] { via via4 $x $y 1.6 }
 }
 
-foreach k {0 1 2 3} {
-    lassign [at driver$k csi_nonoverlap vdd] px py
-    strap driver${k}_vdd vdd metal2 $driver_x $py [expr {$row($k) - 5.2}] 68.1
-    lassign [at driver$k csi_nonoverlap vss] px py
-    strap driver${k}_vss vss metal1 $driver_x $py [expr {$row($k) - 2.0}] 66.6
+# a leaf's supply rail on metal1 or metal2 at its left edge, run to its column and lifted
+proc feed {name net layer x y} {
+    set column $::supply_x($net)
+    wire ${name}_rail $layer $column $y [expr {$x + 0.5}] $y 0.8
+    if {$layer eq "metal1"} { via via1 $column $y }
+    via via2 $column $y
+    via via3 $column $y
+    rect metal3 [expr {$column - 0.3}] [expr {$y - 0.3}] [expr {$column + 0.3}] [expr {$y + 0.3}]
 }
-lassign [at bias csi_bias vdd] px py
-strap bias_vdd vdd metal1 $driver_x $py [expr {$bias_y - 7.2}] 68.1
-lassign [at bias csi_bias vss] px py
-strap bias_vss vss metal1 $driver_x $py [expr {$bias_y - 4.0}] 66.6
+foreach k {0 1 2 3} {
+    foreach net {vdd vss} layer {metal2 metal1} {
+        lassign [at driver$k csi_nonoverlap $net] px py
+        feed driver${k}_$net $net $layer $driver_x $py
+    }
+}
+foreach net {vdd vss} {
+    lassign [at bias csi_bias $net] px py
+    feed bias_$net $net metal1 $integrator_left $py
+}
 
 # the sequencer's metal5 stripes run out to the ring
 foreach net {vdd vss} {
     lassign [at sequencer csi_sequencer $net] px py
-    wire sequencer_${net}_strap metal5 $ring_x($net) $py [expr {$sequencer_x + 6.0}] $py 1.6
+    wire sequencer_${net}_strap metal5 $ring_x($net) $py $px $py 1.6
     via via4 $ring_x($net) $py 1.6
 }
 
@@ -239,20 +282,35 @@ foreach net {vdd vss} {
         $net $strap_width [expr {$ohm_per_um * $length}] [expr {$worst * 1e3}] [expr {4 * $tap_current * 1e3}]]
 }
 
-# vin and vout as straight metal4 buses past the four integrators to the top edge; vin
-# leaves its label's end of the track to clear the vss strap
+# vin and vout as straight metal4 buses past the four integrators to the top edge. vin is 6 um
+# wide, so that its resistance from the pin differs by under 4 ohm between the integrators
+# (0.02 % of Ri); it leaves its label's end of the track to clear the vss strap
 set bus_offset(vin) 13.4
 set bus_offset(vout) 0.0
+set bus_width(vin) 6.0
+set bus_width(vout) 0.4
 foreach net {vin vout} {
     lassign [at integrator0 csi_integrator $net] px py
     set x [expr {$px + $bus_offset($net)}]
-    wire ${net}_bus metal4 $x $py $x $height
+    wire ${net}_bus metal4 $x [expr {$py - 0.2}] $x $height $bus_width($net)
     foreach k {0 1 2 3} {
         lassign [at integrator$k csi_integrator $net] px py
-        via via3 $x $py
+        tap ${net}_tap$k via3 $x $py
     }
-    set edge($net) [list $x $height metal4 0.4]
+    set edge($net) [list $x $height metal4 $bus_width($net)]
+    lappend wires [format "%-28s %-7s %9.3f %9.3f %9.3f %9.3f %5.2f" ${net}_pin metal4 $x $height $x $height $bus_width($net)]
 }
+
+# vin's resistance from its pin to each integrator's tap, from the bus alone, since each tap
+# is one via3 cut and the rest lies inside the integrator
+set vin_ohm {}
+foreach k {0 1 2 3} {
+    lassign [at integrator$k csi_integrator vin] px py
+    lappend vin_ohm [expr {$metal4_sheet * ($height - $py) / $bus_width(vin)}]
+}
+set spread [expr {[tcl::mathfunc::max {*}$vin_ohm] - [tcl::mathfunc::min {*}$vin_ohm]}]
+puts [format "vin bus %.1f um wide, %s ohm from the pin to integrators 0 to 3, worst difference %.2f ohm" \
+    $bus_width(vin) [join [lmap r $vin_ohm {format %.2f $r}] " "] $spread]
 
 # vref on a 3 um metal4 track of its own in the gap between the s58_b and s9 drops, where
 # no other metal4 lies; a row of via3 cuts joins it to each integrator's vref track
@@ -267,7 +325,6 @@ foreach k {0 1 2 3} {
 set edge(vref) [list $vref_x $height metal4 $vref_width]
 
 # channel below each integrator: one metal3 track a net, reached from its label by a metal4 drop
-set channel_nets [concat $switches ibias trim0 trim1 trim2]
 foreach k {0 1 2 3} {
     set i 0
     foreach net $channel_nets {
@@ -281,11 +338,14 @@ foreach k {0 1 2 3} {
     }
 }
 
-# driver outputs to their tracks through metal2 columns in the gap
+# driver outputs to their tracks through metal2 columns in the gap; an output level with the
+# channel would cross the tracks that start left of its column
+set channel_top [expr {$track_base + 0.8 * [llength $channel_nets]}]
 foreach k {0 1 2 3} {
     set j 0
     foreach net $switches {
         lassign [at driver$k csi_nonoverlap $net] px py
+        if {$py < $row($k) + $channel_top + 0.4} { error "driver$k $net leaves at $py um, inside the channel" }
         lassign $track($k,$net) track_y track_end
         set column [expr {$gap_x + 0.8 * $j}]
         wire driver${k}_${net}_out metal3 [expr {$px - 0.2}] $py $column $py
@@ -297,19 +357,18 @@ foreach k {0 1 2 3} {
     }
 }
 
-# trim tracks run out to the left edge
+# trim tracks run out to the right edge
 foreach k {0 1 2 3} {
     foreach bit {0 1 2} {
         lassign $track($k,trim$bit) track_y track_end
-        wire trim${k}_${bit}_track metal3 0.0 $track_y $track_end $track_y
-        set edge(trim${k}_$bit) [list 0.0 $track_y metal3 0.4]
+        wire trim${k}_${bit}_track metal3 $track_end $track_y $width $track_y
+        set edge(trim${k}_$bit) [list $width $track_y metal3 0.4]
     }
 }
 
-# bias outputs to each integrator's ibias track through metal2 columns beside the bias;
-# ib0 and ib3 run straight, ib1 and ib2 fold away from their tracks and back, by as much
-# as makes each wire exactly as long as ib0
-set ib_columns {0 {62.0 62.0} 1 {63.0 64.0} 2 {60.0 61.0} 3 {62.0 62.0}}
+# bias outputs to each integrator's ibias track through a pair of metal2 columns in the gap.
+# The longest wire runs straight, and each other one folds away from its track and back by as
+# much as makes it exactly as long.
 proc ib_length {k {layer ""}} {
     set total 0.0
     foreach line $::wires {
@@ -320,25 +379,29 @@ proc ib_length {k {layer ""}} {
     }
     return $total
 }
-foreach k {0 3 1 2} {
+proc ib_straight {k} {
     lassign [at bias csi_bias ib$k] px py
-    lassign [dict get $ib_columns $k] column return
+    lassign $::track($k,ibias) track_y track_end
+    set column [expr {$::ib_x + 1.6 * $k}]
+    return [expr {abs($track_y - $py) + ($px + 0.2 - $column) + ($track_end - $column - 0.8) + 0.8}]
+}
+set longest 0.0
+foreach k {0 1 2 3} { set longest [expr {max($longest, [ib_straight $k])}] }
+foreach k {0 1 2 3} {
+    lassign [at bias csi_bias ib$k] px py
     lassign $track($k,ibias) track_y track_end
+    set column [expr {$ib_x + 1.6 * $k}]
+    set return [expr {$column + 0.8}]
+    set fold [expr {($longest - [ib_straight $k]) / 2.0}]
+    set turn_y [expr {$track_y < $py ? $py + $fold : $py - $fold}]
     wire ib${k}_out metal3 $column $py [expr {$px + 0.2}] $py
     via via2 $column $py
-    if {$column == $return} {
-        wire ib${k}_column metal2 $column $py $column $track_y 0.28
-    } else {
-        set straight [expr {abs($track_y - $py) + ($px + 0.2 - $column) + ($track_end - $return) + abs($return - $column)}]
-        set fold [expr {([ib_length 0] - [ib_length 0 metal4] - $straight) / 2.0}]
-        set turn_y [expr {$track_y < $py ? $py + $fold : $py - $fold}]
-        wire ib${k}_column metal2 $column $py $column $turn_y 0.28
-        wire ib${k}_turn metal2 $column $turn_y $return $turn_y 0.28
-        foreach x [list $column $return] {
-            rect metal2 [expr {$x - 0.14}] [expr {$turn_y - 0.14}] [expr {$x + 0.14}] [expr {$turn_y + 0.14}]
-        }
-        wire ib${k}_return metal2 $return $turn_y $return $track_y 0.28
+    wire ib${k}_column metal2 $column $py $column $turn_y 0.28
+    wire ib${k}_turn metal2 $column $turn_y $return $turn_y 0.28
+    foreach x [list $column $return] {
+        rect metal2 [expr {$x - 0.14}] [expr {$turn_y - 0.14}] [expr {$x + 0.14}] [expr {$turn_y + 0.14}]
     }
+    wire ib${k}_return metal2 $return $turn_y $return $track_y 0.28
     via via2 $return $track_y
     wire ib${k}_track metal3 $return $track_y $track_end $track_y
 }
@@ -350,24 +413,62 @@ lassign [at bias csi_bias iref] px py
 wire iref_in metal3 0.0 $py [expr {$px + 0.2}] $py
 set edge(iref) [list 0.0 $py metal3 0.4]
 
-# phases from the sequencer's top edge straight up to each driver's inputs
+# phases: out of the sequencer's edge to a turning track, along it to a column of its own in the
+# phase channel, and along the column to the driver's input
+set i 0
+set turns(top) 0
+set turns(bottom) 0
+lassign $bbox(csi_sequencer) sx1 sy1 sx2 sy2
+set sequencer_top [expr {$sequencer_y + $sy2 - $sy1}]
 foreach k {0 1 2 3} {
     foreach phase $phases {
         lassign [at sequencer csi_sequencer $phase$k] sx sy
         lassign [at driver$k csi_nonoverlap $phase] px py
-        set top [expr {$sequencer_y + [lindex $bbox(csi_sequencer) 3]}]
-        wire ${phase}${k}_column metal2 $sx $top $sx $py 0.28
-        via via2 $sx $py
-        wire ${phase}${k}_in metal3 $sx $py [expr {$px + 0.2}] $py
-        set inner($phase$k) [list $sx [expr {$top + 4.0}] metal2]
+        set column [expr {$channel_x + 0.8 * $i}]
+        switch [side_of csi_sequencer $phase$k] {
+            top {
+                set turn_y [expr {$sequencer_top + 1.0 + 0.8 * $turns(top)}]
+                incr turns(top)
+                wire ${phase}${k}_out metal2 $sx $sy $sx $turn_y 0.28
+                via via2 $sx $turn_y
+                wire ${phase}${k}_turn metal3 $sx $turn_y $column $turn_y
+            }
+            bottom {
+                set turn_y [expr {$sequencer_y - 1.0 - 0.8 * $turns(bottom)}]
+                incr turns(bottom)
+                wire ${phase}${k}_out metal2 $sx $sy $sx $turn_y 0.28
+                via via2 $sx $turn_y
+                wire ${phase}${k}_turn metal3 $sx $turn_y $column $turn_y
+            }
+            right {
+                set turn_y $sy
+                wire ${phase}${k}_turn metal3 [expr {$sx - 0.2}] $sy $column $sy
+            }
+            default { error "the sequencer's $phase$k faces away from the drivers" }
+        }
+        via via2 $column $turn_y
+        wire ${phase}${k}_column metal2 $column $turn_y $column $py 0.28
+        via via2 $column $py
+        wire ${phase}${k}_in metal3 $column $py [expr {$px + 0.2}] $py
+        set inner($phase$k) [list $column [expr {($turn_y + $py) / 2.0}] metal2]
+        incr i
     }
 }
 
-# sequencer inputs straight down to the bottom edge
+# sequencer inputs straight out to the nearest edge
 foreach net {clk rst_n comp_en} {
     lassign [at sequencer csi_sequencer $net] sx sy
-    wire ${net}_in metal2 $sx 0.0 $sx $sequencer_y 0.28
-    set edge($net) [list $sx 0.0 metal2 0.28]
+    switch [side_of csi_sequencer $net] {
+        left {
+            wire ${net}_in metal3 0.0 $sy $sx $sy
+            set edge($net) [list 0.0 $sy metal3 0.4]
+        }
+        bottom {
+            wire ${net}_in metal2 $sx 0.0 $sx $sy 0.28
+            set edge($net) [list $sx 0.0 metal2 0.28]
+        }
+        default { error "the sequencer's $net faces no edge" }
+    }
 }
 
 set file [open bacsint_wires.txt w]
@@ -376,7 +477,8 @@ close $file
 
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "bacsint %.2f x %.2f um" [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]]]
+puts [format "bacsint %.2f x %.2f um, %.4f mm2" [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]] \
+    [expr {($x2 - $x1) * ($y2 - $y1) * 1e-6}]]
 
 # pins, labels and the abstract
 source [file join [file dirname [info script]] bacsint_pins.tcl]

@@ -24,15 +24,10 @@ proc device {name generator x y args} {
     select clear
 }
 
-# a pin rises on metal2 from x y to the track of its net
+# a pin rises on metal2 from x y to the track of its net in the row being drawn
 proc pin {net x y} { lappend ::pins($net) [list $x $y] }
 
 load csi_nonoverlap -force
-array set pins {}
-
-set row 0.0
-set vss_rail [list [expr {$row - 1.2}] [expr {$row - 0.4}]]
-set vdd_rail [list [expr {$row - 2.4}] [expr {$row - 1.6}]]
 
 # devices of one delay chain and one output driver, as in the schematic
 set delay_devices {
@@ -58,61 +53,65 @@ set output_devices {
     XBP pfet_01v8 wp 0.15 y_b m vdd
 }
 
-# instance, devices, ports joined to nets, output sizes
-set delays {
+# instances and their ports, as in the schematic
+array set ports {
     XDS {a ph_s y delayed_s}
     XDR {a ph_r y delayed_r}
     XDD {a ph_d y delayed_d}
     XDP {a ph_p y delayed_p}
+    XGS {A ph_s B delayed_s Y open_s}
+    XGR {A ph_r B delayed_r Y open_r}
+    XGD {A ph_d B delayed_d Y open_d}
+    XGP {A ph_p B delayed_p Y open_p}
+    XGN {A ph_p B delayed_p Y close_n}
+    XO1 {a open_s y s1 y_b s1_b}
+    XO4 {a open_r y s4 y_b s4_b}
+    XO9 {a open_d y s9 y_b s9_b}
+    XO58 {a open_p y s58 y_b s58_b}
+    XO23 {a close_n y s23_b y_b s23}
 }
-set gates {
-    XGS nand2_1 {A ph_s B delayed_s Y open_s}
-    XGR nand2_1 {A ph_r B delayed_r Y open_r}
-    XGD nand2_1 {A ph_d B delayed_d Y open_d}
-    XGP nand2_1 {A ph_p B delayed_p Y open_p}
-    XGN nor2_1 {A ph_p B delayed_p Y close_n}
-}
-set outputs {
-    XO1 {a open_s y s1 y_b s1_b} 0.65 2
-    XO4 {a open_r y s4 y_b s4_b} 0.8 2.4
-    XO9 {a open_d y s9 y_b s9_b} 0.42 1.26
-    XO58 {a open_p y s58 y_b s58_b} 1.3 4
-    XO23 {a close_n y s23_b y_b s23} 1.3 4
+array set cell {XGS nand2_1 XGR nand2_1 XGD nand2_1 XGP nand2_1 XGN nor2_1}
+array set sizes {
+    XO1 {wn 0.65 wp 2}
+    XO4 {wn 0.8 wp 2.4}
+    XO9 {wn 0.42 wp 1.26}
+    XO58 {wn 1.3 wp 4}
+    XO23 {wn 1.3 wp 4}
 }
 
-# the row's transistor list, with local nets named after their instance
-set transistors {}
-foreach {instance ports} $delays {
-    foreach {name model w l drain gate source} $delay_devices {
-        set nets {}
-        foreach net [list $drain $gate $source] {
-            if {[dict exists $ports $net]} {
-                lappend nets [dict get $ports $net]
-            } elseif {$net in {vdd vss}} {
-                lappend nets $net
-            } else {
-                lappend nets ${instance}_$net
-            }
-        }
-        lappend transistors ${instance}_$name $model $w $l {*}$nets
-    }
+# rows from the bottom: two delay chains each, then the gates with two drivers, then three drivers
+set rows {
+    {delay {XDS XDR}}
+    {delay {XDD XDP}}
+    {gates {XGS XGR XGD XGP XGN} output {XO1 XO4}}
+    {output {XO9 XO58 XO23}}
 }
-set driver_transistors {}
-foreach {instance ports wn wp} $outputs {
-    foreach {name model w l drain gate source} $output_devices {
-        set w [string map [list wn $wn wp $wp] $w]
-        set nets {}
-        foreach net [list $drain $gate $source] {
-            if {[dict exists $ports $net]} {
-                lappend nets [dict get $ports $net]
-            } elseif {$net in {vdd vss}} {
-                lappend nets $net
-            } else {
-                lappend nets ${instance}_$net
+set start 4.5
+set gate_pitch 6.46
+
+# transistor list of some instances, with local nets named after their instance
+proc transistors {devices instances} {
+    global ports sizes
+    set list {}
+    foreach instance $instances {
+        set map {}
+        if {[info exists sizes($instance)]} { set map $sizes($instance) }
+        foreach {name model w l drain gate source} $devices {
+            set w [string map $map $w]
+            set nets {}
+            foreach net [list $drain $gate $source] {
+                if {[dict exists $ports($instance) $net]} {
+                    lappend nets [dict get $ports($instance) $net]
+                } elseif {$net in {vdd vss}} {
+                    lappend nets $net
+                } else {
+                    lappend nets ${instance}_$net
+                }
             }
+            lappend list ${instance}_$name $model $w $l {*}$nets
         }
-        lappend driver_transistors ${instance}_$name $model $w $l {*}$nets
     }
+    return $list
 }
 
 # a device's strip lies l / 2 + 0.145 from its centre; its drain and source leave on
@@ -171,77 +170,106 @@ proc draw_transistors {list x section} {
     return $x
 }
 
-# delay chains, side by side in one orientation
-set x 3.0
-set x [draw_transistors $transistors $x delay]
-
 # kit gates, each with a tap cell on its left for its well and substrate; the pins leave
 # on metal1 stubs, B to the left and A and Y to the right, since the cell holds no metal1 inside
-set x [expr {$x + [reach 0.15] + 3.0}]
-foreach {instance cell ports} $gates {
-    set tap_x $x
-    set x0 [expr {$x + 0.46}]
-    box values [internal $tap_x] [internal $row] [internal $tap_x] [internal $row]
-    getcell sky130_fd_sc_hd__tapvpwrvgnd_1
-    select clear
-    box values [internal $x0] [internal $row] [internal $x0] [internal $row]
-    getcell sky130_fd_sc_hd__$cell
-    identify $instance
-    select clear
-    if {$cell eq "nand2_1"} {
+proc gate_access {name tap_x} {
+    set x0 [expr {$tap_x + 0.46}]
+    if {$name eq "nand2_1"} {
         set access {B 0.26 1.19 A 1.1075 1.2 Y 0.7 2.0}
     } else {
         set access {B 0.26 1.2 A 1.12 1.2 Y 0.26 2.0}
     }
     set ends [dict create B [expr {$tap_x - 0.84}] A [expr {$x0 + 2.38}] Y [expr {$x0 + 3.18}]]
-    foreach {port px py} $access {
-        set px [expr {$x0 + $px}]
-        set py [expr {$row + $py}]
-        set end [dict get $ends $port]
-        rect mcon [expr {$px - 0.085}] [expr {$py - 0.085}] [expr {$px + 0.085}] [expr {$py + 0.085}]
-        rect metal1 [expr {min($px - 0.145, $end)}] [expr {$py - 0.115}] [expr {max($px + 0.145, $end)}] [expr {$py + 0.115}]
-        via via1 $end $py
-        pin [dict get $ports $port] $end $py
-    }
-
-    # rails of the pair down to the row's rails
-    set right [expr {$x0 + 1.38}]
-    rect metal1 $tap_x [lindex $vss_rail 0] $right [expr {$row + 0.24}]
-    via via1 [expr {$x0 + 0.69}] [expr {$row + 2.72}]
-    column metal2 [expr {$x0 + 0.69}] [lindex $vdd_rail 0] [expr {$row + 2.72}]
-    set x [expr {$x0 + 6.0}]
+    set list {}
+    foreach {port px py} $access { lappend list $port [expr {$x0 + $px}] $py [dict get $ends $port] }
+    return $list
 }
 
-# output drivers
-set x [expr {$x + [reach 0.15]}]
-set x [draw_transistors $driver_transistors $x output]
+proc draw_gates {instances x} {
+    global row vss_rail vdd_rail ports cell gate_pitch
+    foreach instance $instances {
+        set tap_x $x
+        set x0 [expr {$x + 0.46}]
+        box values [internal $tap_x] [internal $row] [internal $tap_x] [internal $row]
+        getcell sky130_fd_sc_hd__tapvpwrvgnd_1
+        select clear
+        box values [internal $x0] [internal $row] [internal $x0] [internal $row]
+        getcell sky130_fd_sc_hd__$cell($instance)
+        identify $instance
+        select clear
+        foreach {port px py end} [gate_access $cell($instance) $tap_x] {
+            set py [expr {$row + $py}]
+            rect mcon [expr {$px - 0.085}] [expr {$py - 0.085}] [expr {$px + 0.085}] [expr {$py + 0.085}]
+            rect metal1 [expr {min($px - 0.145, $end)}] [expr {$py - 0.115}] [expr {max($px + 0.145, $end)}] [expr {$py + 0.115}]
+            via via1 $end $py
+            pin [dict get $ports($instance) $port] $end $py
+        }
 
-# rails along the whole cell; the vss and vdd tracks join them at the end
-set end [expr {$x + [reach 0.15] + 1.5}]
-set width [expr {$end + 3.0}]
-rect metal1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
-rect metal2 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
-via via1 $end [expr {$row - 0.8}]
-pin vss $end [expr {$row - 0.8}]
-pin vdd [expr {$end + 1.2}] [expr {$row - 2.0}]
+        # rails of the pair down to the row's rails
+        set right [expr {$x0 + 1.38}]
+        rect metal1 $tap_x [lindex $vss_rail 0] $right [expr {$row + 0.24}]
+        via via1 [expr {$x0 + 0.69}] [expr {$row + 2.72}]
+        column metal2 [expr {$x0 + 0.69}] [lindex $vdd_rail 0] [expr {$row + 2.72}]
+        set x [expr {$x + $gate_pitch}]
+    }
+    return $x
+}
 
-# one metal3 track for every net; phases run to the left edge, switch drives to the right edge
+# nets of each row; a net in more than one row rises between them on metal4
 set inputs {ph_s ph_r ph_d ph_p}
 set drives {s1 s1_b s23 s23_b s4 s4_b s58 s58_b s9 s9_b}
+set index 0
+foreach spec $rows {
+    foreach {kind instances} $spec {
+        foreach instance $instances {
+            foreach {port net} $ports($instance) {
+                lappend rows_of($net) $index
+                if {$kind eq "delay" && $net in $inputs} { set edge_row($net) $index }
+            }
+        }
+    }
+    incr index
+}
+
+# each riser stands beside the net's first pin on the gates, so the gates row holds
+# short tracks and the long runs stay in the rows of the chains and drivers
+set x $start
+foreach spec $rows {
+    if {![dict exists $spec gates]} { continue }
+    foreach instance [dict get $spec gates] {
+        foreach {port px py end} [gate_access $cell($instance) $x] {
+            set net [dict get $ports($instance) $port]
+            if {[llength [lsort -unique $rows_of($net)]] > 1 && ![info exists riser($net)]} {
+                set riser($net) [expr {$end + 0.6}]
+            }
+        }
+        set x [expr {$x + $gate_pitch}]
+    }
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# one metal3 track for every net of the row; phases run to the left edge in the row of their
+# chain, switch drives to the right edge
 proc span {net} {
-    global pins inputs drives width
+    global pins riser inputs drives row_width edge_row row_index
     set xs {}
-    foreach p $pins($net) { lappend xs [lindex $p 0] }
+    if {[info exists pins($net)]} {
+        foreach p $pins($net) { lappend xs [lindex $p 0] }
+    }
+    if {[info exists riser($net)]} { lappend xs $riser($net) }
     set xmin [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set xmax [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-    if {$net in $inputs} { set xmin 0 }
-    if {$net in $drives} { set xmax $width }
+    if {$net in $inputs && $edge_row($net) == $row_index} { set xmin 0 }
+    if {$net in $drives} { set xmax $row_width }
     return [list $net $xmin $xmax]
 }
 
 # tracks from base up, each reused once its last net has ended; returns the next free height
 proc draw_tracks {nets base} {
-    global pins track
+    global pins track riser levels row_index
     set spans {}
     foreach net $nets { lappend spans [span $net] }
     set track_end {}
@@ -251,52 +279,135 @@ proc draw_tracks {nets base} {
         while {$k < [llength $track_end] && [lindex $track_end $k] > $xmin - 1.0} { incr k }
         if {$k == [llength $track_end]} { lappend track_end $xmax } else { lset track_end $k $xmax }
         set y [expr {$base + 0.8 * $k}]
-        set track($net) $y
+        set track($row_index,$net) $y
         rect metal3 $xmin [expr {$y - 0.2}] $xmax [expr {$y + 0.2}]
-        foreach p $pins($net) {
-            lassign $p px py
-            column metal2 $px $py $y
-            via via2 $px $y
+        if {[info exists pins($net)]} {
+            foreach p $pins($net) {
+                lassign $p px py
+                column metal2 $px $py $y
+                via via2 $px $y
+            }
+        }
+        if {[info exists riser($net)]} {
+            via3 $riser($net) $y
+            lappend levels($net) $y
         }
     }
     return [expr {$base + 0.8 * [llength $track_end]}]
 }
 
-# nets inside one chain or driver run just over their own devices, because every femtofarad
-# on the slow nodes of a delay chain lengthens the non-overlap; the shared nets run above them
-set local(delay) {}
-set local(output) {}
-set shared {}
-foreach net [array names pins] {
-    if {[string match XD*_* $net]} {
-        lappend local(delay) $net
-    } elseif {[string match XO*_* $net]} {
-        lappend local(output) $net
-    } else {
-        lappend shared $net
+set row 0.0
+set row_index 0
+set row_list {}
+foreach spec $rows {
+    array unset pins
+    array unset low_top
+    set vss_rail [list [expr {$row - 1.2}] [expr {$row - 0.4}]]
+    set vdd_rail [list [expr {$row - 2.4}] [expr {$row - 1.6}]]
+    lappend row_list $row
+
+    set x $start
+    set sections {}
+    foreach {kind instances} $spec {
+        switch $kind {
+            delay {
+                set last [draw_transistors [transistors $delay_devices $instances] $x delay]
+                set x [expr {$last + [reach 0.15] + 3.0}]
+            }
+            gates {
+                set x [expr {[draw_gates $instances $x] + [reach 0.15]}]
+            }
+            output {
+                set last [draw_transistors [transistors $output_devices $instances] $x output]
+                set x [expr {$last + [reach 0.15]}]
+            }
+        }
+        if {$kind ne "gates"} { lappend sections $kind }
     }
+
+    # the row's vss and vdd tracks join its rails at its end
+    set end [expr {$last + [reach 0.15] + 1.5}]
+    set row_width [expr {$end + 3.0}]
+    if {[info exists pins(vss)] || [info exists pins(vdd)]} {
+        via via1 $end [expr {$row - 0.8}]
+        pin vss $end [expr {$row - 0.8}]
+        via via1 [expr {$end + 1.2}] [expr {$row - 2.0}]
+        pin vdd [expr {$end + 1.2}] [expr {$row - 2.0}]
+    }
+
+    # nets inside one chain or driver run just over their own devices, because every femtofarad
+    # on the slow nodes of a delay chain lengthens the non-overlap; the shared nets run above them
+    set local(delay) {}
+    set local(output) {}
+    set shared {}
+    foreach net [lsort [array names pins]] {
+        if {[string match XD*_* $net]} {
+            lappend local(delay) $net
+        } elseif {[string match XO*_* $net]} {
+            lappend local(output) $net
+        } else {
+            lappend shared $net
+        }
+    }
+    foreach net [array names riser] {
+        if {$row_index in $rows_of($net) && $net ni $shared} { lappend shared $net }
+    }
+    set base 0
+    foreach section $sections {
+        set base [expr {max($base, [draw_tracks $local($section) [expr {$low_top($section) + 1.0}]])}]
+    }
+    set top [draw_tracks $shared [expr {$base + 0.8}]]
+    lappend row_widths $row_width
+    set row [expr {$top + 2.4}]
+    incr row_index
 }
-set base 0
-foreach section {delay output} {
-    set base [expr {max($base, [draw_tracks $local($section) [expr {$low_top($section) + 1.0}]])}]
+set top_row [lindex $row_list end]
+
+# risers between the rows
+foreach net [array names riser] {
+    set ys [lsort -real $levels($net)]
+    column metal4 $riser($net) [lindex $ys 0] [lindex $ys end]
 }
-set height [expr {[draw_tracks $shared [expr {$base + 0.8}]] + 1.0}]
+
+# rails of every row run the whole width; straps at both edges join them
+set width [tcl::mathfunc::max {*}$row_widths]
+foreach row $row_list {
+    rect metal1 0 [expr {$row - 1.2}] $width [expr {$row - 0.4}]
+    rect metal2 0 [expr {$row - 2.4}] $width [expr {$row - 1.6}]
+}
+foreach x1 [list 0 [expr {$width - 1.0}]] {
+    rect metal1 $x1 -1.2 [expr {$x1 + 1.0}] [expr {$top_row - 0.4}]
+    rect metal2 $x1 -2.4 [expr {$x1 + 1.0}] [expr {$top_row - 1.6}]
+}
+
+# switch drives reach the right edge
+foreach net $drives {
+    set index $rows_of($net)
+    set y $track($index,$net)
+    rect metal3 [expr {[lindex $row_widths $index] - 0.4}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+}
 
 # ports in the schematic's order
 set index 0
+set bottom -2.4
 foreach net [concat $inputs $drives vdd vss] {
     if {$net eq "vdd"} {
-        box values 0 [internal [lindex $vdd_rail 0]] [internal 0.4] [internal [lindex $vdd_rail 1]]
+        box values 0 [internal -2.4] [internal 0.4] [internal -1.6]
         label $net center metal2
     } elseif {$net eq "vss"} {
-        box values 0 [internal [lindex $vss_rail 0]] [internal 0.4] [internal [lindex $vss_rail 1]]
+        box values 0 [internal -1.2] [internal 0.4] [internal -0.4]
         label $net center metal1
     } else {
-        set y $track($net)
-        if {$net in $inputs} { set x1 0 } else { set x1 [expr {$width - 0.4}] }
+        if {$net in $inputs} {
+            set y $track($edge_row($net),$net)
+            set x1 0
+        } else {
+            set y $track($rows_of($net),$net)
+            set x1 [expr {$width - 0.4}]
+        }
         box values [internal $x1] [internal [expr {$y - 0.2}]] [internal [expr {$x1 + 0.4}]] [internal [expr {$y + 0.2}]]
         label $net center metal3
-        puts [format "pin %s %s edge y %.2f um" $net [expr {$net in $inputs ? "left" : "right"}] [expr {$y - [lindex $vdd_rail 0]}]]
+        puts [format "pin %s %s edge y %.2f um" $net [expr {$net in $inputs ? "left" : "right"}] [expr {$y - $bottom}]]
     }
     port make [incr index]
 }

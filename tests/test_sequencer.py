@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import sequencer
+from benches.wires import load, read_wires
 from measure.edges import compare, phase_edges, read_reference
 from measure.waveform import MeasurementError, read_table
 
@@ -171,8 +172,10 @@ def test_record_against_another_stimulus_fails():
 def test_deck_uses_the_include_and_a_supply_of_its_own():
     env = {"header": "header.spice", "netlist": "cells.spice", "folder": ".", "vdd": 1.8}
     text = sequencer.deck(env, 2, "sequencer.dat")
-    assert "cwire_ph_d3 ph_d3 0 5.189e-14" in text
-    assert "cwire_s9_b_3 s9_b_3 0 5.319e-14" in text
+    # the loads come from the committed wire list, which moves with the macro
+    wires = read_wires()
+    for net in ("ph_d3", "s9_b_3"):
+        assert f"cwire_{net} {net} 0 {load(wires, net):.5g}" in text
     assert text.count("vdd_driver 0 csi_nonoverlap") == 4
     assert ".options trtol=1" in text and "set num_threads=1" in text
     assert "tran 0.1n 1905n" in text

@@ -1,0 +1,4 @@
+* ports of the small LEF case
+.subckt block a b
++ vdd vss
+.ends
