@@ -5,22 +5,22 @@ cwire_ib0 ib0 vss 64.43f
 cwire_ib1 ib1 vss 64.74f
 cwire_ib2 ib2 vss 62.60f
 cwire_ib3 ib3 vss 63.14f
-cwire_ph_d0 ph_d0 vss 19.04f
-cwire_ph_d1 ph_d1 vss 18.47f
-cwire_ph_d2 ph_d2 vss 32.09f
-cwire_ph_d3 ph_d3 vss 43.74f
-cwire_ph_p0 ph_p0 vss 17.79f
-cwire_ph_p1 ph_p1 vss 18.82f
-cwire_ph_p2 ph_p2 vss 32.45f
-cwire_ph_p3 ph_p3 vss 37.54f
-cwire_ph_r0 ph_r0 vss 20.49f
-cwire_ph_r1 ph_r1 vss 17.21f
-cwire_ph_r2 ph_r2 vss 30.80f
-cwire_ph_r3 ph_r3 vss 42.35f
-cwire_ph_s0 ph_s0 vss 16.81f
-cwire_ph_s1 ph_s1 vss 16.72f
-cwire_ph_s2 ph_s2 vss 28.51f
-cwire_ph_s3 ph_s3 vss 40.42f
+cwire_ph_d0 ph_d0 vss 10.86f
+cwire_ph_d1 ph_d1 vss 23.10f
+cwire_ph_d2 ph_d2 vss 20.93f
+cwire_ph_d3 ph_d3 vss 32.52f
+cwire_ph_p0 ph_p0 vss 11.46f
+cwire_ph_p1 ph_p1 vss 19.65f
+cwire_ph_p2 ph_p2 vss 21.29f
+cwire_ph_p3 ph_p3 vss 28.31f
+cwire_ph_r0 ph_r0 vss 9.39f
+cwire_ph_r1 ph_r1 vss 21.60f
+cwire_ph_r2 ph_r2 vss 19.66f
+cwire_ph_r3 ph_r3 vss 31.14f
+cwire_ph_s0 ph_s0 vss 8.15f
+cwire_ph_s1 ph_s1 vss 19.55f
+cwire_ph_s2 ph_s2 vss 16.39f
+cwire_ph_s3 ph_s3 vss 29.24f
 cwire_s1_0 s1_0 vss 36.55f
 cwire_s1_1 s1_1 vss 36.21f
 cwire_s1_2 s1_2 vss 36.33f

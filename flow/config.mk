@@ -21,11 +21,10 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd1_1 \
                          sky130_fd_sc_hd__dlygate4sd2_1 \
                          sky130_fd_sc_hd__dlygate4sd3_1
 
-# floorplan
-export CORE_UTILIZATION = 20
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.40
+# floorplan, a narrow strip of 84 sites by 44 rows around a core of 66 sites by 40 rows
+export DIE_AREA  = 0 0 38.64 119.68
+export CORE_AREA = 4.14 5.44 34.50 114.24
+export PLACE_DENSITY = 0.50
 
 export TNS_END_PERCENT = 100
 export NUM_CORES = 2

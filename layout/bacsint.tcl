@@ -413,7 +413,7 @@ lassign [at bias csi_bias iref] px py
 wire iref_in metal3 0.0 $py [expr {$px + 0.2}] $py
 set edge(iref) [list 0.0 $py metal3 0.4]
 
-# phases: out of the sequencer's edge to a turning track, along it to a column of its own in the
+# phases: out of the sequencer's edge, as narrow as its pin inside the block, to a turning track, along it to a column of its own in the
 # phase channel, and along the column to the driver's input
 set i 0
 set turns(top) 0
@@ -429,14 +429,16 @@ foreach k {0 1 2 3} {
             top {
                 set turn_y [expr {$sequencer_top + 1.0 + 0.8 * $turns(top)}]
                 incr turns(top)
-                wire ${phase}${k}_out metal2 $sx $sy $sx $turn_y 0.28
+                wire ${phase}${k}_pin metal2 $sx $sy $sx $sequencer_top 0.14
+                wire ${phase}${k}_out metal2 $sx $sequencer_top $sx $turn_y 0.28
                 via via2 $sx $turn_y
                 wire ${phase}${k}_turn metal3 $sx $turn_y $column $turn_y
             }
             bottom {
                 set turn_y [expr {$sequencer_y - 1.0 - 0.8 * $turns(bottom)}]
                 incr turns(bottom)
-                wire ${phase}${k}_out metal2 $sx $sy $sx $turn_y 0.28
+                wire ${phase}${k}_pin metal2 $sx $sy $sx $sequencer_y 0.14
+                wire ${phase}${k}_out metal2 $sx $sequencer_y $sx $turn_y 0.28
                 via via2 $sx $turn_y
                 wire ${phase}${k}_turn metal3 $sx $turn_y $column $turn_y
             }
