@@ -110,11 +110,11 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R25
      - serious
      - each signal pin of the LEF a stub on the boundary on its layer, at least the layer's minimum width wide and 1 um deep, and the rest of its net obstruction, with a test that reads the LEF that `make macro` writes
-     - not yet. The LEF is still written with `lef write -toplayer`, so most pins have no shape on the boundary (signoff/pending, macro_lef_pins).
+     - tests/test_macro_lef.py, which reads the LEF that `make macro` writes through scripts/macro_lef.py and fails on a signal pin with no shape on the boundary or under its layer's minimum width (cases: an off-edge pin, a narrow pin, a garbled LEF); every signal pin of the macro is a 1 um stub on the edge. signoff's LEF check on signoff/bacsint_macro.toml passes (fresh-clone CI of commit f977bf8).
    * - R26
      - serious
      - each driver folded beside its integrator's switch row within the row's height, so that the row pitch is the integrator's height and its channel and the macro is at most 0.22 mm2
-     - not yet. The macro is still 826.1 um by 585.2 um, 0.483 mm2 (signoff/pending, macro_area).
+     - the area figure of signoff/bacsint_macro.toml, 204981 um2 (538.3 um by 380.8 um, 0.205 mm2) with the driver folded to 107.5 um by 59.7 um and the sequencer's die 38.6 um by 119.7 um; nonoverlap on the extracted folded driver 5.02, 7.91 and 3.97 ns alone and 5.11, 7.87 and 3.99 ns in the whole IP at tt, ss_cold and ff_hot, and every configuration at SIGNOFF PASS but bacsint_2r (fresh-clone CI of commit f977bf8).
    * - R27
      - serious
      - the locked rows start with the function rows; the function bench co-simulates the routed gate netlist in Icarus (d_cosim) at every corner; the sequencer bench runs the extracted transistor sequencer alone at every corner against the RTL's phase edges; the whole extracted macro keeps its transistor sequencer at tt; `make function-compare` records every Read both ways
@@ -122,7 +122,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R28
      - minor
      - vin's resistance from its pin within 4 ohm between any two integrators, by a wider bus or an equal-length feed, printed by the layout script and checked by a test of its wire list
-     - not yet. vin is still one 0.4 um metal4 bus (signoff/pending, vin_resistance).
+     - vin is a 6 um metal4 bus, and layout/bacsint.tcl prints 2.28, 1.60, 0.79 and 0.10 ohm from the pin to integrators 0 to 3, a worst difference of 2.18 ohm; tests/test_vin_resistance.py recomputes it from the wire list with the sheet resistance of the kit's Magic tech file and fails over 4 ohm (commit f977bf8).
    * - R29
      - serious
      - both thresholds of every adc_bridge into d_cosim at VDD/2 of the corner; the function bench fails on any unknown phase after reset; every bridge delay and the d_cosim delay are set
@@ -138,8 +138,8 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R32
      - serious
      - the LEF obstructs the whole macro on every routing layer, metal5 included, but for the pins, with a LEF test that fails on an uncovered layer
-     - not yet. The SoC abstract is not drawn (signoff/pending, macro_lef_pins).
+     - tests/test_macro_lef.py, which fails on any of li1 and metal1 to metal5 that the obstruction leaves open outside the pins and their spacing (case: metal5 open); the macro's LEF passes. Magic's `lef write -hide` obstructed only each layer's bounding box, so the abstract is written from a flattened copy with the boundary as its obstruction box (doc/failures.rst).
    * - R33
      - serious
      - the vdd and vss pins are the ring and its straps themselves (USE POWER, USE GROUND) on metal4 and metal5, reaching the boundary and wide enough for the supply current
-     - not yet. The SoC abstract is not drawn (signoff/pending, macro_lef_pins).
+     - tests/test_macro_lef.py, which fails on a power pin with no USE POWER or GROUND, one that does not reach the boundary, or one narrower than 2 mA needs at the current density of the kit's technology LEF (cases: a power pin off the edge, one with no USE); in the macro the narrowest power shape is 2 um against 0.29 um needed on metal4, and both vdd and vss reach the top and bottom edges.

@@ -177,3 +177,18 @@ The co-simulated phases are a little longer than the transistor phases
 
 The co-simulated sequencer gives each phase the Liberty clock-to-Q of its flip-flop from the flip-flop's own clock pin. The extracted transistor sequencer adds the two clkbuf_16 stages of its clock tree and the 100 ohm source, and rises later after the clock than it falls (1.54 ns against 1.09 ns at tt in the sequencer bench of the fresh-clone CI of commit 4bcd96b, extracted), so its phase pulses are about 0.25 ns shorter. At tt the co-simulated function deck gave a gain of 4.003 against 3.993, and Reads higher by 0 to 2.21 mV, rising with the level (`make -j2 function-compare` on commit 4bcd96b, extracted leaves, both decks at `trtol=1`). Both lie well inside the function rows. `make function-compare` records the difference, and the whole extracted macro keeps its transistor sequencer at tt.
 
+
+Magic's hidden abstract left the leaves' layers open
+----------------------------------------------------
+
+`lef write -hide` obstructs each layer only over the bounding box of its shapes, and widens that box to the cell's OBS_BBOX property only for layers drawn in the top cell itself. On the first drawing of the macro (826.1 um by 585.2 um) li1 was obstructed only over 14.1 to 817.1 um by 15.4 to 565.0 um, so an SoC could have routed li1 along the edges (tests/test_macro_lef.py on a scratch build of layout/bacsint_pins.tcl). layout/bacsint_pins.tcl now writes the GDS first, flattens the macro into a copy, sets OBS_BBOX to the boundary, and writes the abstract from the copy.
+
+The supply feeds left metal3 under its minimum area
+---------------------------------------------------
+
+Each driver's and the bias's rail is lifted to its metal4 supply column by a via2 over a via3, which left a 0.4 um square of metal3 (0.16 um2 against 0.24 um2). KLayout and Magic both flagged them (`signoff run signoff/bacsint_macro.toml --only drawn` on the first compact drawing). Each feed now carries a 0.6 um metal3 pad.
+
+The sequencer's phase stubs crowded its own wires
+-------------------------------------------------
+
+On the 38.6 um die the phase pins lie 0.92 um apart, and a 0.28 um metal2 stub drawn from each label overlapped the block's own metal2 next to the pin, 0.1 um closer than the 0.14 um spacing (KLayout m2.2 and Magic met2.2, `signoff run signoff/bacsint_macro.toml --only drawn` on the first drawing with the narrow die, which was not committed). Each stub is now as narrow as the pin inside the block, and 0.28 um outside it.

@@ -18,36 +18,36 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below comes from a fresh-clone run of commit 4bcd96b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/). It took 1047 s in all on eight cores. Every configuration ended SIGNOFF PASS but the unbuilt two-range version (SIGNOFF OPEN, its rows pending): signoff/bacsint.toml in 959 s and signoff/bacsint_macro.toml in 469 s. Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus, and the sequencer bench runs the extracted routed sequencer alone. The macro's own configuration judges the whole extracted IP with its transistor sequencer. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
+Every figure below comes from a fresh-clone run of commit f977bf8 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/). It took 1002 s in all on eight cores. Every configuration ended SIGNOFF PASS but the unbuilt two-range version (SIGNOFF OPEN, its rows pending): signoff/bacsint.toml in 915 s and signoff/bacsint_macro.toml in 414 s. Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus, and the sequencer bench runs the extracted routed sequencer alone. The macro's own configuration judges the whole extracted IP with its transistor sequencer. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | trim code (offset, inl, function) | | 3 | 1 | 6 |
-| function_typical, Read output against VREF + 4 (VREF - Vin), sequencer co-simulated | 10 mV | 1.43 mV | | |
-| function_typical of the whole extracted macro, transistor sequencer (bacsint_macro) | 10 mV | 2.73 mV | | |
-| function_corners, Read output against its least-squares line | 8 mV | 0.39 mV | 2.13 mV | 0.30 mV |
-| measured gain and top Read output (function bench) | | 4.003, 1.300 V | 4.263, 1.352 V | 3.660, 1.231 V |
+| function_typical, Read output against VREF + 4 (VREF - Vin), sequencer co-simulated | 10 mV | 1.45 mV | | |
+| function_typical of the whole extracted macro, transistor sequencer (bacsint_macro) | 10 mV | 2.13 mV | | |
+| function_corners, Read output against its least-squares line | 8 mV | 0.26 mV | 2.05 mV | 0.31 mV |
+| measured gain and top Read output (function bench) | | 4.004, 1.300 V | 4.259, 1.350 V | 3.662, 1.231 V |
 | unknown sequencer outputs after reset (function bench) | 0 | 0 | 0 | 0 |
-| supply_current: co-simulated run plus the extracted sequencer alone | 2 mA | 1.186 mA (1.117 + 0.069) | | |
-| supply current of the whole extracted macro (bacsint_macro) | | 1.190 mA | | |
-| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.24 mV | 2.03 mV | 0.32 mV |
-| offset_spread after trim, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.20 to 0.56 mV | 0.16 to 0.85 mV | 0.29 to 1.01 mV |
-| the same seeds without compensation | | 4.4 to 16.9 mV | 4.6 to 17.8 mV | 4.2 to 15.7 mV |
+| supply_current: co-simulated run plus the extracted sequencer alone | 2 mA | 1.183 mA (1.116 + 0.067) | | |
+| supply current of the whole extracted macro (bacsint_macro) | | 1.188 mA | | |
+| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.23 mV | 2.03 mV | 0.31 mV |
+| offset_spread after trim, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.19 to 0.49 mV | 0.16 to 0.74 mV | 0.29 to 1.00 mV |
+| the same seeds without compensation | | 4.5 to 16.9 mV | 4.6 to 17.8 mV | 4.3 to 15.7 mV |
 | noise at 105 C, .noise estimate | 600 uV (400 uV stretch) | 296 uV | 271 uV | 324 uV |
 | phase_margin, worst of Precharge, Sample and Read | 50 deg | 74.3 deg | 80.7 deg | 66.7 deg |
 | phase_margin, op-amp biased from the extracted mirror (csi_bias) | 50 deg | 74.3 deg | 80.7 deg | 66.7 deg |
 | phase_margin of the integrator alone, bias from the bench (csi_integrator) | 50 deg | 74.4 deg | 81.0 deg | 66.7 deg |
-| nonoverlap in the whole IP's wiring | 2 to 12 ns | 5.22 ns | 8.16 ns | 4.06 ns |
-| nonoverlap of the drawn driver alone (csi_nonoverlap) | 2 to 12 ns | 5.16 ns | 8.27 ns | 4.02 ns |
-| model_agreement, model against a staircase of one trimmed integrator | 3 mV | 2.51 mV | 2.38 mV | 2.49 mV |
+| nonoverlap in the whole IP's wiring | 2 to 12 ns | 5.11 ns | 7.87 ns | 3.99 ns |
+| nonoverlap of the drawn driver alone (csi_nonoverlap) | 2 to 12 ns | 5.02 ns | 7.91 ns | 3.97 ns |
+| model_agreement, model against a staircase of one trimmed integrator | 3 mV | 2.35 mV | 1.99 mV | 2.43 mV |
 | sequencer_edges, phase edges of the extracted sequencer on another clock edge than the RTL gives | 0 | 0 | 0 | 0 |
-| sequencer_skew, worst spread of the phase edges of one clock edge | 2 ns | 0.79 ns | 1.52 ns | 0.72 ns |
+| sequencer_skew, worst spread of the phase edges of one clock edge | 2 ns | 0.41 ns | 0.84 ns | 0.35 ns |
 
 One function run at ss_cold takes 136 s with the sequencer co-simulated, against 1357 s for the same deck with the extracted transistor sequencer (`signoff sim signoff/bacsint.toml function --corner ss_cold` on commit 1e836f9, run beside other simulations on the same machine). At tt the function bench also runs the extracted sequencer alone over two rotations for its supply current, and takes 478 s. `make -j2 function-compare` runs the function deck at tt with both sequencers. On commit 4bcd96b the co-simulated Reads lie 0 to 2.21 mV above the transistor ones, rising with the level, because the extracted sequencer's phases are a little shorter (doc/failures.rst, and the datasheet for every Read).
 
-The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS (2140 devices and 21 ports for the macro), and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.02 ns, its worst hold slack 0.273 ns, and routing and antenna checks find no violation.
+The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS (1988 devices and 21 ports for the macro), and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.04 ns, its worst hold slack 0.276 ns, and routing and antenna checks find no violation.
 
-At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.231 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The two-range version (signoff/bacsint_2r.toml) is not built, and its rows stand in signoff/pending. So do three items of the macro as an SoC takes it: a LEF whose pins all lie on the edge with the ring as its power pins and every routing layer obstructed, the compact floorplan of at most 0.22 mm2, and vin's resistance matched within 4 ohm between integrators. The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
+At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.231 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The two-range version (signoff/bacsint_2r.toml) is not built, and its rows stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
 
 ## Ports
 
@@ -69,25 +69,30 @@ The three trim pins of an integrator add segments of Ri in binary steps of 13 % 
 
 ## Layout
 
-The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.tcl in Magic, which also writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef, never committed). The four integrators are stacked in one orientation, each with its non-overlap driver beside its switch row, the bias mirror sits at the middle of the stack with four ib wires of equal length, and the sequencer's routed block sits at the foot. vin and vout are straight metal4 buses, vref runs on a 3 um metal4 track of its own that carries no switch current, and vdd and vss form a ring with 14 um straps. Every port is a pin on the cell's edge. The sizes below are those that `make macro` and the leaf scripts gave in the fresh-clone run of commit 51991cf.
+The whole IP is one hard macro of 538.3 um by 380.8 um (0.205 mm2), drawn by layout/bacsint.tcl in Magic, which also writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef, never committed). The four integrators are stacked in one orientation, each above its channel of tracks and with its folded non-overlap driver beside it. The bias mirror lies in a strip at the middle of the stack with four ib wires of equal length, and the sequencer's routed block sits at the foot of a narrow strip at the left edge. vin is a 6 um metal4 bus whose resistance from the pin differs by 2.18 ohm at most between the integrators, vout is a straight metal4 bus, vref runs on a 3 um metal4 track of its own that carries no switch current, and vdd and vss form a ring with 14 um straps. In the LEF every signal pin is a 1 um stub on the edge, vdd and vss are the ring and its straps (USE POWER, USE GROUND), and the rest is obstruction on every routing layer. The table below is printed from the LEF by `python3 -m scripts.macro_lef build/layout/bacsint.lef`, on commit f977bf8.
 
 ![bacsint macro layout](doc/bacsint_layout.png)
 
-| pin | edge | layer | position (um) |
-|---|---|---|---|
-| vin, vout, vref | top | metal4 | x 549.0, 650.5, 678.9 |
-| iref | left | metal3 | y 318.3 |
-| clk, rst_n, comp_en | bottom | metal2 | x 59.0, 59.9, 60.8 |
-| trimK_0 to trimK_2 | left | metal3 | y 134.1 + 122 K, in steps of 0.8 |
-| vdd | left | metal4 (metal5 in the LEF) | y 295.0 |
-| vss | bottom | metal4 (metal5 in the LEF) | x 30.0 |
+| pin | edge | layer | position (um) | width (um) |
+|---|---|---|---|---|
+| vin | top | metal4 | x 262.2 | 6.0 |
+| vref | top | metal4 | x 392.1 | 3.0 |
+| vout | top | metal4 | x 363.7 | 0.4 |
+| iref | left | metal3 | y 195.5 | 0.4 |
+| clk, rst_n, comp_en | left | metal3 | y 46.6, 47.9, 49.3 | 0.4 |
+| trim0_0 to trim0_2 | right | metal3 | y 17.8, 18.6, 19.4 | 0.4 |
+| trim1_0 to trim1_2 | right | metal3 | y 105.3, 106.1, 106.9 | 0.4 |
+| trim2_0 to trim2_2 | right | metal3 | y 208.8, 209.6, 210.4 | 0.4 |
+| trim3_0 to trim3_2 | right | metal3 | y 296.3, 297.1, 297.9 | 0.4 |
+| vdd (USE POWER) | all four | metal4, metal5 | the outer ring, the drivers' column at x 58.1 to 60.1 and the integrators' strap at x 279.4 to 293.4, each reaching the top and bottom edges | 2.0 to 14.0 |
+| vss (USE GROUND) | top, bottom | metal4, metal5 | the inner ring, the drivers' column at x 61.7 to 63.7 and the integrators' strap at x 242.2 to 256.2 reaching the top and bottom edges | 2.0 to 14.0 |
 
 | leaf | drawn by | size (um) |
 |---|---|---|
 | csi_integrator | layout/csi_integrator.tcl with layout/csi_opamp.tcl: C as two MIM units, Ri's four segments and the five R5 and R6 units interdigitated between end dummies, the switches with SW1 and SW6 beside their half-size dummies, the op-amp's input pair and mirror ABBA between dummies | 340.9 x 73.7 |
 | csi_bias | layout/csi_bias.tcl: one common-centroid row ib0 ib1 ib2 ib3 iref iref ib3 ib2 ib1 ib0 between end dummies | 211.0 x 14.2 |
-| csi_nonoverlap | layout/csi_nonoverlap.tcl: four delay chains side by side, the kit's nand2_1 and nor2_1, the output drivers | 409.8 x 22.0 |
-| csi_sequencer | the stock OpenROAD flow (flow/config.mk); its final routed netlist, converted with the kit's port lists, is the gate netlist that every bench simulates | |
+| csi_nonoverlap | layout/csi_nonoverlap.tcl: four rows, the delay chains two a row, then the kit's nand2_1 and nor2_1 and the output drivers | 107.5 x 59.7 |
+| csi_sequencer | the stock OpenROAD flow (flow/config.mk); its final routed netlist, converted with the kit's port lists, is the gate netlist that every bench simulates | 38.6 x 119.7 |
 
 ![csi_integrator layout](doc/csi_integrator_layout.png)
 
@@ -98,7 +103,7 @@ The whole IP is one hard macro of 826.1 um by 585.2 um, drawn by layout/bacsint.
 | netlist/ | hand-written SPICE subcircuits, one block a file, and the top netlist bacsint.spice |
 | layout/ | the Magic scripts that draw csi_integrator and its op-amp |
 | rtl/, tb/ | the sequencer in SystemVerilog and its self-checking Icarus testbench |
-| scripts/ | synthesis of the sequencer, its conversion to a SPICE subcircuit, and the layout plot |
+| scripts/ | synthesis of the sequencer, its conversion to a SPICE subcircuit, the macro's LEF check and vin estimate, and the layout plot |
 | benches/ | ngspice decks and the Python scripts that run or read them |
 | measure/ | measurement code used by the benches |
 | model/ | gm/ID tables, the Python model of the integrator and its long records |

@@ -107,29 +107,29 @@ The IP is judged at three corners of process, supply, temperature and passives.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 105 C | low |
 
-Every figure in this section comes from a fresh-clone run of commit 4bcd96b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/, 1047 s in all on eight cores). Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus (see Sequencer in the benches below), and the sequencer bench runs the sequencer's routed block, extracted, alone. signoff/bacsint.toml ended SIGNOFF PASS, with 16 of 16 rows and 3 of 3 planted faults, in 959 s. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
+Every figure in this section comes from a fresh-clone run of commit f977bf8 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/, 1002 s in all on eight cores). Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus (see Sequencer in the benches below), and the sequencer bench runs the sequencer's routed block, extracted, alone. signoff/bacsint.toml ended SIGNOFF PASS, with 16 of 16 rows and 3 of 3 planted faults, in 915 s. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 1.43 mV | tt only | tt only | extracted leaves, sequencer co-simulated |
-| function_typical of the whole extracted macro (signoff/bacsint_macro.toml) | at most 10 mV | 2.73 mV | tt only | tt only | extracted macro with its transistor sequencer |
-| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.39 mV | 2.13 mV | 0.30 mV | extracted leaves, sequencer co-simulated |
-| supply_current of the whole IP | at most 2 mA | 1.186 mA: 1.117 mA co-simulated and 0.069 mA of the sequencer alone (1.190 mA for the extracted macro) | tt only | tt only | extracted leaves and sequencer |
-| inl, one integrator, 16 levels, 150 ns into Read | at most 4 mV | 0.24 mV | 2.03 mV | 0.32 mV | extracted leaves |
-| offset_spread, eight seeds, least to worst | at most 8 mV (stretch 4 mV) | 0.20 to 0.56 mV | 0.16 to 0.85 mV | 0.29 to 1.01 mV | extracted leaves |
+| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 1.45 mV | tt only | tt only | extracted leaves, sequencer co-simulated |
+| function_typical of the whole extracted macro (signoff/bacsint_macro.toml) | at most 10 mV | 2.13 mV | tt only | tt only | extracted macro with its transistor sequencer |
+| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.26 mV | 2.05 mV | 0.31 mV | extracted leaves, sequencer co-simulated |
+| supply_current of the whole IP | at most 2 mA | 1.183 mA: 1.116 mA co-simulated and 0.067 mA of the sequencer alone (1.188 mA for the extracted macro) | tt only | tt only | extracted leaves and sequencer |
+| inl, one integrator, 16 levels, 150 ns into Read | at most 4 mV | 0.23 mV | 2.03 mV | 0.31 mV | extracted leaves |
+| offset_spread, eight seeds, least to worst | at most 8 mV (stretch 4 mV) | 0.19 to 0.49 mV | 0.16 to 0.74 mV | 0.29 to 1.00 mV | extracted leaves |
 | noise at 105 C, Precharge-stored plus Sample-window, .noise estimate | at most 600 uV (stretch 400 uV) | 296 uV | 271 uV | 324 uV | extracted integrator and mirror |
 | phase_margin, worst of Precharge, Sample and Read | at least 50 deg | 74.3 deg | 80.7 deg | 66.7 deg | extracted integrator and mirror |
-| nonoverlap, SW5, SW7 and SW8 open to SW2 and SW3 closed | 2 to 12 ns | 5.22 ns | 8.16 ns | 4.06 ns | extracted driver and integrator, macro wire loads |
-| model_agreement, model against transistors on the Read output | within 3 mV | 2.51 mV | 2.38 mV | 2.49 mV | model against extracted leaves |
+| nonoverlap, SW5, SW7 and SW8 open to SW2 and SW3 closed | 2 to 12 ns | 5.11 ns | 7.87 ns | 3.99 ns | extracted driver and integrator, macro wire loads |
+| model_agreement, model against transistors on the Read output | within 3 mV | 2.35 mV | 1.99 mV | 2.43 mV | model against extracted leaves |
 
 function_typical is judged at tt alone, because the nominal code sets the nominal gain at tt only, and the specification states the supply current at 1.8 V and 27 C. Every row is met at every corner, and both stretch rows are met as well.
 
-The sequencer's routed block is judged alone at transistor level by two rows of the project, which the specification does not state. The sequencer bench clocks the extracted block from reset for two rotations through the function bench's sources, with the wire loads and the four extracted drivers of the macro as its load, and compares its phase edges with those of the RTL under the same stimulus in Icarus. The skew limit keeps the least non-overlap margin above the 2 ns floor (4.06 ns at ff_hot).
+The sequencer's routed block is judged alone at transistor level by two rows of the project, which the specification does not state. The sequencer bench clocks the extracted block from reset for two rotations through the function bench's sources, with the wire loads and the four extracted drivers of the macro as its load, and compares its phase edges with those of the RTL under the same stimulus in Icarus. The skew limit keeps the least non-overlap margin above the 2 ns floor (3.99 ns at ff_hot in the fresh-clone run of f977bf8).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | sequencer_edges, phase edges on another clock edge than the RTL gives, 64 clock edges | 0 | 0 | 0 | 0 |
-| sequencer_skew, worst spread of the phase edges of one clock edge | at most 2 ns | 0.79 ns | 1.52 ns | 0.72 ns |
+| sequencer_skew, worst spread of the phase edges of one clock edge | at most 2 ns | 0.41 ns | 0.84 ns | 0.35 ns |
 | mean clock-to-phase delay, rising and falling phases | | 1.54, 1.09 ns | 2.71, 1.73 ns | 1.21, 0.81 ns |
 | supply current of the sequencer alone, second rotation | | 0.069 mA | 0.060 mA | 0.083 mA |
 
@@ -139,11 +139,11 @@ The benches print further figures that no row judges. They come from the same ru
 |---|---|---|---|---|
 | trim code of the 27 C search | offset, inl, function | 3 | 1 | 6 |
 | gain spread among the four integrators at 27 C, eight seeds | offset | 0.37 to 0.80 % | 0.38 to 0.94 % | 0.30 to 0.87 % |
-| offset spread without compensation, same seeds | offset | 4.4 to 16.9 mV | 4.6 to 17.8 mV | 4.2 to 15.7 mV |
+| offset spread without compensation, same seeds | offset | 4.5 to 16.9 mV | 4.6 to 17.8 mV | 4.3 to 15.7 mV |
 | mean gain at the chosen code, 27 C and 1.8 V | function | code 3 | 4.149 | 3.856 |
 | gain of one integrator at the corner | inl | 4.004 | 4.259 | 3.662 |
 | top Read output of one integrator | inl | 1.299 V | 1.350 V | 1.231 V |
-| gain and top Read output of the whole IP | function | 4.003, 1.300 V | 4.263, 1.352 V | 3.660, 1.231 V |
+| gain and top Read output of the whole IP | function | 4.004, 1.300 V | 4.259, 1.350 V | 3.662, 1.231 V |
 | supply current of the whole IP less its sequencer, co-simulated | function | 1.117 mA | 1.085 mA | 1.148 mA |
 | unity-gain frequency of the op-amp with its Sample load | model | 33.9 MHz | 35.3 MHz | 32.4 MHz |
 | settling from SW2 and SW3 closed to SW1 closed | nonoverlap | 49.5 ns | 48.6 ns | 49.8 ns |
@@ -164,8 +164,8 @@ The sequencer's rows run once, without transistor corners. The logic bench runs 
 |---|---|---|---|
 | logic_bench, failed checks against the reference model | 0 | 0 | Icarus, RTL and gate netlist |
 | logic_reset, outputs still unknown after reset | 0 | 0 | Icarus, RTL and gate netlist |
-| flow_setup_slack, worst at slow and fast | at least 0 ns | 18.02 ns | OpenROAD, routed |
-| flow_hold_slack, worst at slow and fast | at least 0 ns | 0.273 ns | OpenROAD, routed |
+| flow_setup_slack, worst at slow and fast | at least 0 ns | 18.04 ns | OpenROAD, routed |
+| flow_hold_slack, worst at slow and fast | at least 0 ns | 0.276 ns | OpenROAD, routed |
 | flow_violations, routing and antenna | 0 | 0 | OpenROAD, routed |
 
 Each drawn leaf and the macro are also judged in a configuration of kind analog of their own, in the same run. Each ends SIGNOFF PASS.
@@ -174,8 +174,8 @@ Each drawn leaf and the macro are also judged in a configuration of kind analog 
 |---|---|---|
 | signoff/csi_integrator.toml | DRC, LVS, pex, phase_margin of the integrator alone with a bench bias current, planted layout fault | no DRC error, LVS match, 74.4, 81.0 and 66.7 deg at tt, ss_cold and ff_hot (at least 50), the fault (SW6's NMOS gate on the drive of its PMOS) caught by LVS |
 | signoff/csi_bias.toml | DRC, LVS, pex, phase_margin with the integrator biased from the extracted mirror | no DRC error, LVS match, 74.3, 80.7 and 66.7 deg |
-| signoff/csi_nonoverlap.toml | DRC, LVS, pex, nonoverlap of the driver alone with its integrator's switch gates as load | no DRC error, LVS match, 5.16, 8.27 and 4.02 ns (2 to 12 ns) |
-| signoff/bacsint_macro.toml | DRC, LVS, pex and LEF of the whole macro, function_typical on the whole extracted macro with its transistor sequencer at tt | no DRC error, LVS match, LEF true of the layout, 2.73 mV (at most 10 mV) in 469 s |
+| signoff/csi_nonoverlap.toml | DRC, LVS, pex, nonoverlap of the driver alone with its integrator's switch gates as load | no DRC error, LVS match, 5.02, 7.91 and 3.97 ns (2 to 12 ns) |
+| signoff/bacsint_macro.toml | DRC, LVS, pex and LEF of the whole macro, function_typical on the whole extracted macro with its transistor sequencer at tt | no DRC error, LVS match, LEF true of the layout, 0.205 mm2, 2.13 mV (at most 10 mV) in 414 s |
 
 Antenna and density rules are not run by any of these checks.
 
@@ -269,9 +269,6 @@ The items below stand in signoff/pending as the project's own rows. No specifica
 |---|---|
 | top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.231 V at ff, 1.98 V, 105 C with low passives, 1.252 V at tt and 105 C and 1.259 V at ss, 1.62 V, 105 C, short of the 1.28 V that the output range needs (see the table of gain against temperature above). |
 | op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. The op-amp bench gives 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). The INL row is met at every corner and crossing regardless. |
-| LEF of the macro for an SoC | not built. The LEF is written with `lef write -toplayer`, so 13 of its 21 pins have no shape on the edge, vdd and vss are not the ring and its straps, and the obstruction leaves metal5 and the gaps between the MIM units open. |
-| compact floorplan | not built. The macro is 0.483 mm2 against at most 0.22 mm2, because each driver lies as one row of 409.8 um beside its integrator. |
-| vin's resistance between integrators | not met. vin is one 0.4 um metal4 bus, and its resistance from the pin differs by about 43 ohm between integrators 0 and 3, over the 4 ohm allowed, which a capacitance-only extraction does not show. |
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range coarse and fine version with its range comparator is later work; its configuration (signoff/bacsint_2r.toml) stands with every row pending.
 
@@ -288,37 +285,39 @@ The plan budgeted each block before it was built. Where the design has moved, th
 | op-amp GBW | 25 to 40 MHz | 25.2, 31.6 and 22.0 MHz open loop with 2 pF; 23.5 to 24.3, 24.8 to 27.7 and 21.5 to 21.9 MHz in the Read loop | op-amp bench (schematic); stability bench, 561d645, extracted |
 | op-amp input noise | at most 10 nV/rtHz | 20.5 nV/rtHz at 1 MHz at tt (14.7 at ss_cold, 28.5 at ff_hot) | copy of the op-amp bench, 82bdd06, schematic |
 | op-amp quiescent current | at most 300 uA | 271 to 277 uA at tt | copy of the op-amp bench, 82bdd06, schematic |
-| t_no | 5 ns at tt | 5.22 ns at tt in the whole IP's wiring, 5.16, 8.27 and 4.02 ns on the driver alone | nonoverlap bench of signoff/bacsint.toml and signoff/csi_nonoverlap.toml, 0ed0ad1, extracted |
-| supply | op-amps 1.2 mA, bias 0.05 mA, drivers and sequencer 0.25 mA, 2 mA in all | 1.186 mA for the whole IP at tt, of which 0.069 mA is the sequencer's | function bench, fresh-clone run of 4bcd96b, extracted leaves and sequencer |
+| t_no | 5 ns at tt | 5.11 ns at tt in the whole IP's wiring, 5.02, 7.91 and 3.97 ns on the folded driver alone | nonoverlap bench of signoff/bacsint.toml and signoff/csi_nonoverlap.toml, fresh-clone run of f977bf8, extracted |
+| supply | op-amps 1.2 mA, bias 0.05 mA, drivers and sequencer 0.25 mA, 2 mA in all | 1.183 mA for the whole IP at tt, of which 0.067 mA is the sequencer's | function bench, fresh-clone run of f977bf8, extracted leaves and sequencer |
 | noise at 105 C | 370 uV (Precharge-stored 210, Sample window 158 uV) | 296, 271 and 324 uV; Precharge-stored 245, 234 and 254 uV and Sample window 166, 138 and 201 uV, both over their shares | noise bench, 561d645, extracted |
 
 The op-amp's input noise density is about twice its budget, and the output noise row is still met at every corner.
 
 ## Layout
 
-The whole IP is one hard macro of 826.1 um by 585.2 um (0.483 mm2), drawn by layout/bacsint.tcl in Magic from four drawn leaves, and Magic writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef). The four integrators are stacked at a pitch of 122 um in one orientation, each with its non-overlap driver beside its switch row. The bias mirror sits in the driver column at the middle of the stack, and its four ib wires are of equal length (856.9 um each, ib1 and ib2 folded on metal2 beside the mirror). The routed sequencer sits at the foot of the stack, its phase outputs on its top edge in driver order. vin and vout run as straight metal4 buses past the four integrators. vref runs on a 3 um metal4 track of its own, which carries no switch current, with no other metal4 within 18 um. vdd and vss form a ring (metal4 at the sides, metal5 at top and bottom) with 14 um metal4 straps to every integrator, which keeps the static drop from the ring below 0.5 mV at 1.2 mA by the script's own estimate (about 0.56 mV at 105 C, with metal4 about 26 % more resistive). The script joins pins by straight named wires and is no router. The size, the ib wire lengths and the drop estimate (0.444 mV on vdd, 0.405 mV on vss) are those that `make macro` printed and wrote in the fresh-clone run of commit 51991cf; the pin positions are the label positions of the same script.
+The whole IP is one hard macro of 538.3 um by 380.8 um (0.205 mm2), drawn by layout/bacsint.tcl in Magic from four drawn leaves, and Magic writes its LEF abstract (`make macro` writes build/layout/bacsint.gds and build/layout/bacsint.lef). The four integrators are stacked at a pitch of 87.5 um in one orientation, each above a channel of 14 metal3 tracks, and each folded non-overlap driver sits beside its integrator within the row. The bias mirror lies in a strip between rows 1 and 2, and its four ib wires are of equal length (442.8 um each, three of them folded on metal2 in the gap beside the drivers). The routed sequencer, 38.6 um wide, sits at the foot of a strip at the left edge. Its phases leave by its bottom edge (drivers 0 and 1) and its top edge (drivers 2 and 3) and run up a channel of 16 metal2 columns to the drivers' inputs. vin runs as a 6 um metal4 bus past the four integrators, so that its resistance from the pin differs by 2.18 ohm at most between integrators (2.28 ohm to integrator 0, 0.10 ohm to integrator 3; 4 ohm allowed). vout is a straight metal4 bus, and vref runs on a 3 um metal4 track of its own, which carries no switch current, with no other metal4 within 18 um. vdd and vss form a ring (metal4 at the sides, metal5 at top and bottom) with 14 um metal4 straps to every integrator, which keeps the static drop below 0.32 mV at 1.2 mA by the script's own estimate, and with two 2 um metal4 columns for the drivers, the bias and the sequencer. The script joins pins by straight named wires and is no router. The size, the ib wire lengths, the vin estimate and the drop estimate are those that `make macro` printed on commit f977bf8.
+
+In the LEF each signal pin is a stub of its wire on the boundary, at least its layer's minimum width wide and 1 um deep, and its label in the GDS sits on the same stub. The vdd and vss pins are the ring, the straps and the drivers' columns themselves, with USE POWER and USE GROUND, so that an SoC grid connects where its straps meet them. The narrowest of them is 2 um, against 0.29 um of metal4 for 2 mA at the current density of the kit's technology LEF (6.8 mA/um at 90 C). The rest of the macro is obstruction on every routing layer, li1 to metal5, so that no SoC wire crosses an integrator's capacitors. `python3 -m scripts.macro_lef build/layout/bacsint.lef` prints the pin table below from the LEF and fails on a pin off the edge or under its minimum width, on a power pin that misses the edge or is too narrow, and on a routing layer that the obstruction leaves open (tests/test_macro_lef.py).
 
 ![bacsint macro layout](bacsint_layout.png)
 
-| pin | edge | layer | position (um) |
-|---|---|---|---|
-| vin | top | metal4 | x 549.0 |
-| vout | top | metal4 | x 650.5 |
-| vref | top | metal4 | x 678.9 |
-| iref | left | metal3 | y 318.3 |
-| clk, rst_n, comp_en | bottom | metal2 | x 59.0, 59.9, 60.8 |
-| trim0_0 to trim0_2 | left | metal3 | y 134.1, 134.9, 135.7 |
-| trim1_0 to trim1_2 | left | metal3 | y 256.1, 256.9, 257.7 |
-| trim2_0 to trim2_2 | left | metal3 | y 378.1, 378.9, 379.7 |
-| trim3_0 to trim3_2 | left | metal3 | y 500.1, 500.9, 501.7 |
-| vdd | left | metal4 (metal5 in the LEF) | y 295.0 |
-| vss | bottom | metal4 (metal5 in the LEF) | x 30.0 |
+| pin | edge | layer | position (um) | width (um) |
+|---|---|---|---|---|
+| vin | top | metal4 | x 262.2 | 6.0 |
+| vref | top | metal4 | x 392.1 | 3.0 |
+| vout | top | metal4 | x 363.7 | 0.4 |
+| iref | left | metal3 | y 195.5 | 0.4 |
+| clk, rst_n, comp_en | left | metal3 | y 46.6, 47.9, 49.3 | 0.4 |
+| trim0_0 to trim0_2 | right | metal3 | y 17.8, 18.6, 19.4 | 0.4 |
+| trim1_0 to trim1_2 | right | metal3 | y 105.3, 106.1, 106.9 | 0.4 |
+| trim2_0 to trim2_2 | right | metal3 | y 208.8, 209.6, 210.4 | 0.4 |
+| trim3_0 to trim3_2 | right | metal3 | y 296.3, 297.1, 297.9 | 0.4 |
+| vdd (USE POWER) | all four | metal4, metal5 | the outer ring, the drivers' column at x 58.1 to 60.1 and the integrators' strap at x 279.4 to 293.4, each reaching the top and bottom edges | 2.0 to 14.0 |
+| vss (USE GROUND) | top, bottom | metal4, metal5 | the inner ring, the drivers' column at x 61.7 to 63.7 and the integrators' strap at x 242.2 to 256.2 reaching the top and bottom edges | 2.0 to 14.0 |
 
 | leaf | script | size (um) | drawing |
 |---|---|---|---|
 | csi_integrator | layout/csi_integrator.tcl, layout/csi_opamp.tcl | 340.9 x 78.4 | C as two MIM units, Ri's four segments and the five R5 and R6 units interdigitated between end dummies, the switches with SW1 and SW6 beside their half-size dummies; the op-amp's input pair ABBA in two-finger units and its mirror ABBA, each between dummies, and its Miller capacitor as four MIM units |
 | csi_bias | layout/csi_bias.tcl | 211.0 x 14.2 | one row ib0 ib1 ib2 ib3 iref iref ib3 ib2 ib1 ib0 of 4 um by 16 um units between end dummies |
-| csi_nonoverlap | layout/csi_nonoverlap.tcl | 409.8 x 22.0 | the four delay chains side by side in one orientation, the kit's nand2_1 and nor2_1, and the output drivers |
-| csi_sequencer | the stock OpenROAD flow (flow/config.mk) | | placed and routed at the slow and fast corners with a 5 % derate; its final netlist, taps, clock buffers and resized cells included, is the gate netlist that every bench simulates |
+| csi_nonoverlap | layout/csi_nonoverlap.tcl | 107.5 x 59.7 | four rows with rails of their own: the delay chains two a row in one orientation, then the kit's nand2_1 and nor2_1 with two output drivers, then the other three drivers; the shared nets rise on metal4 columns |
+| csi_sequencer | the stock OpenROAD flow (flow/config.mk) | 38.6 x 119.7 | placed and routed at the slow and fast corners with a 5 % derate; its final netlist, taps, clock buffers and resized cells included, is the gate netlist that every bench simulates |
 
 ![csi_integrator layout](csi_integrator_layout.png)
