@@ -106,7 +106,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R24
      - minor
      - the configurations run side by side (`make signoff`), and the CI time is given with every run
-     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, and 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30). No two-range function run exists yet to time.
+     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30), and 1002 s on commit f977bf8 with the compact macro. No two-range function run exists yet to time.
    * - R25
      - serious
      - each signal pin of the LEF a stub on the boundary on its layer, at least the layer's minimum width wide and 1 um deep, and the rest of its net obstruction, with a test that reads the LEF that `make macro` writes
@@ -130,7 +130,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R30
      - minor
      - the macro's configuration starts first in `make signoff`, on a core of its own; its function deck runs at the default truncation tolerance, since the routed sequencer counts every edge with it and the Read spacing check fails a miscounted slot (doc/failures.rst)
-     - the fresh-clone CI of commit 4bcd96b: signoff/bacsint_macro.toml ended SIGNOFF PASS in 469 s, its function run on the whole extracted macro taking 427 s, and the whole CI took 1047 s. The same function run took 1012 s at `trtol=1` and 480 s at the default tolerance, with every Read within 0.35 mV (scratch copies of commit 150497a, doc/failures.rst).
+     - the fresh-clone CI of commit 4bcd96b: signoff/bacsint_macro.toml ended SIGNOFF PASS in 469 s, its function run on the whole extracted macro taking 427 s, and the whole CI took 1047 s. The same function run took 1012 s at `trtol=1` and 480 s at the default tolerance, with every Read within 0.35 mV (scratch copies of commit 150497a, doc/failures.rst). On the compact macro of commit f977bf8 signoff/bacsint_macro.toml took 414 s and the whole fresh-clone CI 1002 s.
    * - R31
      - serious
      - idd_ma of the function bench is the co-simulated run's supply current plus that of the extracted sequencer run alone with its loads over its second rotation after reset, both printed, and the whole extracted macro's current beside it in the README

@@ -192,3 +192,8 @@ The sequencer's phase stubs crowded its own wires
 -------------------------------------------------
 
 On the 38.6 um die the phase pins lie 0.92 um apart, and a 0.28 um metal2 stub drawn from each label overlapped the block's own metal2 next to the pin, 0.1 um closer than the 0.14 um spacing (KLayout m2.2 and Magic met2.2, `signoff run signoff/bacsint_macro.toml --only drawn` on the first drawing with the narrow die, which was not committed). Each stub is now as narrow as the pin inside the block, and 0.28 um outside it.
+
+The first compact top painted wires into the sequencer
+------------------------------------------------------
+
+The procedure that finds which edge of the sequencer a pin lies on loads the leaf to read its label and left it loaded, so the phase and input wires drawn after it went into csi_sequencer instead of bacsint. `make macro` reported the macro as 99.6 um by 315.7 um on the first run of the new floorplan, which showed the fault. The procedure now loads bacsint again before it returns.

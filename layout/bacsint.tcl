@@ -426,19 +426,15 @@ foreach k {0 1 2 3} {
         lassign [at driver$k csi_nonoverlap $phase] px py
         set column [expr {$channel_x + 0.8 * $i}]
         switch [side_of csi_sequencer $phase$k] {
-            top {
-                set turn_y [expr {$sequencer_top + 1.0 + 0.8 * $turns(top)}]
-                incr turns(top)
-                wire ${phase}${k}_pin metal2 $sx $sy $sx $sequencer_top 0.14
-                wire ${phase}${k}_out metal2 $sx $sequencer_top $sx $turn_y 0.28
-                via via2 $sx $turn_y
-                wire ${phase}${k}_turn metal3 $sx $turn_y $column $turn_y
-            }
-            bottom {
-                set turn_y [expr {$sequencer_y - 1.0 - 0.8 * $turns(bottom)}]
-                incr turns(bottom)
-                wire ${phase}${k}_pin metal2 $sx $sy $sx $sequencer_y 0.14
-                wire ${phase}${k}_out metal2 $sx $sequencer_y $sx $turn_y 0.28
+            top - bottom {
+                # turning tracks stack away from the block, one a phase
+                set side [side_of csi_sequencer $phase$k]
+                set edge_y [expr {$side eq "top" ? $sequencer_top : $sequencer_y}]
+                set away [expr {$side eq "top" ? 1.0 : -1.0}]
+                set turn_y [expr {$edge_y + $away * (1.0 + 0.8 * $turns($side))}]
+                incr turns($side)
+                wire ${phase}${k}_pin metal2 $sx $sy $sx $edge_y 0.14
+                wire ${phase}${k}_out metal2 $sx $edge_y $sx $turn_y 0.28
                 via via2 $sx $turn_y
                 wire ${phase}${k}_turn metal3 $sx $turn_y $column $turn_y
             }

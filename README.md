@@ -43,7 +43,7 @@ Every figure below comes from a fresh-clone run of commit f977bf8 with an empty 
 | sequencer_edges, phase edges of the extracted sequencer on another clock edge than the RTL gives | 0 | 0 | 0 | 0 |
 | sequencer_skew, worst spread of the phase edges of one clock edge | 2 ns | 0.41 ns | 0.84 ns | 0.35 ns |
 
-One function run at ss_cold takes 136 s with the sequencer co-simulated, against 1357 s for the same deck with the extracted transistor sequencer (`signoff sim signoff/bacsint.toml function --corner ss_cold` on commit 1e836f9, run beside other simulations on the same machine). At tt the function bench also runs the extracted sequencer alone over two rotations for its supply current, and takes 478 s. `make -j2 function-compare` runs the function deck at tt with both sequencers. On commit 4bcd96b the co-simulated Reads lie 0 to 2.21 mV above the transistor ones, rising with the level, because the extracted sequencer's phases are a little shorter (doc/failures.rst, and the datasheet for every Read).
+One function run at ss_cold took 136 s with the sequencer co-simulated (fresh-clone CI of commit 4bcd96b), against 1357 s for the same deck with the extracted transistor sequencer (`signoff sim signoff/bacsint.toml function --corner ss_cold` on commit 1e836f9, run beside other simulations on the same machine). At tt the function bench also runs the extracted sequencer alone over two rotations for its supply current, and took 478 s in the same run. `make -j2 function-compare` runs the function deck at tt with both sequencers. On commit 4bcd96b the co-simulated Reads lie 0 to 2.21 mV above the transistor ones, rising with the level, because the extracted sequencer's phases are a little shorter (doc/failures.rst, and the datasheet for every Read).
 
 The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS (1988 devices and 21 ports for the macro), and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.04 ns, its worst hold slack 0.276 ns, and routing and antenna checks find no violation.
 
