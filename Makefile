@@ -39,7 +39,7 @@ $(VENV)/ready.mk: requirements.txt
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build: build/csi_sequencer.spice build/layout/csi_sequencer.gds build/layout/csi_integrator.gds build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds build/layout/bacsint.gds
+build: build/csi_sequencer.spice build/csi_sequencer_2r.spice build/layout/csi_sequencer.gds build/layout/csi_integrator.gds build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds build/layout/bacsint.gds
 
 layout: build/layout/csi_integrator.gds build/layout/csi_bias.gds build/layout/csi_nonoverlap.gds
 
@@ -77,6 +77,25 @@ build/csi_sequencer.json: $(FLOW_RESULTS)/6_final.gds
 build/csi_sequencer.spice: build/csi_sequencer.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py build/csi_sequencer.json $@ --ports $(SEQUENCER_PORTS) --no-wire-loads
 
+# the two-range sequencer's routed block, from its own flow run and work folder
+FLOW_2R_RESULTS = build/flow_2r/results/sky130hd/csi_sequencer_2r/base
+SEQUENCER_2R_PORTS = clk,rst_n,comp_en,decision,ph_s,ph_r,ph_d,ph_p,strobe,mux_c,mux_f,rng
+FLOW_2R_SOURCES = rtl/csi_sequencer_2r.sv rtl/csi_sequencer.sv flow/run_flow.py \
+	$(addprefix flow/csi_sequencer_2r/,config.mk constraint.sdc pins.tcl)
+
+$(FLOW_2R_RESULTS)/6_final.gds: $(FLOW_2R_SOURCES)
+	mkdir -p build
+	$(PYTHON) flow/run_flow.py --design csi_sequencer_2r > build/flow_2r.txt
+	test -s $(FLOW_2R_RESULTS)/6_final_cells.v
+
+build/csi_sequencer_2r.json: $(FLOW_2R_RESULTS)/6_final.gds
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_2R_RESULTS)/6_final_cells.v; \
+		hierarchy -top csi_sequencer_2r; write_json $@" > build/csi_sequencer_2r.log
+
+build/csi_sequencer_2r.spice: build/csi_sequencer_2r.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py build/csi_sequencer_2r.json $@ --top csi_sequencer_2r \
+		--ports $(SEQUENCER_2R_PORTS) --no-wire-loads
+
 # the whole IP as one hard macro with its LEF abstract
 MACRO_LEAVES = $(foreach cell,csi_integrator csi_bias csi_nonoverlap csi_sequencer,build/layout/$(cell).gds)
 
@@ -102,10 +121,11 @@ SIGNOFF_LOGS = build/signoff-logs
 SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
 SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
 
-# signoff's own -j for each configuration, in eighths of CORES: the macro's one long transistor run is the
-# critical path, so it starts first on a core of its own; bacsint takes six, and the other configurations
-# take turns on the last core
-SIGNOFF_SHARE_bacsint = 6
+# signoff's own -j for each configuration, in eighths of CORES: the macro's one long transistor run
+# starts first on a core of its own; bacsint takes five, bacsint_2r two, and the other configurations
+# take turns on one more, which the macro frees after its first third
+SIGNOFF_SHARE_bacsint = 5
+SIGNOFF_SHARE_bacsint_2r = 2
 SIGNOFF_FIRST = $(filter bacsint_macro,$(SIGNOFF_NAMES))
 SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
 SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) $(SIGNOFF_FIRST),$(SIGNOFF_NAMES))

@@ -13,6 +13,7 @@ from measure.waveform import MeasurementError, crossings
 NAME = "csi_sequencer_cosim"
 PORTS = ["clk", "rst_n", "comp_en"] + [f"{bus}{bit}" for bus in BUSES for bit in range(4)] + ["vdd", "vss"]
 PHASES = PORTS[3:-2]
+INPUTS = PORTS[:3]
 CHECK_LINE = "cosim: phase check armed"
 UNKNOWN_LINE = "cosim: unknown phases"
 
@@ -27,6 +28,9 @@ TIMEPOINT_AFTER_S = 1e-12
 # leaf slew of the routed clock tree in the flow's final report: 0.12 ns slow, 0.05 ns fast, tt taken between
 CLOCK_SLEW_NS = {"ss": 0.12, "tt": 0.08, "ff": 0.05}
 
+# wire between a flop and the buffer that the flow placed after it, short beside the port's line
+BUFFER_WIRE_PF = 0.002
+
 # Effective load of a csi_nonoverlap phase pin on a rising and a falling phase, fitted to the clock-to-phase
 # delays of the tt function deck. Its gates hold about 16 fF, and the rest is the extracted wiring with its
 # coupling to the phase lines that switch on the same clock edge.
@@ -34,25 +38,35 @@ DRIVER_INPUT_F = {"ph_s": {"rise": 50e-15, "fall": 71e-15}, "ph_r": {"rise": 63e
                   "ph_d": {"rise": 55e-15, "fall": 73e-15}, "ph_p": {"rise": 82e-15, "fall": 60e-15}}
 
 
-def wrapper(gates):
-    """The gate netlist behind one input vector (clk, rst_n, comp_en) and one output vector of the 16 phases,
-    with the check that flags unknown phases once reset is released and a clock edge has passed."""
-    order = ", ".join(f"{phase[:-1]}[{phase[-1]}]" for phase in PHASES)
+# the block that the function bench of bacsint co-simulates; the ports of the bench subcircuit are those of
+# netlist/bacsint.spice's csi_sequencer
+SEQUENCER = {"module": "csi_sequencer", "name": NAME, "ports": PORTS, "inputs": INPUTS, "outputs": PHASES,
+             "input_f": None, "netlist": GATE_NETLIST, "verilog": to_verilog}
+
+def wrapper(gates, block=None):
+    """The gate netlist behind one input vector (clk, rst_n, comp_en and any further input) and one output
+    vector of its registered outputs, with the check that flags unknown outputs once reset is released and a
+    clock edge has passed."""
+    block = block or SEQUENCER
+    inputs, outputs = block["inputs"], block["outputs"]
+    order = ", ".join(bus_bit(output) for output in outputs)
+    buses = list(dict.fromkeys(bus_bit(output).split("[")[0] for output in outputs if "[" in bus_bit(output)))
+    scalars = [output for output in outputs if "[" not in bus_bit(output)]
+    connections = [f".{name}({name})" for name in inputs + buses + scalars]
+    declarations = ([f"  wire [3:0] {', '.join(buses)};"] if buses else []) + \
+                   ([f"  wire {', '.join(scalars)};"] if scalars else [])
     return f"""`timescale 1ns/1ps
-module {NAME} (input [2:0] controls, output [15:0] phases);
-  wire clk = controls[2];
-  wire rst_n = controls[1];
-  wire comp_en = controls[0];
-  wire [3:0] {", ".join(BUSES)};
+module {block['name']} (input [{len(inputs) - 1}:0] controls, output [{len(outputs) - 1}:0] phases);
+{chr(10).join(f"  wire {name} = controls[{len(inputs) - 1 - index}];" for index, name in enumerate(inputs))}
+{chr(10).join(declarations)}
   reg armed = 1'b0;
 
-  csi_sequencer sequencer (.clk(clk), .rst_n(rst_n), .comp_en(comp_en),
-    {", ".join(f".{bus}({bus})" for bus in BUSES)});
+  {block['module']} sequencer ({', '.join(connections)});
 
   // the first node of a bridge vector is its top bit
   assign phases = {{{order}}};
 
-  // unknown phases after reset
+  // unknown outputs after reset
   always @(posedge clk)
     if (rst_n === 1'b1 && !armed) begin
       armed <= 1'b1;
@@ -67,9 +81,15 @@ endmodule
 {gates}"""
 
 
+def bus_bit(port):
+    """A phase port as its bus bit (ph_s0 is ph_s[0]); any other port stands alone."""
+    match = re.fullmatch(r"(ph_[srdp])(\d)", port)
+    return f"{match.group(1)}[{match.group(2)}]" if match else port
+
+
 def gate_netlist(path=None):
     """The routed netlist of the sequencer converted to SPICE, with the kit's cells for their port order."""
-    path = path or os.path.join(ROOT, GATE_NETLIST)
+    path = os.path.join(ROOT, path or GATE_NETLIST)
     try:
         with open(path) as handle:
             text = handle.read()
@@ -79,16 +99,16 @@ def gate_netlist(path=None):
         return text + "\n" + handle.read()
 
 
-def compile_wrapper(text, folder):
+def compile_wrapper(text, folder, name=NAME):
     """Compile the wrapper with the kit's functional models into a vvp image in folder."""
     if shutil.which("iverilog") is None:
         raise MeasurementError("iverilog is not on PATH, so the sequencer cannot be co-simulated")
-    source = os.path.join(folder, f"{NAME}.v")
-    image = os.path.join(folder, f"{NAME}.vvp")
+    source = os.path.join(folder, f"{name}.v")
+    image = os.path.join(folder, f"{name}.vvp")
     with open(source, "w") as handle:
         handle.write(text)
     verilog = os.path.join(kit_folder(), "verilog")
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", f"-DUNIT_DELAY={UNIT_DELAY}", "-s", NAME, "-o", image,
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", f"-DUNIT_DELAY={UNIT_DELAY}", "-s", name, "-o", image,
                source, os.path.join(verilog, "primitives.v"), os.path.join(verilog, "sky130_fd_sc_hd.v")]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0 or not os.path.isfile(image):
@@ -96,25 +116,55 @@ def compile_wrapper(text, folder):
     return image
 
 
-def phase_drivers(text, top="csi_sequencer"):
-    """The kit cell whose output drives each phase port of the gate netlist."""
+def phase_drivers(text, top="csi_sequencer", outputs=PHASES):
+    """The kit cell whose output drives each phase port of the gate netlist, or, where the flow put a buffer
+    between a flop and the port, the flop's cell and the buffer's cell as a pair."""
     cells = subcircuits(text)
     if top not in cells:
         raise MeasurementError(f"the netlist holds no subcircuit {top}")
-    drivers = {}
+    driving = {}
+    inputs = {}
     for words in cells[top]["instances"]:
         plain = [word for word in words[1:] if "=" not in word]
         kind, nodes = plain[-1], plain[:-1]
-        pins = cells.get(kind, {}).get("ports", [])
-        for pin, node in zip(pins, nodes):
-            if node in PHASES and pin in ("Q", "X", "Y"):
-                if node in drivers:
-                    raise MeasurementError(f"{node} is driven by {drivers[node]} and {kind}")
-                drivers[node] = kind
-    missing = [phase for phase in PHASES if phase not in drivers]
+        pins = dict(zip(cells.get(kind, {}).get("ports", []), nodes))
+        for pin in ("Q", "X", "Y"):
+            if pin in pins:
+                node = pins[pin]
+                if node in driving:
+                    raise MeasurementError(f"{node} is driven by {driving[node][0]} and {kind}")
+                driving[node] = (kind, pin)
+        inputs[words[0]] = pins.get("A")
+    drivers = {}
+    for phase in outputs:
+        if phase not in driving:
+            continue
+        kind, pin = driving[phase]
+        if pin == "Q":
+            drivers[phase] = kind
+            continue
+        if not re.fullmatch(r"sky130_fd_sc_hd__(buf|clkbuf)_\d+", kind):
+            raise MeasurementError(f"{phase} is driven by {kind}, neither a flop nor a buffer")
+        source = next((inputs[name] for name, node in buffer_inputs(cells[top], cells, phase)), None)
+        if source is None or driving.get(source, ("", ""))[1] != "Q":
+            raise MeasurementError(f"the buffer on {phase} is not driven by a flop")
+        drivers[phase] = (driving[source][0], kind)
+    missing = [phase for phase in outputs if phase not in drivers]
     if missing:
         raise MeasurementError(f"no cell drives {' '.join(missing)} in {top}")
     return drivers
+
+
+def buffer_inputs(block, cells, output):
+    """The instance name and output node of each buffer of a block that drives output."""
+    found = []
+    for words in block["instances"]:
+        plain = [word for word in words[1:] if "=" not in word]
+        kind, nodes = plain[-1], plain[:-1]
+        pins = dict(zip(cells.get(kind, {}).get("ports", []), nodes))
+        if pins.get("X") == output:
+            found.append((words[0], output))
+    return found
 
 
 def liberty_file(process, temp, vdd, folder=None):
@@ -158,21 +208,44 @@ def numbers(text, where):
 
 def clock_to_q_tables(liberty_text, cell):
     """Delay and transition tables of a flop's Q from the rising clock."""
+    return arc_tables(liberty_text, cell, "Q", "CLK", "rising_edge")
+
+
+def buffer_tables(liberty_text, cell):
+    """Delay and transition tables of a buffer's X from its input A."""
+    return arc_tables(liberty_text, cell, "X", "A", None)
+
+
+def input_capacitance(liberty_text, cell, pin="A"):
+    """A cell input's capacitance in the Liberty's unit (pF)."""
+    body = group(liberty_text, rf'cell\s*\(\s*"{cell}"\s*\)')
+    text = group(body, rf'pin\s*\(\s*"{pin}"\s*\)') if body is not None else None
+    found = re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)\s*;", text or "")
+    if not found:
+        raise MeasurementError(f"the Liberty gives no input capacitance of {cell} {pin}")
+    return float(found.group(1))
+
+
+def arc_tables(liberty_text, cell, output, related, timing_type):
+    """Delay and transition tables of one timing arc of a cell, from related to output; timing_type None takes
+    the arc that has none or a combinational one."""
     body = group(liberty_text, rf'cell\s*\(\s*"{cell}"\s*\)')
     if body is None:
         raise MeasurementError(f"the Liberty has no cell {cell}")
-    pin = group(body, r'pin\s*\(\s*"Q"\s*\)')
+    pin = group(body, rf'pin\s*\(\s*"{output}"\s*\)')
     if pin is None:
-        raise MeasurementError(f"{cell} has no pin Q")
+        raise MeasurementError(f"{cell} has no pin {output}")
     for timing in re.finditer(r"timing\s*\(\s*\)", pin):
         text = group(pin[timing.start():], r"timing\s*\(\s*\)")
-        if not (re.search(r'related_pin\s*:\s*"CLK"', text) and re.search(r'timing_type\s*:\s*"rising_edge"', text)):
+        kind = re.search(r'timing_type\s*:\s*"(\w+)"', text)
+        wanted = kind.group(1) == timing_type if timing_type else (kind is None or kind.group(1) == "combinational")
+        if not (re.search(rf'related_pin\s*:\s*"{related}"', text) and wanted):
             continue
         tables = {}
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             table = group(text, rf"\b{name}\s*\(")
             if table is None:
-                raise MeasurementError(f"{cell} Q has no {name}")
+                raise MeasurementError(f"{cell} {output} has no {name}")
             where = f"{cell} {name}"
             parts = {key: re.search(rf"{key}\s*\((.*?)\)\s*;", table, re.DOTALL) for key in ("index_1", "index_2", "values")}
             if not all(parts.values()):
@@ -183,7 +256,7 @@ def clock_to_q_tables(liberty_text, cell):
                 raise MeasurementError(f"{where} holds {len(values)} values for a {len(slews)} by {len(loads)} table")
             tables[name] = (slews, loads, [values[row * len(loads):(row + 1) * len(loads)] for row in range(len(slews))])
         return tables
-    raise MeasurementError(f"{cell} Q has no rising-edge timing from CLK")
+    raise MeasurementError(f"{cell} {output} has no {(timing_type or 'combinational').replace('_', '-')} timing from {related}")
 
 
 def interpolate(table, slew, load):
@@ -219,25 +292,38 @@ def port_lag(ramp, tau):
     return (low + high) / 2
 
 
-def phase_edges(drivers, loads, liberty_text, slew_ns):
-    """Clock-to-Q, ramp times and output resistance of the flop on each phase at its line's load."""
-    tables = {cell: clock_to_q_tables(liberty_text, cell) for cell in set(drivers.values())}
+def phase_edges(drivers, loads, liberty_text, slew_ns, outputs=PHASES, input_f=None):
+    """Clock-to-Q, ramp times and output resistance of the flop on each phase at its line's load, which is
+    the line's wire and the input of what it drives (input_f, by default that of one csi_nonoverlap). Where a
+    buffer follows the flop, the flop drives the buffer's input and the buffer drives the line."""
+    input_f = input_f or {phase: DRIVER_INPUT_F[phase[:-1]] for phase in outputs}
+    flops = {driver if isinstance(driver, str) else driver[0] for driver in drivers.values()}
+    buffers = {driver[1] for driver in drivers.values() if not isinstance(driver, str)}
+    tables = {cell: clock_to_q_tables(liberty_text, cell) for cell in flops}
+    tables.update({cell: buffer_tables(liberty_text, cell) for cell in buffers})
     step_pf = 0.005
     edges = {}
-    for phase in PHASES:
+    for phase in outputs:
         if phase not in loads:
             raise MeasurementError(f"no load for {phase}")
-        table = tables[drivers[phase]]
-        edge = {"cell": drivers[phase]}
+        driver = drivers[phase]
+        chain = [driver] if isinstance(driver, str) else list(driver)
+        edge = {"cell": "+".join(chain)}
         slopes = []
         for name in ("rise", "fall"):
-            load = loads[phase] + DRIVER_INPUT_F[phase[:-1]][name]
+            load = loads[phase] + input_f[phase][name]
             load_pf = load * 1e12
+            slew, before = slew_ns, 0.0
+            if len(chain) == 2:
+                inner_pf = input_capacitance(liberty_text, chain[1]) + BUFFER_WIRE_PF
+                before = interpolate(tables[chain[0]][f"cell_{name}"], slew_ns, inner_pf)
+                slew = interpolate(tables[chain[0]][f"{name}_transition"], slew_ns, inner_pf)
+            table = tables[chain[-1]]
             delay = table[f"cell_{name}"]
             edge[f"load_{name}"] = load
-            edge[name] = interpolate(delay, slew_ns, load_pf) * 1e-9
-            edge[f"t_{name}"] = interpolate(table[f"{name}_transition"], slew_ns, load_pf) * 1e-9
-            slopes.append((interpolate(delay, slew_ns, load_pf + step_pf) - interpolate(delay, slew_ns, load_pf - step_pf))
+            edge[name] = (before + interpolate(delay, slew, load_pf)) * 1e-9
+            edge[f"t_{name}"] = interpolate(table[f"{name}_transition"], slew, load_pf) * 1e-9
+            slopes.append((interpolate(delay, slew, load_pf + step_pf) - interpolate(delay, slew, load_pf - step_pf))
                           * 1e-9 / (2 * step_pf * 1e-12))
         # output resistance from the slope of clock-to-Q with load, rise and fall averaged
         edge["resistance"] = sum(slopes) / len(slopes)
@@ -260,16 +346,19 @@ def edge_delays(edges):
     return shared, own
 
 
-def subcircuit(image, vdd, edges, clock_edges):
-    """The bench subcircuit with the ports of csi_sequencer around the co-simulated gate netlist."""
+def subcircuit(image, vdd, edges, clock_edges, block=None):
+    """The bench subcircuit with the ports of the sequencer around the co-simulated gate netlist."""
+    block = block or SEQUENCER
+    inputs, outputs = block["inputs"], block["outputs"]
+    delayed = " ".join(f"{name}_d" for name in inputs)
     if not clock_edges:
         raise MeasurementError("no clock edge to place a timepoint at")
     shared, own = edge_delays(edges)
     corners = " ".join(f"{(edge + TIMEPOINT_AFTER_S) * 1e9:.4f}n 0" for edge in clock_edges)
-    lines = [f".subckt {NAME} {' '.join(PORTS)}",
+    lines = [f".subckt {block['name']} {' '.join(block['ports'])}",
              "",
              "* one threshold at VDD/2, so that no clock edge reads as unknown",
-             "aclock [clk rst_n comp_en] [clk_d rst_n_d comp_en_d] cosim_in",
+             f"aclock [{' '.join(inputs)}] [{delayed}] cosim_in",
              f".model cosim_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g}"
              f" rise_delay={ADC_DELAY_S:.3g} fall_delay={ADC_DELAY_S:.3g}",
              "",
@@ -280,13 +369,13 @@ def subcircuit(image, vdd, edges, clock_edges):
              "* Icarus must answer within the d_cosim delay of the analog step that brought the clock,",
              "* else the step is cut and ngspice can return to a time that Icarus has passed; so the flops",
              "* answer at once and the shortest rest of the clock-to-Q is the d_cosim delay",
-             f"asequencer [clk_d rst_n_d comp_en_d] [{' '.join(f'{phase}_d' for phase in PHASES)}] cosim_gates",
+             f"asequencer [{delayed}] [{' '.join(f'{phase}_d' for phase in outputs)}] cosim_gates",
              f'.model cosim_gates d_cosim simulation="ivlng" sim_args=["{image}"] delay={shared:.4g}',
              "",
              "* Rest of each flop's clock-to-Q, then its Liberty transitions at the line's load through one",
              "* resistor for both edges. At tt a port rose within 15 % of the Liberty's 20 to 80 % time and",
              "* fell 50 to 60 % slower, because the flop pulls down harder than the mean resistance."]
-    for phase in PHASES:
+    for phase in outputs:
         edge = edges[phase]
         lines += [f"ab{phase} {phase}_d {phase}_b cosim_{phase}_delay",
                   f".model cosim_{phase}_delay d_buffer rise_delay={own[phase]['rise']:.4g}"
@@ -295,21 +384,23 @@ def subcircuit(image, vdd, edges, clock_edges):
                   f".model cosim_{phase} dac_bridge out_low=0 out_high={vdd:.4g}"
                   f" t_rise={edge['t_rise']:.4g} t_fall={edge['t_fall']:.4g}",
                   f"r{phase} {phase}_q {phase} {edge['resistance']:.4g}"]
-    lines.append(f".ends {NAME}")
+    lines.append(f".ends {block['name']}")
     return "\n".join(lines) + "\n"
 
 
-def build(folder, corner, loads, clock_edges, netlist=None):
+def build(folder, corner, loads, clock_edges, netlist=None, block=None):
     """Compile the routed sequencer for one corner and return its subcircuit text and the phase edges."""
-    text = gate_netlist(netlist)
+    block = block or SEQUENCER
+    text = gate_netlist(netlist or block["netlist"])
     process = corner["process"]
     if process not in CLOCK_SLEW_NS:
         raise MeasurementError(f"no clock slew for process {process!r}")
     library = liberty_file(process, corner["temp"], corner["vdd"])
     with open(library) as handle:
-        edges = phase_edges(phase_drivers(text), loads, handle.read(), CLOCK_SLEW_NS[process])
-    image = compile_wrapper(wrapper(to_verilog(text)), folder)
-    return subcircuit(image, corner["vdd"], edges, clock_edges), {"library": library, "edges": edges}
+        edges = phase_edges(phase_drivers(text, block["module"], block["outputs"]), loads, handle.read(),
+                            CLOCK_SLEW_NS[process], block["outputs"], block["input_f"])
+    image = compile_wrapper(wrapper(block["verilog"](text), block), folder, block["name"])
+    return subcircuit(image, corner["vdd"], edges, clock_edges, block), {"library": library, "edges": edges}
 
 
 def unknowns(log_text):

@@ -24,7 +24,7 @@ def trim_deck(env):
 .include {env['header']}
 .include {env['netlist']}
 
-{trim.circuit((0, 1, 2, 3))}
+{trim.circuit((0, 1, 2, 3), unit_current=trim.unit_current(env))}
 
 .control
 set num_threads=1

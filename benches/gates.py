@@ -1,10 +1,26 @@
 import re
+from collections import namedtuple
 
 from measure.waveform import MeasurementError
 
 POWER_PINS = {"VPWR", "VGND", "VPB", "VNB"}
 BUSES = ("ph_s", "ph_r", "ph_d", "ph_p")
 SCALARS = ("clk", "rst_n", "comp_en")
+
+# ports of each sequencer in the order of its SPICE subcircuit: inputs, four-bit phase buses, single outputs
+Ports = namedtuple("Ports", "inputs buses outputs")
+PORTS = {
+    "csi_sequencer": Ports(SCALARS, BUSES, ()),
+    "csi_sequencer_2r": Ports(SCALARS + ("decision",), BUSES, ("strobe", "mux_c", "mux_f", "rng")),
+}
+
+
+def port_list(top):
+    """The subcircuit's ports, supplies last."""
+    if top not in PORTS:
+        raise MeasurementError(f"no port list for {top}")
+    ports = PORTS[top]
+    return list(ports.inputs) + [f"{bus}{bit}" for bus in ports.buses for bit in range(4)] + list(ports.outputs) + ["vdd", "vss"]
 
 
 def subcircuits(text):
@@ -33,7 +49,7 @@ def to_verilog(text, top="csi_sequencer"):
     if top not in cells:
         raise MeasurementError(f"the netlist holds no subcircuit {top}")
     ports = cells[top]["ports"]
-    expected = list(SCALARS) + [f"{bus}{bit}" for bus in BUSES for bit in range(4)] + ["vdd", "vss"]
+    expected = port_list(top)
     if ports != expected:
         raise MeasurementError(f"{top} has the ports {' '.join(ports)}, expected {' '.join(expected)}")
 
@@ -63,10 +79,11 @@ def to_verilog(text, top="csi_sequencer"):
     if not body:
         raise MeasurementError(f"{top} holds no cell")
 
-    lines = [f"module {top} (input clk, input rst_n, input comp_en,",
-             "  output [3:0] ph_s, output [3:0] ph_r, output [3:0] ph_d, output [3:0] ph_p);"]
-    lines += [f"  wire {name};" for name in sorted(wires - set(SCALARS))]
-    lines += [f"  assign {bus}[{bit}] = {bus}{bit};" for bus in BUSES for bit in range(4)]
+    inputs, buses, outputs = PORTS[top]
+    driven = [f"output [3:0] {bus}" for bus in buses] + [f"output {name}" for name in outputs]
+    lines = [f"module {top} ({', '.join(f'input {name}' for name in inputs)},", f"  {', '.join(driven)});"]
+    lines += [f"  wire {name};" for name in sorted(wires - set(inputs) - set(outputs))]
+    lines += [f"  assign {bus}[{bit}] = {bus}{bit};" for bus in buses for bit in range(4)]
     lines += body
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

@@ -1,8 +1,10 @@
+import argparse
 import os
 import re
 import subprocess
 import sys
 import tempfile
+from collections import namedtuple
 
 from benches.gates import check_same_block, to_verilog
 from benches.spice import ROOT
@@ -12,6 +14,14 @@ BENCH = "tb/csi_sequencer_tb.sv"
 RTL = "rtl/csi_sequencer.sv"
 GATE_NETLIST = "build/csi_sequencer.spice"
 FIGURES = ("failures", "unknowns")
+
+# testbench, RTL sources and routed gate netlist of each sequencer
+Design = namedtuple("Design", "bench rtl gates")
+DESIGNS = {
+    "csi_sequencer": Design(BENCH, (RTL,), GATE_NETLIST),
+    "csi_sequencer_2r": Design("tb/csi_sequencer_2r_tb.sv", ("rtl/csi_sequencer_2r.sv", RTL),
+                               "build/csi_sequencer_2r.spice"),
+}
 
 
 def kit_folder():
@@ -44,12 +54,17 @@ def simulate(folder, label, sources, defines=()):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="a sequencer's testbench on its RTL and on its routed gate netlist")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="csi_sequencer")
+    top = parser.parse_args(argv).design
+    design = DESIGNS[top]
+
     # The drawn sequencer reaches SIGNOFF_NETLIST as its extraction, so the gate
     # run takes the routed gate netlist that LVS matches to that extraction.
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp()
     try:
-        with open(os.path.join(ROOT, GATE_NETLIST)) as handle:
+        with open(os.path.join(ROOT, design.gates)) as handle:
             text = handle.read()
     except OSError as error:
         raise MeasurementError(f"no gate netlist of the routed sequencer ({error}); run make build") from error
@@ -62,15 +77,16 @@ def main():
     # the kit's own port order stands in for any kit cell that the netlist does not define
     with open(os.path.join(kit_folder(), "spice", "sky130_fd_sc_hd.spice")) as handle:
         kit = handle.read()
-    check_same_block(text, simulated, kit)
-    gates = os.path.join(folder, "csi_sequencer_gates.v")
+    check_same_block(text, simulated, kit, top)
+    gates = os.path.join(folder, f"{top}_gates.v")
     with open(gates, "w") as output:
-        output.write(to_verilog(text + "\n" + kit))
+        output.write(to_verilog(text + "\n" + kit, top))
 
+    bench = os.path.join(ROOT, design.bench)
     verilog = os.path.join(kit_folder(), "verilog")
     runs = [
-        simulate(folder, "rtl", [os.path.join(ROOT, BENCH), os.path.join(ROOT, RTL)]),
-        simulate(folder, "gates", [os.path.join(ROOT, BENCH), gates,
+        simulate(folder, "rtl", [bench] + [os.path.join(ROOT, source) for source in design.rtl]),
+        simulate(folder, "gates", [bench, gates,
                                    os.path.join(verilog, "primitives.v"), os.path.join(verilog, "sky130_fd_sc_hd.v")],
                  defines=("FUNCTIONAL", "UNIT_DELAY=#1")),
     ]

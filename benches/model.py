@@ -78,8 +78,9 @@ def probed_cells(netlist_path, folder):
 # block deck
 
 def static_integrator(name, closed, vdd, vin, vref, offset=0.0):
-    """One integrator with static switch states, its own mirror and 10 uA, and 0 V probes at both inputs."""
-    lines = [f"ireference_{name} 0 iref_{name} 10u",
+    """One integrator with static switch states, its own mirror on the deck's unit current, and 0 V probes at
+    both inputs."""
+    lines = [f"ireference_{name} 0 iref_{name} {{unit_current}}",
              f"xbias_{name} iref_{name} ib_{name} idle1_{name} idle2_{name} idle3_{name} vdd 0 csi_bias"]
     lines += [f"ridle{k}_{name} vdd idle{k}_{name} 60k" for k in (1, 2, 3)]
     for switch in SWITCHES:
@@ -118,7 +119,7 @@ def supplies(env, code):
     return [f"vsupply vdd 0 {env['vdd']}",
             f"vreference vref_source 0 {VREF}",
             f"vsample sample_source 0 {SAMPLE_INPUT}",
-            f".param supply={env['vdd']} trim_code={code}",
+            f".param supply={env['vdd']} trim_code={code} unit_current={trim.unit_current(env):g}",
             trim.code_parameters().split("\n", 1)[1]]
 
 
@@ -418,7 +419,7 @@ def switch_deck(env, code):
 .include {env['header']}
 .include {env['netlist']}
 
-{trim.circuit((INTEGRATOR,))}
+{trim.circuit((INTEGRATOR,), unit_current=trim.unit_current(env))}
 
 .control
 set num_threads=1
@@ -472,19 +473,9 @@ def parameters_record(part, code, trim_gains, env):
     }
 
 
-def main():
-    env = environment()
-    folder = env["folder"]
-
-    # transistor staircase at the code of the 27 C trim step
-    log = run(staircase_deck(env), "staircase", folder, ["staircase.dat"])
-    trim_gains, code = trim.parse(log, 1)
-    trim.check_temperatures(log, trim_gains, env["temp"], 1)
-    _, reads = reads_from(os.path.join(folder, "staircase.dat"), STAIRCASE_PROBES, env["vdd"])
-    if len(reads) != LEVELS:
-        raise MeasurementError(f"{len(reads)} armed Reads in the staircase, expected {LEVELS}")
-
-    # block runs at the same code
+def extract(env, folder, code):
+    """The model's integrator at this corner and trim code, from the block runs, with its small-signal gain
+    and the figures that the model bench prints."""
     cells = probed_cells(env["netlist"], folder)
     run(operating_point_deck(env, cells, code), "resistors", folder, ["operating_point.txt", "codes.dat"])
     point = read_values(os.path.join(folder, "operating_point.txt"),
@@ -530,6 +521,27 @@ def main():
     gain = small_signal_gain(part)
     zero = np.mean([read["vout"] - read["vref"] for read in zero_reads])
     part = replace(part, injection_v=float(zero - offset * (gain - ratio)))
+
+    return {"part": part, "gain": gain, "resistances": resistances, "ratio": ratio, "offset": offset,
+            "window": window}
+
+
+def main():
+    env = environment()
+    folder = env["folder"]
+
+    # transistor staircase at the code of the 27 C trim step
+    log = run(staircase_deck(env), "staircase", folder, ["staircase.dat"])
+    trim_gains, code = trim.parse(log, 1)
+    trim.check_temperatures(log, trim_gains, env["temp"], 1)
+    _, reads = reads_from(os.path.join(folder, "staircase.dat"), STAIRCASE_PROBES, env["vdd"])
+    if len(reads) != LEVELS:
+        raise MeasurementError(f"{len(reads)} armed Reads in the staircase, expected {LEVELS}")
+
+    # block runs at the same code
+    extracted = extract(env, folder, code)
+    part, gain, window = extracted["part"], extracted["gain"], extracted["window"]
+    resistances, ratio, offset = extracted["resistances"], extracted["ratio"], extracted["offset"]
 
     # model against the staircase
     model = [read_output(part, read["vin"], read["vref"], gain=gain) for read in reads]

@@ -10,6 +10,7 @@ from measure.waveform import MeasurementError
 NOMINAL_GAIN = 4.0
 NOMINAL_CODE = 3
 CODES = range(8)
+UNIT_CURRENT = 10e-6
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 FIRST_LEVEL = VREF - 0.02
@@ -38,8 +39,14 @@ def level_switch_s(integrators):
     return slot_start(min(sample_slot(k, 1) for k in integrators)) + 2e-9
 
 
-def circuit(integrators, input_node="vsrc"):
+def unit_current(env):
+    """The bias unit current of a bench's op-amps: 10 uA, or less in the two-range version."""
+    return env.get("unit_current", UNIT_CURRENT)
+
+
+def circuit(integrators, input_node="vsrc", unit_current=None):
     """Bias, drivers with phases from bench sources, and the listed integrators on one input and one ADC bus."""
+    unit_current = unit_current or UNIT_CURRENT
     switch = level_switch_s(integrators)
     lines = [
         ".param supply=1.8 comp=1 level_first=0.5 level_second=0.5",
@@ -50,7 +57,7 @@ def circuit(integrators, input_node="vsrc"):
         "* reference, bias current and input through its 100 ohm source",
         f"vreference vref_source 0 {VREF}",
         "rreference vref_source vref 10",
-        "ireference 0 iref 10u",
+        f"ireference 0 iref {unit_current * 1e6:g}u",
         f"vinput {input_node} 0 pwl(0 {{level_first}} {switch:.6g} {{level_first}} {switch + 1e-9:.6g} {{level_second}})",
         "rinput vsrc vin 100",
         "",

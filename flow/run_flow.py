@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -6,16 +7,30 @@ import shutil
 import subprocess
 import sys
 import time
+from collections import namedtuple
 from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parents[1]
-CONFIG = PROJECT / "flow" / "config.mk"
-WORK = PROJECT / "build" / "flow"
-STAGE = Path("sky130hd") / "csi_sequencer" / "base"
 CORNERS = ["slow", "fast"]
 CORNER_REPORT = "6_corner_slack.rpt"
 CELL_NETLIST = "6_final_cells.v"
-GATE_NETLIST = PROJECT / "build" / "csi_sequencer.spice"
+
+# each routed block has its own configuration and work folder, since a run empties its folder first
+Design = namedtuple("Design", "config work gates")
+DESIGNS = {
+    "csi_sequencer": Design(PROJECT / "flow" / "config.mk", PROJECT / "build" / "flow",
+                            PROJECT / "build" / "csi_sequencer.spice"),
+    "csi_sequencer_2r": Design(PROJECT / "flow" / "csi_sequencer_2r" / "config.mk", PROJECT / "build" / "flow_2r",
+                               PROJECT / "build" / "csi_sequencer_2r.spice"),
+}
+DEFAULT_DESIGN = "csi_sequencer"
+
+
+def stage(design):
+    return Path("sky130hd") / design / "base"
+
+
+STAGE = stage(DEFAULT_DESIGN)
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -115,9 +130,9 @@ def count_drc_markers(text):
     return len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
 
 
-def collect(work):
-    reports = work / "reports" / STAGE
-    logs = work / "logs" / STAGE
+def collect(work, stage=STAGE):
+    reports = work / "reports" / stage
+    logs = work / "logs" / stage
 
     slacks = parse_corner_slack(read_report(reports / CORNER_REPORT))
     setup = worst_slack(slacks, "max")
@@ -149,13 +164,13 @@ def kit_cells():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 
-def check_simulated(work, simulated, gates=GATE_NETLIST, top="csi_sequencer"):
+def check_simulated(work, simulated, gates=DESIGNS[DEFAULT_DESIGN].gates, top=DEFAULT_DESIGN):
     """The gate netlist must be the block that this flow run routed, and the simulated netlist must hold its devices."""
     sys.path.insert(0, str(PROJECT))
     from benches.gates import check_same_block, subcircuits
     from measure.waveform import MeasurementError
 
-    routed = routed_cells(read_report(work / "results" / STAGE / CELL_NETLIST))
+    routed = routed_cells(read_report(work / "results" / stage(top) / CELL_NETLIST))
     gate_text = read_report(gates)
     instances = subcircuits(gate_text).get(top, {}).get("instances", [])
     kinds = sorted([word for word in words if "=" not in word][-1] for words in instances)
@@ -168,7 +183,7 @@ def check_simulated(work, simulated, gates=GATE_NETLIST, top="csi_sequencer"):
         raise ReportError(str(error)) from error
 
 
-def run_flow(work):
+def run_flow(work, config=DESIGNS[DEFAULT_DESIGN].config):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.environ.get("PDK_ROOT"):
         raise ReportError("FLOW_HOME and PDK_ROOT must be set")
@@ -181,7 +196,7 @@ def run_flow(work):
 
     command = [
         "make", "-f", str(Path(flow_home) / "Makefile"),
-        f"DESIGN_CONFIG={CONFIG}",
+        f"DESIGN_CONFIG={config}",
         f"WORK_HOME={work}",
         f"POST_FINAL_REPORT_TCL={hook}",
         "finish",
@@ -205,17 +220,22 @@ def run_flow(work):
         raise ReportError(f"flow failed with exit code {result.returncode}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the stock flow on a sequencer, with its slacks and violations")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default=DEFAULT_DESIGN)
+    name = parser.parse_args(argv).design
+    design = DESIGNS[name]
+
     # under signoff the figures come from the flow run of make build, whose routed
     # netlist the benches simulate, so the flow is not run a second time
     try:
         if os.environ.get("SIGNOFF_DIR"):
             if not os.environ.get("SIGNOFF_NETLIST"):
                 raise ReportError("SIGNOFF_NETLIST is unset, so the simulated sequencer cannot be compared")
-            check_simulated(WORK, os.environ["SIGNOFF_NETLIST"])
+            check_simulated(design.work, os.environ["SIGNOFF_NETLIST"], design.gates, name)
         else:
-            run_flow(WORK)
-        setup, hold, violations = collect(WORK)
+            run_flow(design.work, design.config)
+        setup, hold, violations = collect(design.work, stage(name))
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -277,3 +277,35 @@ def test_transistor_comparison_holds_the_tight_tolerance():
     assert not re.search(r"^\.options trtol", loose, re.MULTILINE)
     assert re.search(r"^\.options trtol=1\n\.options klu$", tight, re.MULTILINE)
     assert re.search(r"^\.param trim_code=3$", tight, re.MULTILINE)
+
+
+# a buffer that the flow placed between a flop and its port
+def buffered_case():
+    text = read_case("sequencer_phases.spice").replace(
+        "Xph_s0 clk next rst_n vss vss vdd vdd ph_s0 sky130_fd_sc_hd__dfrtp_1",
+        "Xph_s0 clk next rst_n vss vss vdd vdd q_s0 sky130_fd_sc_hd__dfrtp_1\n"
+        "Xbuffer q_s0 vss vss vdd vdd ph_s0 sky130_fd_sc_hd__buf_4")
+    return ".subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X\n.ends\n" + text
+
+
+def test_buffered_phase_adds_the_buffer_to_the_flop():
+    drivers = cosim.phase_drivers(buffered_case())
+    assert drivers["ph_s0"] == ("sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__buf_4")
+    assert drivers["ph_s1"] == "sky130_fd_sc_hd__dfrtp_1"
+    liberty = read_case("flops.lib") + "\n" + read_case("buffer.lib")
+    loads = {phase: 20e-15 for phase in cosim.PHASES}
+    edges = cosim.phase_edges(drivers, loads, liberty, 0.06)
+    # the flop into the buffer's 18 fF and 2 fF of wire, then the buffer into 20 fF and the driver's 50 fF
+    assert edges["ph_s0"]["rise"] == pytest.approx((0.36 + 0.10 + 0.20 * 0.06 / 0.2) * 1e-9, rel=1e-6)
+    assert edges["ph_s0"]["t_rise"] == pytest.approx((0.06 + 0.20 * 0.06 / 0.2) * 1e-9, rel=1e-6)
+    assert edges["ph_s0"]["resistance"] == pytest.approx(1000, rel=1e-6)
+    assert edges["ph_s0"]["cell"] == "sky130_fd_sc_hd__dfrtp_1+sky130_fd_sc_hd__buf_4"
+
+
+def test_buffer_without_a_flop_fails():
+    text = buffered_case().replace("Xph_s0 clk next rst_n vss vss vdd vdd q_s0 sky130_fd_sc_hd__dfrtp_1",
+                                   "Xph_s0 next vss vss vdd vdd q_s0 sky130_fd_sc_hd__clkinv_1")
+    with pytest.raises(MeasurementError, match="not driven by a flop"):
+        cosim.phase_drivers(text)
+    with pytest.raises(MeasurementError, match="input capacitance"):
+        cosim.input_capacitance(read_case("flops.lib"), "sky130_fd_sc_hd__buf_4")

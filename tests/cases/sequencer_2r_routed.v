@@ -1,0 +1,23 @@
+module csi_sequencer_2r (clk, decision, rst_n, ph_s, ph_r, ph_d, ph_p, strobe, mux_c, mux_f, rng);
+ sky130_fd_sc_hd__clkinv_1 _00_ (.A(decision), .Y(fine));
+ sky130_fd_sc_hd__dfrtp_1 \rng$_DFF_PN0_  (.CLK(clk), .D(decision), .RESET_B(rst_n), .Q(rng));
+ sky130_fd_sc_hd__dfrtp_1 \mux_f$_DFF_PN0_  (.CLK(clk), .D(fine), .RESET_B(rst_n), .Q(mux_f));
+ sky130_fd_sc_hd__clkinv_1 _01_ (.A(fine), .Y(ph_s[0]));
+ sky130_fd_sc_hd__clkinv_1 _02_ (.A(fine), .Y(ph_s[1]));
+ sky130_fd_sc_hd__clkinv_1 _03_ (.A(fine), .Y(ph_s[2]));
+ sky130_fd_sc_hd__clkinv_1 _04_ (.A(fine), .Y(ph_s[3]));
+ sky130_fd_sc_hd__clkinv_1 _05_ (.A(fine), .Y(ph_r[0]));
+ sky130_fd_sc_hd__clkinv_1 _06_ (.A(fine), .Y(ph_r[1]));
+ sky130_fd_sc_hd__clkinv_1 _07_ (.A(fine), .Y(ph_r[2]));
+ sky130_fd_sc_hd__clkinv_1 _08_ (.A(fine), .Y(ph_r[3]));
+ sky130_fd_sc_hd__clkinv_1 _09_ (.A(fine), .Y(ph_d[0]));
+ sky130_fd_sc_hd__clkinv_1 _10_ (.A(fine), .Y(ph_d[1]));
+ sky130_fd_sc_hd__clkinv_1 _11_ (.A(fine), .Y(ph_d[2]));
+ sky130_fd_sc_hd__clkinv_1 _12_ (.A(fine), .Y(ph_d[3]));
+ sky130_fd_sc_hd__clkinv_1 _13_ (.A(fine), .Y(ph_p[0]));
+ sky130_fd_sc_hd__clkinv_1 _14_ (.A(fine), .Y(ph_p[1]));
+ sky130_fd_sc_hd__clkinv_1 _15_ (.A(fine), .Y(ph_p[2]));
+ sky130_fd_sc_hd__clkinv_1 _16_ (.A(fine), .Y(ph_p[3]));
+ sky130_fd_sc_hd__clkinv_1 _17_ (.A(fine), .Y(strobe));
+ sky130_fd_sc_hd__clkinv_1 _18_ (.A(fine), .Y(mux_c));
+endmodule
