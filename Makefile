@@ -20,7 +20,7 @@ CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 CROSSING_BENCHES = function inl offset nonoverlap stability noise opamp trim_range
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all build layout gmid test logic signoff check clean opamp-gain trim-range crossings plots macro function-compare
+.PHONY: all build layout gmid test logic signoff check clean opamp-gain opamp-gain-2r trim-range crossings plots macro function-compare
 
 all: build
 	$(SIGNOFF) sim signoff/bacsint.toml function --corner tt
@@ -157,6 +157,12 @@ $(SIGNOFF_TARGETS): signoff-%:
 opamp-gain trim-range:
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim signoff/bacsint.toml $(subst -,_,$(patsubst opamp-gain,opamp,$@)) --corner $$corner --out build/$@/$$corner || exit 1; \
+	done
+
+# the op-amp on the 7.5 uA units of bacsint_2r, with its GBW, supply current and slew into 2 pF
+opamp-gain-2r: build/layout/csi_bias.gds
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/bacsint_2r.toml opamp_2r --corner $$corner --out build/$@/$$corner || exit 1; \
 	done
 
 # the trim range as on silicon, with Magic's metal4-over-metal3 count taken off every MIM unit

@@ -2,7 +2,8 @@ import os
 import sys
 
 from benches.spice import environment, run
-from benches.stability import INVERTING, OUTPUT, check_nets, integrating_capacitor
+from benches.stability import (INVERTING, OUTPUT, UNIT_CURRENT, bench_options, check_nets, integrating_capacitor,
+                               spice_current)
 from measure.noise import check_operating_point, combine, integrated_rms
 from measure.waveform import MeasurementError, read_table, read_values
 
@@ -26,6 +27,7 @@ def integrator(name, closed, bias, vdd):
 
 def deck(env, plates):
     vdd = env["vdd"]
+    current = spice_current(env.get("unit_current", UNIT_CURRENT))
     return f"""bacsint noise of the charge on C, Precharge-stored and Sample-window, from .noise
 .include {env['header']}
 .include {env['netlist']}
@@ -35,7 +37,7 @@ vlogic logic_hi 0 {vdd}
 vreference vref_source 0 dc {VREF} ac 1
 rreference vref_source vref 10
 rinput vref_source vin 100
-ireference 0 iref 10u
+ireference 0 iref {current}
 xbias iref ib0 ib1 ib2 ib3 vdd 0 csi_bias
 rbias_idle2 vdd ib2 60k
 rbias_idle3 vdd ib3 60k
@@ -68,8 +70,10 @@ wrdata sample_noise.dat onoise_spectrum
 """
 
 
-def main():
+def main(arguments):
+    options = bench_options("noise", arguments)
     env = environment()
+    env["unit_current"] = options.unit_current
     with open(env["netlist"]) as handle:
         text = handle.read()
     check_nets(text)
@@ -93,7 +97,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,5 @@
+import argparse
+import math
 import os
 import re
 import sys
@@ -10,6 +12,7 @@ from measure.noise import check_operating_point
 from measure.waveform import MeasurementError, read_table, read_values
 
 VREF = 0.5
+UNIT_CURRENT = 10e-6
 CODE_PINS = "trim_high trim_high trim_low"
 
 # closed switches of each phase, and the output levels that the fixture sets
@@ -105,13 +108,31 @@ def check_nets(netlist_text):
         raise MeasurementError(f"csi_integrator has no net {', '.join(missing)}")
 
 
-def bias_lines(source):
-    """The op-amp's 10 uA from the IP's mirror, or from the bench when the integrator is judged alone."""
+def spice_current(amps):
+    """A bias unit current as the deck writes it (10e-6 gives 10u), refused outside 1 to 50 uA."""
+    if not (isinstance(amps, (int, float)) and math.isfinite(amps) and 1e-6 <= amps <= 50e-6):
+        raise MeasurementError(f"a bias unit current of {amps} A lies outside 1 to 50 uA")
+    return f"{round(amps * 1e6, 4):g}u"
+
+
+def bench_options(name, arguments, bench_bias=False):
+    parser = argparse.ArgumentParser(prog=f"benches.{name}")
+    parser.add_argument("--unit-current", type=float, default=UNIT_CURRENT)
+    if bench_bias:
+        parser.add_argument("--bench-bias", action="store_true")
+    options = parser.parse_args(arguments)
+    spice_current(options.unit_current)
+    return options
+
+
+def bias_lines(source, unit_current=UNIT_CURRENT):
+    """The op-amp's unit current from the IP's mirror, or from the bench when the integrator is judged alone."""
+    current = spice_current(unit_current)
     if source == "bench":
-        return "* the integrator alone takes its bias from the bench\nireference ib0 0 10u"
+        return f"* the integrator alone takes its bias from the bench\nireference ib0 0 {current}"
     if source != "mirror":
         raise MeasurementError(f"unknown bias source {source}")
-    return """ireference 0 iref 10u
+    return f"""ireference 0 iref {current}
 xbias iref ib0 ib1 ib2 ib3 vdd 0 csi_bias
 rbias_idle1 vdd ib1 60k
 rbias_idle2 vdd ib2 60k
@@ -140,7 +161,7 @@ vlogic logic_hi 0 {vdd}
 vreference vref_source 0 {VREF}
 rreference vref_source vref 10
 rinput vref_source vin 100
-{bias_lines(env.get("bias", "mirror"))}
+{bias_lines(env.get("bias", "mirror"), env.get("unit_current", UNIT_CURRENT))}
 rtrim_high logic_hi trim_high 100
 rtrim_low trim_low 0 100
 {chr(10).join(controls)}
@@ -180,9 +201,11 @@ def margin(folder):
     return phase_margin(table["frequency"], gain)
 
 
-def main():
+def main(arguments):
+    options = bench_options("stability", arguments, bench_bias=True)
     env = environment()
-    env["bias"] = "bench" if "--bench-bias" in sys.argv[1:] else "mirror"
+    env["bias"] = "bench" if options.bench_bias else "mirror"
+    env["unit_current"] = options.unit_current
     with open(env["netlist"]) as handle:
         text = handle.read()
     check_nets(text)
@@ -210,7 +233,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)

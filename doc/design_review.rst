@@ -86,27 +86,27 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R19
      - fatal
      - the two-range plan opens the output mux at count 0 of every Read slot and closes it from count 2
-     - not yet. The two-range version is not built (signoff/pending, bacsint_2r rows).
+     - the range_change row of signoff/bacsint_2r.toml, which judges the Read at 150 ns after each change of range against the line of its range: 0.43, 2.16 and 0.47 mV at tt, ss_cold and ff_hot against 4 mV (`signoff sim` of the function bench at each corner, commit 41f4c21, extracted leaves under the schematic top, sequencer co-simulated). The logic_2r bench checks that the mux selects are low for counts 0 and 1 of every slot, and the planted fault range_strobe_late.patch is caught by it.
    * - R20
      - serious
      - rng is judged against vout_f at the strobe, with the comparator's 20 mV offset budget as tolerance
-     - not yet. The two-range version is not built.
+     - the range_errors row of signoff/bacsint_2r.toml, 0 at tt, ss_cold and ff_hot in the same runs; tests/test_ranges.py checks that a Read within 20 mV of vth counts in either range and one beyond it counts only in its own
    * - R21
      - serious
      - eight op-amps at most 1.8 mA, by fewer units in csi_opamp or a smaller reference in the two-range top
-     - not yet. The op-amp is unchanged and draws 271 to 277 uA at tt (copy of the op-amp bench, commit 82bdd06, schematic).
+     - a smaller reference in the two-range top: iref of 15 uA feeds both bank mirrors, so every op-amp runs on 7.5 uA units and the whole IP draws 1.740 mA at tt (supply_current of bacsint_2r, commit 41f4c21). The lower GBW costs 2.5 % of gain at code 3, so function_typical of bacsint_2r is not met (20.79 mV) and stands in signoff/pending with three recorded attempts (doc/failures.rst); the fix left is fewer second-stage units in csi_opamp at 10 uA.
    * - R22
      - serious
      - every simulation, the logic bench's gate-level run and LVS take the stock flow's final routed netlist, converted with the kit's port lists, taps and fill included on both sides
-     - LVS of the whole macro in signoff/bacsint_macro.toml (2140 devices and 21 ports match), signoff's match of the routed block in signoff/bacsint.toml, and the logic bench's gate-level run on the routed netlist, which first checks that the extracted sequencer holds exactly the devices of that netlist (0 failures and 0 unknowns; fresh-clone run of commit 51991cf)
+     - LVS of the whole macro in signoff/bacsint_macro.toml (2140 devices and 21 ports match), signoff's match of the routed block in signoff/bacsint.toml, and the logic bench's gate-level run on the routed netlist, which first checks that the extracted sequencer holds exactly the devices of that netlist (0 failures and 0 unknowns; fresh-clone run of commit 51991cf). For bacsint_2r, build/csi_sequencer_2r.spice comes from the 2r flow's final routed netlist in the same way, and the function bench co-simulates it and the logic_2r bench runs it at gate level (0 failures and 0 unknowns); the 2r sequencer is not drawn yet, so no LVS applies to it.
    * - R23
      - serious
      - the two-range staircase changes range in blocks of four slots, and the recovery row judges each fine integrator's own fine Read after its own coarse-range Sample
-     - not yet. The two-range version is not built.
+     - the recovery row of signoff/bacsint_2r.toml, whose staircase runs four fine, four coarse and four fine Reads and which fails with fewer than four recoveries: 0.43, 1.31 and 0.26 mV at tt, ss_cold and ff_hot against 4 mV over four Reads (commit 41f4c21, as R19); tests/test_ranges.py::test_alternating_ranges_give_no_recovery shows that a slot-by-slot pattern fails the row
    * - R24
      - minor
      - the configurations run side by side (`make signoff`), and the CI time is given with every run
-     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30), and 1002 s on commit f977bf8 with the compact macro. No two-range function run exists yet to time.
+     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30), and 1002 s on commit f977bf8 with the compact macro. One function run of bacsint_2r at ss_cold took 4 min 36 s on commit 41f4c21, its twelve-Read deck 3 min 5 s of it; at tt the run adds the routed sequencer alone as transistors for its supply current, 8 min 30 s. signoff/bacsint_2r.toml runs beside the others on two eighths of the cores.
    * - R25
      - serious
      - each signal pin of the LEF a stub on the boundary on its layer, at least the layer's minimum width wide and 1 um deep, and the rest of its net obstruction, with a test that reads the LEF that `make macro` writes

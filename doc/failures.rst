@@ -197,3 +197,35 @@ The first compact top painted wires into the sequencer
 ------------------------------------------------------
 
 The procedure that finds which edge of the sequencer a pin lies on loads the leaf to read its label and left it loaded, so the phase and input wires drawn after it went into csi_sequencer instead of bacsint. `make macro` reported the macro as 99.6 um by 315.7 um on the first run of the new floorplan, which showed the fault. The procedure now loads bacsint again before it returns.
+
+The two-range version misses its nominal gain at the reduced op-amp current
+---------------------------------------------------------------------------
+
+bacsint_2r runs eight op-amps from one iref pin that feeds both bank mirrors, so that each op-amp takes 7.5 uA units and the eight draw about 1.68 mA against the 1.8 mA budget. At code 3 the gain of both banks is 3.90 at tt, against 4.01 for bacsint at 10 uA, because the op-amp's lower GBW lengthens the 1/wu term of the Sample window. The top Read then lies 20.79 mV under VREF + 4 (VREF - VIN), against 10 mV for function_typical (`signoff sim signoff/bacsint_2r.toml function --corner tt` on commit 41f4c21, schematic top on the extracted leaves). Every other row of the function bench holds at every corner. Three attempts were run at tt in scratch copies of that commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - code
+     - gain
+     - function_typical
+   * - 7.5 uA units (iref 15 uA)
+     - 3
+     - 3.901
+     - 20.79 mV
+   * - 8 uA units (iref 16 uA), the most that the 1.8 mA budget allows
+     - 3
+     - 3.928
+     - 15.41 mV
+   * - 7.5 uA units with the 27 C trim search at tt
+     - 3 (search gain 3.906)
+     - 3.901
+     - 20.79 mV
+
+A trim step of about 10 % cannot centre a 2.5 % shortfall. The fix is the other one that the plan allows, fewer second-stage units in csi_opamp with the reference kept at 10 uA, so that the GBW and the gain stay where bacsint has them. That changes the drawn integrator, so bacsint and its macro are signed off again with it, and it is not done yet. The row stands in signoff/pending with these figures.
+
+The two-range sequencer's phases overloaded its flops
+------------------------------------------------------
+
+Each phase line of bacsint_2r drives two non-overlap drivers, up to 0.21 pF with its wire. The first flow run of csi_sequencer_2r took the 10 fF port load of csi_sequencer, kept every phase on a dfrtp_1, and the co-simulation stopped at a load of 0.181 pF beyond the flop's Liberty table (0.175 pF). The constraint file now loads each phase port with 0.22 pF and each range output with 0.06 pF, so that the flow puts the phases on dfrtp_4 and dfstp_4 cells. It also placed a buf_4 between the flop and the port on mux_c, mux_f and rng, so the co-simulation now times a flop followed by a buffer from both Liberty arcs.

@@ -161,3 +161,152 @@ def test_simulated_sequencer_must_hold_the_gate_devices():
         check_same_block(gates, extracted.replace("csi_sequencer", "other_block"), kit)
     with pytest.raises(MeasurementError):
         check_same_block(gates, gates, "")
+
+
+def test_unit_current_as_the_deck_writes_it():
+    assert stability.spice_current(10e-6) == "10u"
+    assert stability.spice_current(7.5e-6) == "7.5u"
+    assert stability.spice_current(8e-6) == "8u"
+    for wrong in (0.0, -7.5e-6, 7.5, float("nan"), "7.5u"):
+        with pytest.raises(MeasurementError):
+            stability.spice_current(wrong)
+
+
+def test_unit_current_option():
+    assert stability.bench_options("noise", []).unit_current == 10e-6
+    assert stability.bench_options("noise", ["--unit-current", "7.5e-6"]).unit_current == 7.5e-6
+    options = stability.bench_options("stability", ["--bench-bias", "--unit-current", "8e-6"], bench_bias=True)
+    assert options.bench_bias and options.unit_current == 8e-6
+    with pytest.raises(MeasurementError):
+        stability.bench_options("noise", ["--unit-current", "75e-6"])
+    for garbled in (["--unit-current", "7.5 uA"], ["--unit-current"], ["--bench-bias"], ["--unit-curent", "8e-6"]):
+        with pytest.raises(SystemExit):
+            stability.bench_options("noise", garbled)
+
+
+def reference_lines(deck_text):
+    return [line for line in deck_text.splitlines() if line.startswith("ireference")]
+
+
+def test_decks_take_the_unit_current():
+    from benches import noise
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    for bias, line in (("mirror", "ireference 0 iref"), ("bench", "ireference ib0 0")):
+        today = stability.deck(dict(env, bias=bias), "cells.spice", ("s58",), None)
+        assert reference_lines(today) == [f"{line} 10u"]
+        assert stability.deck(dict(env, bias=bias, unit_current=10e-6), "cells.spice", ("s58",), None) == today
+        reduced = stability.deck(dict(env, bias=bias, unit_current=7.5e-6), "cells.spice", ("s58",), None)
+        assert reference_lines(reduced) == [f"{line} 7.5u"]
+        assert reduced.replace("7.5u", "10u") == today
+    assert reference_lines(noise.deck(env, ["a", "b"])) == ["ireference 0 iref 10u"]
+    assert reference_lines(noise.deck(dict(env, unit_current=7.5e-6), ["a", "b"])) == ["ireference 0 iref 7.5u"]
+
+
+def test_open_loop_a0_and_unity_frequency():
+    from benches.opamp import open_loop_figures
+    freq = np.logspace(2, 9, 281)
+    gain = 1000 / (1 + 1j * freq / 30e3)
+    a0_db, unity = open_loop_figures(freq, gain)
+    assert a0_db == pytest.approx(60.0, abs=0.01)
+    assert unity == pytest.approx(30e6, rel=0.01)
+    with pytest.raises(MeasurementError):
+        open_loop_figures(freq[1:], gain[1:])
+    with pytest.raises(MeasurementError):
+        open_loop_figures(freq, gain * 1e-4)
+
+
+def edges(rise_slope, fall_slope):
+    """Out from 0.5 to 1.3 V and back, each edge a ramp of known slope from the slew deck's step times."""
+    from benches import opamp
+    time = np.linspace(0, opamp.STOP_S, 52001)
+    up = np.clip(0.5 + rise_slope * (time - opamp.RISE_S), 0.5, 1.3)
+    down = np.clip(1.3 - fall_slope * (time - opamp.FALL_S), 0.5, 1.3)
+    return time, np.where(time < opamp.FALL_S, up, down)
+
+
+def test_slew_of_known_ramps_in_both_orders():
+    from benches.opamp import slew_figures
+    figures = slew_figures(*edges(15e6, 20e6))
+    assert figures["slew_rise_v_per_us"] == pytest.approx(15e6, rel=0.01)
+    assert figures["slew_fall_v_per_us"] == pytest.approx(20e6, rel=0.01)
+    assert figures["slew_v_per_us"] == pytest.approx(15e6, rel=0.01)
+    figures = slew_figures(*edges(20e6, 15e6))
+    assert figures["slew_rise_v_per_us"] == pytest.approx(20e6, rel=0.01)
+    assert figures["slew_v_per_us"] == pytest.approx(15e6, rel=0.01)
+
+
+def test_slew_between_20_and_80_percent_of_an_exponential():
+    from benches.opamp import slew_rate
+    time = np.linspace(0, 200e-9, 20001)
+    tau = 10e-9
+    values = 1.3 - 0.8 * np.exp(-np.clip(time - 20e-9, 0, None) / tau)
+    assert slew_rate(time, values, 10e-9, 190e-9) == pytest.approx(0.6 * 0.8 / (tau * np.log(4)), rel=0.01)
+
+
+def test_slew_refuses_a_missing_or_garbled_edge():
+    from benches.opamp import slew_rate, slew_figures
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        slew_rate(time, np.full_like(time, 0.9), 10e-9, 90e-9)
+    with pytest.raises(MeasurementError):
+        slew_rate(time, np.linspace(0.5, 1.3, 1001), 10e-9, 120e-9)
+    with pytest.raises(MeasurementError):
+        slew_rate(time, np.linspace(0.5, 1.3, 1000), 10e-9, 90e-9)
+    time, values = edges(15e6, 20e6)
+    with pytest.raises(MeasurementError):
+        slew_figures(time[: time.size // 2], values[: time.size // 2])
+
+
+def settle_table(tau_rise, tau_fall):
+    """Each ADC capacitor 0.8 V from its held output until the gate closes, then an exponential of known tau."""
+    from benches import read_settle
+    time = np.linspace(0, read_settle.STOP_S, 26001)
+    after = np.clip(time - read_settle.CLOSE_S, 0, None)
+    table = {"time": time}
+    for name, tau in (("rise", tau_rise), ("fall", tau_fall)):
+        held, start = read_settle.CASES[name]
+        table[f"v(x{name}.out)"] = np.full_like(time, held)
+        table[f"v({name}_adc)"] = held + (start - held) * np.exp(-after / tau)
+    return table
+
+
+def test_settling_of_known_exponentials_in_both_orders():
+    from benches.read_settle import settle_figures
+    expected = np.log(0.8 / 0.1e-3)
+    figures = settle_figures(settle_table(12e-9, 6e-9))
+    assert figures["settle_rise_ns"] == pytest.approx(12 * expected, rel=0.01)
+    assert figures["settle_fall_ns"] == pytest.approx(6 * expected, rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(12 * expected, rel=0.01)
+    assert abs(figures["final_shift_rise_mv"]) < 0.01
+    figures = settle_figures(settle_table(6e-9, 12e-9))
+    assert figures["settle_rise_ns"] == pytest.approx(6 * expected, rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(12 * expected, rel=0.01)
+
+
+def test_settling_takes_the_last_excursion():
+    from benches.read_settle import settling_time
+    time = np.linspace(0, 300e-9, 30001)
+    values = 1.3 - 0.8 * np.exp(-np.clip(time - 10e-9, 0, None) / 5e-9)
+    values = values + 0.3e-3 * ((time > 150e-9) & (time < 160e-9))
+    settle, final = settling_time(time, values, 10e-9, 0.1e-3, 20e-9)
+    assert settle == pytest.approx(150e-9, abs=0.1e-9)
+    assert final == pytest.approx(1.3, abs=1e-6)
+
+
+def test_settling_refuses_a_record_that_is_not_settled_or_has_no_step():
+    from benches.read_settle import settle_figures, settling_time
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(MeasurementError):
+        settling_time(time, 1.3 - 0.8 * np.exp(-time / 60e-9), 10e-9, 0.1e-3, 20e-9)
+    with pytest.raises(MeasurementError):
+        settling_time(time, np.full_like(time, 1.3), 10e-9, 0.1e-3, 20e-9)
+    with pytest.raises(MeasurementError):
+        settling_time(time, np.full_like(time, 1.3), 190e-9, 0.1e-3, 20e-9)
+    railed = settle_table(12e-9, 6e-9)
+    railed["v(xrise.out)"] = np.full_like(railed["time"], 1.6)
+    with pytest.raises(MeasurementError):
+        settle_figures(railed)
+    missing = settle_table(12e-9, 6e-9)
+    del missing["v(fall_adc)"]
+    with pytest.raises(MeasurementError):
+        settle_figures(missing)

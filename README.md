@@ -47,7 +47,27 @@ One function run at ss_cold took 136 s with the sequencer co-simulated (fresh-cl
 
 The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS (1988 devices and 21 ports for the macro), and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.04 ns, its worst hold slack 0.276 ns, and routing and antenna checks find no violation.
 
-At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.231 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The two-range version (signoff/bacsint_2r.toml) is not built, and its rows stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
+At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.231 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The two-range version's misses stand in signoff/pending too (below). The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
+
+## Two-range version
+
+bacsint_2r (netlist/bacsint_2r.spice, signoff/bacsint_2r.toml) adds a fine bank of four integrators on vin_f, the same input amplified 16 times off the IP, a clocked range comparator (netlist/csi_comparator.spice) on the fine Read bus against vth = 1.25 V, a break-before-make output mux (netlist/csi_outmux.spice) and a range block in the sequencer (rtl/csi_sequencer_2r.sv), as in section II of the reference paper. The mux opens at count 0 of every Read slot, the comparator is strobed at count 1, and rng and the mux take the decision at count 2. The two bank mirrors share iref, 15 uA, so each op-amp runs on 7.5 uA units. It is a schematic top on the drawn and extracted leaves of bacsint, with estimated wire loads, and is not drawn yet. The figures below come from `signoff sim signoff/bacsint_2r.toml BENCH --corner C` on commit 41f4c21, with the routed sequencer co-simulated.
+
+| row (bacsint_2r) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, Read output against VREF + 4 (VREF - the input of its range) | 10 mV | 20.79 mV, not met | | |
+| function_corners, Read output against the line of its range | 8 mV | 0.43 mV | 4.30 mV | 1.42 mV |
+| supply_current, both banks: co-simulated run plus the routed sequencer alone | 2 mA | 1.740 mA (1.690 + 0.050) | | |
+| range_errors beyond the comparator's 20 mV budget | 0 | 0 | 0 | 0 |
+| recovery, first fine Read after an own coarse-range Sample | 4 mV | 0.43 mV | 1.31 mV | 0.26 mV |
+| range_change, Read after each worst change of range | 4 mV | 0.43 mV | 2.16 mV | 0.47 mV |
+| model_agreement, the model's Read of the range that it selects | 3 mV | 4.52 mV, not met | 2.93 mV | 3.65 mV, not met |
+| phase_margin_2r at 7.5 uA units | 50 deg | 70.2 deg | 75.9 deg | 63.6 deg |
+| noise_2r at 105 C and 7.5 uA units | 600 uV | 294 uV | 270 uV | 323 uV |
+| comparator_offset, eight seeds | 20 mV | -2.66 to 5.66 mV | -3.14 to 5.10 mV | -2.21 to 6.07 mV |
+| comparator_decision at 1 mV overdrive | 10 ns | 3.05 ns | 3.65 ns | 2.69 ns |
+
+The range logic's self-checking testbench passes on the RTL and on the routed gate netlist, and the routed block has no violation and positive slack at slow and fast (logic_2r and flow_2r rows). function_typical misses because the lower op-amp current lowers the gain to 3.90 at code 3 (doc/failures.rst). The model's miss, the plan's Read-settling budget at ss_cold and the transistor bench of the 2r sequencer alone stand in signoff/pending with it.
 
 ## Ports
 
@@ -128,4 +148,4 @@ The whole IP is one hard macro of 538.3 um by 380.8 um (0.205 mm2), drawn by lay
 
 The project needs `signoff`, the sign-off tool installed on the machine, and ngspice with its d_cosim bridge to Icarus (ivlng), Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/bacsint.gds doc/bacsint_layout.png 900 660`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
-The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc). signoff/bacsint_macro.toml starts first on one eighth, because its function run on the whole extracted macro with the transistor sequencer is the longest. signoff/bacsint.toml takes six eighths, and the last eighth serves the other configurations one after another. On eight cores no more processes run than there are cores, and on fewer every share is still at least one core.
+The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc). signoff/bacsint_macro.toml starts first on one eighth, because its function run on the whole extracted macro with the transistor sequencer is the longest. signoff/bacsint.toml takes five eighths, signoff/bacsint_2r.toml two, and one more eighth serves the other configurations one after another. On eight cores one more process runs than there are cores until the macro's configuration ends, and on fewer every share is still at least one core.

@@ -270,7 +270,88 @@ The items below stand in signoff/pending as the project's own rows. No specifica
 | top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.231 V at ff, 1.98 V, 105 C with low passives, 1.252 V at tt and 105 C and 1.259 V at ss, 1.62 V, 105 C, short of the 1.28 V that the output range needs (see the table of gain against temperature above). |
 | op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. The op-amp bench gives 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). The INL row is met at every corner and crossing regardless. |
 
-The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range coarse and fine version with its range comparator is later work; its configuration (signoff/bacsint_2r.toml) stands with every row pending.
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range version is described in its own section below, with the rows that it still misses.
+
+## Two-range version (bacsint_2r)
+
+bacsint_2r widens the dynamic range as the reference paper does (section II): a coarse bank of four integrators reads vin, a fine bank of four reads vin_f, the same signal amplified 16 times off the IP, and a clocked comparator hands the Read to the coarse bank once the fine output passes a threshold. It is a second top (netlist/bacsint_2r.spice) built from the blocks of bacsint, and it is not drawn yet.
+
+```
+  vin   --> 4 x csi_integrator (coarse) --SW4--> vout_c --+
+  vin_f --> 4 x csi_integrator (fine)   --SW4--> vout_f --+--> csi_outmux --> vout --> ADC, 2 pF
+                                                  |        |
+                                   vth --> csi_comparator --+--> csi_sequencer_2r --> rng, mux selects
+```
+
+| block | content |
+|---|---|
+| csi_integrator, csi_nonoverlap | eight of each, as in bacsint; coarse and fine integrator K share the phases of slot K |
+| csi_bias | two, one for each bank, both fed from iref |
+| csi_comparator | StrongARM latch with an NMOS input pair (6 um by 0.5 um) and a weak tail, a pair of inverters and a NOR set-reset latch; no static current |
+| csi_outmux | two transmission gates of five times SW4, with drivers whose enables wait for the other gate to read open |
+| csi_sequencer_2r | csi_sequencer and a range block with its own count, routed by the stock flow (45.9 um by 89.8 um, 108 logic cells) |
+
+| pin | direction | function |
+|---|---|---|
+| vin | input | coarse input, 0 to 200 mV below vref, from a source of 100 ohm |
+| vin_f | input | fine input, VREF - 16 (VREF - vin) from the external amplifier through 100 ohm, clipping at ground |
+| vth | input | range threshold, 1.25 V |
+| vout | output | Read output of the range that rng names, into the 2 pF ADC sampling capacitor |
+| rng | output | range flag, 1 coarse and 0 fine, valid from count 2 of a Read slot to count 2 of the next |
+| iref | input | 15 uA, which the two bank mirrors share, so that every op-amp runs on 7.5 uA units |
+| trimcK_0..2, trimfK_0..2 | input | static trim code of coarse and fine integrator K |
+| clk, rst_n, comp_en, vref, vdd, vss | | as bacsint |
+
+### Read slot
+
+Counts are cycles of the 40 MHz clock, eight to a 200 ns slot, and count 0 starts with the slot's phase change.
+
+| count | time | event |
+|---|---|---|
+| 0 | 0 ns | both SW4 of the reading pair close, each onto its own bank bus; the output mux opens, so the ADC capacitor holds |
+| 1 | 25 ns | strobe rises and the comparator decides vout_f against vth |
+| 2 | 50 ns | the decision is registered as rng and the mux closes onto the chosen bus, break before make |
+| 6 | 150 ns | the ADC samples vout |
+
+The range block strobes only in Read slots, so strobe, the mux selects and rng stay low for the two slots after reset that read nothing. Every fine integrator saturates while the coarse range is in use. Its Discharge shorts C through the op-amp follower and its Precharge then stores a fresh offset, so it is back on its line by its next Sample.
+
+### Transfer
+
+Below the switch point the fine range reads VREF + 4 x 16 (VREF - vin), and above it the coarse range reads VREF + 4 (VREF - vin). The fine output reaches vth = 1.25 V at VREF - vin = 11.7 mV, where the coarse output is 0.547 V, so the ADC capacitor moves by at most about 0.8 V between two valid Reads. The comparator's offset moves only the switch point, where both ranges are linear.
+
+### Figures
+
+The figures below come from `signoff sim signoff/bacsint_2r.toml function --corner C` on commit 41f4c21, with the leaves drawn and extracted as in bacsint, the top a schematic with the estimated wire loads of benches/bacsint_2r_wires.spice (scripts/wire_estimate_2r.py, from the drawn bacsint), and the routed sequencer co-simulated. The staircase has twelve Reads: four fine levels, four coarse ones whose first and last lie just past the threshold, then four fine ones whose first lies near the top. The comparator figures come from its own bench (`signoff sim signoff/bacsint_2r.toml comparator`, eight mismatch seeds, schematic).
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, every Read against VREF + 4 (VREF - the input of its range) | at most 10 mV | 20.79 mV, not met | tt only | tt only |
+| function_corners, every Read against the line of its range | at most 8 mV | 0.43 mV | 4.30 mV | 1.42 mV |
+| supply_current, both banks running | at most 2 mA | 1.740 mA: 1.690 mA co-simulated and 0.050 mA of the sequencer alone | tt only | tt only |
+| range_errors, rng against vout_f at the strobe beyond 20 mV | 0 | 0 | 0 | 0 |
+| recovery, first fine Read after an own coarse-range Sample, four Reads | at most 4 mV | 0.43 mV | 1.31 mV | 0.26 mV |
+| range_change, Read after each worst change of range | at most 4 mV | 0.43 mV | 2.16 mV | 0.47 mV |
+| model_agreement, the model's Read of the range it selects | within 3 mV | 4.52 mV, not met | 2.93 mV | 3.65 mV, not met |
+| phase_margin_2r, worst of Precharge, Sample and Read at 7.5 uA units | at least 50 deg | 70.2 deg | 75.9 deg | 63.6 deg |
+| noise_2r at 105 C, .noise estimate at 7.5 uA units | at most 600 uV | 294 uV | 270 uV | 323 uV |
+| comparator_offset, eight seeds | within 20 mV | -2.66 to 5.66 mV | -3.14 to 5.10 mV | -2.21 to 6.07 mV |
+| comparator_decision, 1 mV overdrive | at most 10 ns | 3.05 ns | 3.65 ns | 2.69 ns |
+| gain of the coarse and fine lines | | 3.901, 3.903 | 4.160, 4.152 (code 1) | 3.919, 3.892 (code 5) |
+
+The comparator's kickback peaks at 8 to 10 mV on the fine bus and settles to 0.1 mV 11 to 13 ns after the strobe, well before count 2. The output mux has 56 to 94 ohm at 0.5 V and about 155 ohm at 1.3 V on either path, and its break-before-make gap is 0.16 to 0.32 ns (`signoff sim signoff/bacsint_2r.toml outmux`, schematic). One function run at ss_cold took 4 min 36 s, of which 3 min 5 s was the function deck. At tt the run also simulates the routed sequencer alone as transistors for its supply current, 8 min 30 s.
+
+The op-amps of bacsint_2r run on 7.5 uA units, 210 uA each and about 1.68 mA for eight, against 280 uA each in bacsint. The gain at code 3 therefore falls to 3.90 at tt, 2.5 % under the nominal 4, and function_typical is not met (Design failures, "The two-range version misses its nominal gain at the reduced op-amp current"). The lines themselves stay straight, and every other function row holds at every corner.
+
+| version | supply current at 1.8 V and 27 C | of which op-amps and drivers | sequencer |
+|---|---|---|---|
+| bacsint | 1.183 mA | 1.116 mA | 0.067 mA |
+| bacsint_2r | 1.740 mA | 1.690 mA, with the comparator and the mux | 0.050 mA |
+
+The dynamic range, full scale over the fine range's noise referred to the coarse input, is estimated at 92.8 dB at tt: 200 mV against 4.6 uV rms, which is the Read output noise at 105 C at 7.5 uA units (294 uV rms, .noise estimate of noise_2r) divided by the fine range's gain of 64. With the 323 uV of ff_hot it is 91.9 dB. The external amplifier's own noise is not counted.
+
+At 7.5 uA units the op-amp draws 204 to 208 uA at tt over its output range, its A0 is 68.2 to 74.0 dB, its open-loop GBW into 2 pF 26.5 to 27.1 MHz against 34.4 to 35.3 MHz at 10 uA, and it slews at 15.2 and 19.6 V/us rising and falling into 2 pF (`make opamp-gain-2r` and the opamp_bacsint bench, op-amp schematic on the extracted mirror). The phase margin and noise rows above come from the stability_2r and noise_2r benches, extracted integrator and mirror.
+
+The plan budgets the Read through SW4 and the mux to settle to 0.1 mV by count 6 at ss_cold after a move of 0.8 V. A rough bench of one extracted integrator in Read, a transmission gate of SW4's size and 2 pF that starts 0.8 V away (read_settle_2r, ideal gate edges) settles in 161 ns rising and 75 ns falling at ss_cold, against about 100 ns from count 2 to count 6, and in 127 ns rising at 10 uA. The op-amp slews on its second-stage current, overshoots and recovers. The function bench's worst changes of range move the capacitor by about 0.65 V and read 2.16 mV from their line at ss_cold, inside the range_change row's 4 mV, so the shortfall shows in that margin. The budget stands in signoff/pending.
 
 ## Budgets against the design
 

@@ -1,6 +1,6 @@
 # Porting record
 
-bacsint keeps the offset-compensated charge integrator of "The CSI Chip, a CMOS Charge Successive Integrator with Wide Dynamic Range for the Telescope Array Project" (section III): four integrators rotating through Sample, Read, Discharge and Precharge, the nine switches SW1 to SW9 with half-size dummies on SW1 and SW6, and the Precharge phase that stores the op-amp offset amplified by 1 + R6/R5 on C before C is reversed into the feedback path. The original was built in a 5 V CMOS process. bacsint runs from SKY130 1.8 V devices, so the swing, the gain, the passives, the switches, the op-amp and the sequencer were all chosen again. The two-range coarse and fine input of the original (section II) is not carried over.
+bacsint keeps the offset-compensated charge integrator of "The CSI Chip, a CMOS Charge Successive Integrator with Wide Dynamic Range for the Telescope Array Project" (section III): four integrators rotating through Sample, Read, Discharge and Precharge, the nine switches SW1 to SW9 with half-size dummies on SW1 and SW6, and the Precharge phase that stores the op-amp offset amplified by 1 + R6/R5 on C before C is reversed into the feedback path. The original was built in a 5 V CMOS process. bacsint runs from SKY130 1.8 V devices, so the swing, the gain, the passives, the switches, the op-amp and the sequencer were all chosen again. The two-range coarse and fine input of the original (section II) is carried over in the second top bacsint_2r, described under Two-range version below.
 
 | quantity | original (section) | bacsint |
 |---|---|---|
@@ -49,3 +49,10 @@ The original notes that Ri must be adjusted for parasitic resistance and capacit
 The original clocks its switches from a 4-bit ring counter and delay elements (section III.C). It ends Precharge about 30 ns before Sample, with a precharge time of 170 +- 5 ns, and separates SW2 and SW3 from the Precharge switches by a switching delay of 7.5 +- 2.5 ns. bacsint counts time in cycles of a 40 MHz clock instead. A divide-by-8 counter and a one-hot 4-state ring, written in SystemVerilog and synthesised on sky130_fd_sc_hd, give 200 ns slots, and every phase output comes from a flip-flop, so no decoded phase can glitch. Precharge holds ph_p high for the first six cycles of its slot (150 ns) and ph_p falls at count 6, 50 ns before Sample.
 
 Two cycles less the widest non-overlap of 12 ns leave 38 ns for the loop to settle after C is reversed, which holds the leak through Ri to about 1 % of Vos in the design budget. One cycle would leave 13 ns. Without that settling time the step at X when C is reversed drains about Vos through Ri and the cancellation is lost. The non-overlap comes from a gate-delay generator of two long-channel inverters a chain, about 5 ns at tt, and the specification's range for it is 2 to 12 ns at every corner.
+
+## Two-range version
+
+Section II of the original pairs a coarse and a fine integrator for each channel, with the fine input amplified 16 times off the chip by a low-noise amplifier and a comparator that switches the output to the coarse integrator once the fine output passes a threshold. bacsint_2r keeps that plan: two banks of four integrators on the same phases, the same factor of 16 off the IP, and a comparator against a threshold at the top of the fine range. The original switched at 4.5 V, the top of its linear output, so its coarse output sat at 1.26 V at the switch point (section III.A). bacsint_2r switches at vth = 1.25 V, near the top of its 0.5 to 1.3 V output range, where the coarse output is 0.547 V.
+
+Three things changed. The comparator is clocked, strobed at count 1 of every Read slot on the fine bus alone, and its decision is registered at count 2, so that the range flag rng reaches the ADC with a defined timing and a comparator offset only moves the switch point. The output mux opens at count 0 of every Read slot and closes onto the chosen bus from count 2, so that the 2 pF ADC capacitor never sees a saturated fine bus and moves by at most about 0.8 V between two Reads. The op-amps run on 7.5 uA units in place of 10 uA, so that eight of them stay within the supply budget, which costs 2.5 % of gain at the nominal trim code (see the datasheet).
+
