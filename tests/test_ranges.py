@@ -148,3 +148,24 @@ def test_record_faults_fail():
     del broken["vsrc_f"]
     with pytest.raises(MeasurementError, match="vsrc_f"):
         ranges.range_reads(broken, phases, 1.8)
+
+
+def test_deck_fine_source_is_the_amplified_coarse_source():
+    import re
+    from benches.function_2r import DECK
+    from model.ranges import fine_input
+    text = open(DECK).read()
+
+    def levels(name):
+        match = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)$", text, re.MULTILINE | re.DOTALL)
+        values = [float(word) for word in match.group(1).replace("+", " ").split()[1::2]]
+        return values
+
+    coarse, fine = levels("vinput"), levels("vinput_f")
+    assert len(coarse) == len(fine) == 23
+    for vin, vin_f in zip(coarse, fine):
+        assert vin_f == pytest.approx(fine_input(vin), abs=1e-6)
+    # four fine levels, four coarse and four fine, at 16 x 4 against the 1.25 V threshold
+    steps = coarse[::2][:1] + coarse[2::2]
+    ranges_seen = ["coarse" if 0.5 + 64 * (0.5 - vin) > 1.25 else "fine" for vin in steps]
+    assert ranges_seen == ["fine"] * 4 + ["coarse"] * 4 + ["fine"] * 4
