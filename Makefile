@@ -20,7 +20,7 @@ CROSSINGS = ss_cold_low_passives ff_hot_low_supply ff_cold_high_passives
 CROSSING_BENCHES = function inl offset nonoverlap stability noise opamp trim_range
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all build layout gmid test logic signoff check clean opamp-gain opamp-gain-2r trim-range crossings plots macro function-compare
+.PHONY: all build layout gmid test logic signoff check clean opamp-gain opamp-gain-2r trim-range crossings plots macro function-compare function-compare-2r
 
 all: build
 	$(SIGNOFF) sim signoff/bacsint.toml function --corner tt
@@ -122,10 +122,10 @@ SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
 SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
 
 # signoff's own -j for each configuration, in eighths of CORES: the macro's one long transistor run
-# starts first on a core of its own; bacsint takes five, bacsint_2r two, and the other configurations
+# starts first on a core of its own; bacsint takes four, bacsint_2r three, and the other configurations
 # take turns on one more, which the macro frees after its first third
-SIGNOFF_SHARE_bacsint = 5
-SIGNOFF_SHARE_bacsint_2r = 2
+SIGNOFF_SHARE_bacsint = 4
+SIGNOFF_SHARE_bacsint_2r = 3
 SIGNOFF_FIRST = $(filter bacsint_macro,$(SIGNOFF_NAMES))
 SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
 SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) $(SIGNOFF_FIRST),$(SIGNOFF_NAMES))
@@ -228,3 +228,17 @@ function-compare: $(COMPARE)/function/reads.txt $(COMPARE)/function_transistor/r
 $(COMPARE)/%/reads.txt: build
 	$(SIGNOFF) sim signoff/bacsint.toml $* --corner tt --out $(COMPARE)/$*/run
 	cp $(COMPARE)/$*/run/spec/$*/tt/reads.txt $@
+
+# the same for bacsint_2r, its routed sequencer co-simulated and as transistors
+COMPARE_2R = build/function-compare-2r
+
+function-compare-2r: $(COMPARE_2R)/function/reads.txt $(COMPARE_2R)/function_transistor/reads.txt
+	$(PYTHON) -m benches.function_2r --compare $^ > $(COMPARE_2R)/difference.txt
+	@cat $(COMPARE_2R)/difference.txt
+
+# The function bench of bacsint_2r still misses rows on the pending list, so signoff's verdict is ignored
+# here, and a run that wrote no reads.txt stops the target at the copy.
+$(COMPARE_2R)/%/reads.txt: build
+	rm -rf $(COMPARE_2R)/$*/run $@
+	-$(SIGNOFF) sim signoff/bacsint_2r.toml $* --corner tt --out $(COMPARE_2R)/$*/run
+	cp $(COMPARE_2R)/$*/run/spec/$*/tt/reads.txt $@

@@ -1,14 +1,35 @@
 import os
+import subprocess
+import sys
 
-from benches.sequencer import PERIOD_S, RAMP_S, RESET_S, ROTATION_S, CLOCK_DELAY_S, OUTPUTS, ns, rotation_current
-from benches.spice import ROOT, run
+from benches.sequencer import (COMP_EN_S, FIRST_EDGE_S, PERIOD_S, RAMP_S, RELEASE_S, RESET_S, ROTATION_S,
+                               ROTATIONS, CLOCK_DELAY_S, OUTPUTS, SLOT_CYCLES, ns, rotation_current)
+from benches.spice import ROOT, environment, run
 from benches.wires import load, read_wires
-from measure.waveform import read_table
+from measure.edges import compare, read_reference
+from measure.waveform import MeasurementError, crossings, read_table, value_at
 
 WIRES = os.path.join(ROOT, "benches", "bacsint_2r_wires.spice")
 PHASES = tuple(f"ph_{kind}{k}" for kind in "srdp" for k in range(4))
 RANGE_OUTPUTS = ("strobe", "mux_c", "mux_f", "rng")
+SIGNALS = PHASES + RANGE_OUTPUTS
 MARGIN_S = 5e-9
+
+# fine-bus source: vout_f above vth for the second rotation after reset and every other one after it
+FINE_LOW_V = 1.1
+FINE_HIGH_V = 1.4
+THRESHOLD_V = 1.25
+FINE_DELAY_S = RESET_S + ROTATION_S
+FINE_EDGE_S = 1e-9
+FINE_WIDTH_S = ROTATION_S - FINE_EDGE_S
+FINE_PERIOD_S = 2 * ROTATION_S
+
+# The RTL's comparator decides this long after the rising strobe. It must stay under the testbench's 1 ns
+# settling time, or the decision is listed on the clock edge after its strobe.
+DECISION_DELAY_S = 0.5e-9
+
+TESTBENCH = os.path.join(ROOT, "tb", "csi_sequencer_2r_edges.sv")
+RTL = [os.path.join(ROOT, "rtl", name) for name in ("csi_sequencer_2r.sv", "csi_sequencer.sv")]
 
 
 def loads():
@@ -56,9 +77,9 @@ xsequencer clk rst_n comp_en decision {phases} strobe mux_c mux_f rng vdd 0 csi_
 * comparator sees vout_f above vth for one rotation in two, as in the function bench.
 vload vdd_load 0 pwl(0 0 {ns(RAMP_S)} {{vdd}})
 {drivers()}
-vfine fine_source 0 pulse(1.1 1.4 {ns(RESET_S + ROTATION_S)} 1n 1n {ns(ROTATION_S - 1e-9)} {ns(2 * ROTATION_S)})
+vfine fine_source 0 pulse({FINE_LOW_V} {FINE_HIGH_V} {ns(FINE_DELAY_S)} {ns(FINE_EDGE_S)} {ns(FINE_EDGE_S)} {ns(FINE_WIDTH_S)} {ns(FINE_PERIOD_S)})
 rfine fine_source vout_f 1.5k
-vthreshold vth_source 0 1.25
+vthreshold vth_source 0 {THRESHOLD_V}
 rthreshold vth_source vth 100
 xcomparator vout_f vth strobe decision decision_b vdd_load 0 csi_comparator
 xmux vout_c vout_f vout mux_c mux_f vdd_load 0 csi_outmux
@@ -99,3 +120,98 @@ def alone_current(env):
     """The routed two-range sequencer's own supply current, in amperes, over its second rotation after reset,
     with every integrator armed and the comparator strobed and the mux switched every slot."""
     return rotation_current(simulate(env, 2, "sequencer_alone"), 1)
+
+
+def fine_window():
+    """The times at which the fine-bus source first crosses vth upwards and then downwards."""
+    swing = FINE_HIGH_V - FINE_LOW_V
+    high = FINE_DELAY_S + FINE_EDGE_S * (THRESHOLD_V - FINE_LOW_V) / swing
+    low = FINE_DELAY_S + FINE_EDGE_S + FINE_WIDTH_S + FINE_EDGE_S * (FINE_HIGH_V - THRESHOLD_V) / swing
+    return high, low
+
+
+def reference(folder, edges, decision_start):
+    """The RTL's edges of every output and of the decision under the deck's stimulus, from Icarus. The
+    testbench's comparator latches the fine-bus source against vth on every rising strobe, starting from
+    decision_start, the level of the deck's comparator at the release."""
+    image = os.path.join(folder, "rtl_edges_2r.vvp")
+    top = "csi_sequencer_2r_edges"
+    high, low = fine_window()
+    settings = {"FIRST_EDGE_PS": FIRST_EDGE_S, "PERIOD_PS": PERIOD_S, "RELEASE_PS": RELEASE_S,
+                "COMP_EN_PS": COMP_EN_S, "FINE_HIGH_PS": high, "FINE_LOW_PS": low,
+                "FINE_PERIOD_PS": FINE_PERIOD_S, "DECISION_DELAY_PS": DECISION_DELAY_S}
+    command = ["iverilog", "-g2012", "-o", image, f"-P{top}.EDGES={edges}",
+               f"-P{top}.DECISION_START={int(decision_start)}"]
+    command += [f"-P{top}.{name}={round(value * 1e12)}" for name, value in settings.items()]
+    try:
+        compiled = subprocess.run(command + [TESTBENCH] + RTL, capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise MeasurementError(f"iverilog failed on the RTL: {compiled.stderr.strip()[:400]}")
+        simulated = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=folder)
+    except OSError as error:
+        raise MeasurementError(f"cannot run Icarus: {error}") from error
+    path = os.path.join(folder, "rtl_edges_2r.txt")
+    with open(path, "w") as handle:
+        handle.write(simulated.stdout)
+    if simulated.returncode != 0 or simulated.stderr.strip():
+        raise MeasurementError(f"vvp exited with {simulated.returncode} on the RTL: {simulated.stderr.strip()[:400]}")
+    return read_reference(path, SIGNALS + ("decision",))
+
+
+def part(listed, names):
+    """The RTL's list cut down to some of its signals."""
+    return {"release": listed["release"], "clocks": listed["clocks"],
+            "levels": {name: listed["levels"][name] for name in names},
+            "edges": [edge for edge in listed["edges"] if edge[0] in names]}
+
+
+def decision_start(table, vdd):
+    """The comparator's level at the release of reset in the record, 1 or 0."""
+    releases = crossings(table["time"], table["rst_n"], vdd / 2, +1)
+    if len(releases) != 1:
+        raise MeasurementError(f"rst_n rises {len(releases)} times in the record, expected once")
+    return int(value_at(table["time"], table["decision"], releases[0]) > vdd / 2)
+
+
+def judge(table, listed, vdd):
+    """The outputs against the RTL, and the deck's decision against the one that the RTL was given; a
+    decision on another clock edge counts as a wrong edge too, because the RTL's outputs then follow
+    another input than the transistors'."""
+    result = compare(table, part(listed, SIGNALS), vdd, SIGNALS)
+    decided = compare(table, part(listed, ("decision",)), vdd, ("decision",))
+    result["decision_wrong_edges"] = decided["wrong_edges"]
+    result["decision_edges"] = decided["edges"]
+    result["wrong"] = result["wrong"] + decided["wrong"]
+    result["wrong_edges"] += decided["wrong_edges"]
+    return result
+
+
+def main():
+    env = environment()
+    table = simulate(env, ROTATIONS, "sequencer_2r")
+    listed = reference(env["folder"], ROTATIONS * 4 * SLOT_CYCLES, decision_start(table, env["vdd"]))
+    result = judge(table, listed, env["vdd"])
+
+    start, end = result["window_s"]
+    print(f"window from {start * 1e9:.2f} to {end * 1e9:.2f} ns, {result['clock_edges']} clock edges", file=sys.stderr)
+    for line in result["wrong"]:
+        print(f"wrong edge: {line}", file=sys.stderr)
+
+    print(f"wrong_edges = {result['wrong_edges']}")
+    print(f"decision_wrong_edges = {result['decision_wrong_edges']}")
+    print(f"skew_ns = {result['skew_s'] * 1e9:.4f}")
+    print(f"delay_ns = {result['delay_s'] * 1e9:.4f}")
+    print(f"delay_rise_ns = {result['delay_rise_s'] * 1e9:.4f}")
+    print(f"delay_fall_ns = {result['delay_fall_s'] * 1e9:.4f}")
+    print(f"edges = {result['edges']}")
+    print(f"decision_edges = {result['decision_edges']}")
+    print(f"idd_ma = {rotation_current(table, 0) * 1e3:.5f}")
+    print(f"idd_last_ma = {rotation_current(table, ROTATIONS - 1) * 1e3:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"sequencer_2r: {error}", file=sys.stderr)
+        sys.exit(1)

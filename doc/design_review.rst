@@ -98,7 +98,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R22
      - serious
      - every simulation, the logic bench's gate-level run and LVS take the stock flow's final routed netlist, converted with the kit's port lists, taps and fill included on both sides
-     - LVS of the whole macro in signoff/bacsint_macro.toml (2140 devices and 21 ports match), signoff's match of the routed block in signoff/bacsint.toml, and the logic bench's gate-level run on the routed netlist, which first checks that the extracted sequencer holds exactly the devices of that netlist (0 failures and 0 unknowns; fresh-clone run of commit 51991cf). For bacsint_2r, build/csi_sequencer_2r.spice comes from the 2r flow's final routed netlist in the same way, and the function bench co-simulates it and the logic_2r bench runs it at gate level (0 failures and 0 unknowns); the 2r sequencer is not drawn yet, so no LVS applies to it.
+     - LVS of the whole macro in signoff/bacsint_macro.toml (2140 devices and 21 ports match), signoff's match of the routed block in signoff/bacsint.toml, and the logic bench's gate-level run on the routed netlist, which first checks that the extracted sequencer holds exactly the devices of that netlist (0 failures and 0 unknowns; fresh-clone run of commit 51991cf). For bacsint_2r, build/csi_sequencer_2r.spice comes from the 2r flow's final routed netlist in the same way, and the function bench co-simulates it and the logic_2r bench runs it at gate level (0 failures and 0 unknowns); the sequencer_2r bench runs the same netlist alone as transistors at every corner (0 wrong edges), and `make function-compare-2r` puts the whole IP with it within 0.23 mV of the co-simulated run at tt. The 2r sequencer is not drawn yet, so no LVS applies to it.
    * - R23
      - serious
      - the two-range staircase changes range in blocks of four slots, and the recovery row judges each fine integrator's own fine Read after its own coarse-range Sample

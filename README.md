@@ -67,7 +67,7 @@ bacsint_2r (netlist/bacsint_2r.spice, signoff/bacsint_2r.toml) adds a fine bank 
 | comparator_offset, eight seeds | 20 mV | -2.66 to 5.66 mV | -3.14 to 5.10 mV | -2.21 to 6.07 mV |
 | comparator_decision at 1 mV overdrive | 10 ns | 3.05 ns | 3.65 ns | 2.69 ns |
 
-The range logic's self-checking testbench passes on the RTL and on the routed gate netlist, and the routed block has no violation and positive slack at slow and fast (logic_2r and flow_2r rows). function_typical misses because the lower op-amp current lowers the gain to 3.90 at code 3 (doc/failures.rst). The model's miss, the plan's Read-settling budget at ss_cold and the transistor bench of the 2r sequencer alone stand in signoff/pending with it.
+The range logic's self-checking testbench passes on the RTL and on the routed gate netlist, and the routed block has no violation and positive slack at slow and fast (logic_2r and flow_2r rows). function_typical misses because the lower op-amp current lowers the gain to 3.90 at code 3 (doc/failures.rst). The routed 2r sequencer alone as transistors puts no edge on a wrong clock edge at any corner (skew 0.19, 0.35 and 0.13 ns), and `make function-compare-2r` finds the whole IP with that sequencer as transistors within 0.23 mV of the co-simulated run at tt. The model's miss and the plan's Read-settling budget at ss_cold stand in signoff/pending with function_typical.
 
 ## Ports
 
@@ -144,8 +144,10 @@ The whole IP is one hard macro of 538.3 um by 380.8 um (0.205 mm2), drawn by lay
 | `make trim-range-silicon` | the gain at codes 0 and 7 at every corner with Magic's metal4-over-metal3 count taken off every MIM unit, as on silicon |
 | `make model-transfer model-spread model-offset-plot` | the model's 256-level transfer, its offset spread over 1000 draws, and its residual offset against an injected op-amp offset, into doc/ |
 | `make plots RUN="..."` | the datasheet's plots from build/signoff/bacsint, named with the run |
+| `make function-compare-2r` | the same for bacsint_2r, into build/function-compare-2r/ |
+| `make opamp-gain-2r` | the op-amp's gain, GBW, current and slew on the 7.5 uA units of bacsint_2r, at every corner |
 | `make -j2 function-compare` | the function deck at tt with the sequencer co-simulated and with its extracted transistors, and the difference of every Read, into build/function-compare/ |
 
 The project needs `signoff`, the sign-off tool installed on the machine, and ngspice with its d_cosim bridge to Icarus (ivlng), Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/bacsint.gds doc/bacsint_layout.png 900 660`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
-The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc). signoff/bacsint_macro.toml starts first on one eighth, because its function run on the whole extracted macro with the transistor sequencer is the longest. signoff/bacsint.toml takes five eighths, signoff/bacsint_2r.toml two, and one more eighth serves the other configurations one after another. On eight cores one more process runs than there are cores until the macro's configuration ends, and on fewer every share is still at least one core.
+The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc). signoff/bacsint_macro.toml starts first on one eighth, because its function run on the whole extracted macro with the transistor sequencer is the longest. signoff/bacsint.toml takes four eighths, signoff/bacsint_2r.toml three, and one more eighth serves the other configurations one after another. On eight cores one more process runs than there are cores until the macro's configuration ends, and on fewer every share is still at least one core.

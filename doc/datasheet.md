@@ -338,7 +338,9 @@ The figures below come from `signoff sim signoff/bacsint_2r.toml function --corn
 | comparator_decision, 1 mV overdrive | at most 10 ns | 3.05 ns | 3.65 ns | 2.69 ns |
 | gain of the coarse and fine lines | | 3.901, 3.903 | 4.160, 4.152 (code 1) | 3.919, 3.892 (code 5) |
 
-The comparator's kickback peaks at 8 to 10 mV on the fine bus and settles to 0.1 mV 11 to 13 ns after the strobe, well before count 2. The output mux has 56 to 94 ohm at 0.5 V and about 155 ohm at 1.3 V on either path, and its break-before-make gap is 0.16 to 0.32 ns (`signoff sim signoff/bacsint_2r.toml outmux`, schematic). One function run at ss_cold took 4 min 36 s, of which 3 min 5 s was the function deck. At tt the run also simulates the routed sequencer alone as transistors for its supply current, 8 min 30 s.
+The comparator's kickback peaks at 8 to 10 mV on the fine bus and settles to 0.1 mV 11 to 13 ns after the strobe, well before count 2. The output mux has 56 to 94 ohm at 0.5 V and about 155 ohm at 1.3 V on either path, and its break-before-make gap is 0.16 to 0.32 ns (`signoff sim signoff/bacsint_2r.toml outmux`, schematic). The routed two-range sequencer also runs alone as transistors at every corner, two rotations from reset into its drivers, the comparator, the mux and the estimated wire loads, against the edges of its RTL (sequencer_2r bench): no edge on a wrong clock edge, and a worst spread of 0.19, 0.35 and 0.13 ns at tt, ss_cold and ff_hot against 2 ns. `make function-compare-2r` runs the function deck at tt with that sequencer as transistors beside the co-simulated run: every Read takes the same range, the Reads differ by 0.23 mV at most, and the transistor run draws 1.740 mA (scratch clone of commit 4aef024 with the files of the next commit).
+
+One function run at ss_cold took 4 min 36 s, of which 3 min 5 s was the function deck. At tt the run also simulates the routed sequencer alone as transistors for its supply current, 8 min 30 s.
 
 The op-amps of bacsint_2r run on 7.5 uA units, 210 uA each and about 1.68 mA for eight, against 280 uA each in bacsint. The gain at code 3 therefore falls to 3.90 at tt, 2.5 % under the nominal 4, and function_typical is not met (Design failures, "The two-range version misses its nominal gain at the reduced op-amp current"). The lines themselves stay straight, and every other function row holds at every corner.
 
