@@ -106,7 +106,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R24
      - minor
      - the configurations run side by side (`make signoff`), and the CI time is given with every run
-     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30), and 1002 s on commit f977bf8 with the compact macro. One function run of bacsint_2r at ss_cold took 4 min 36 s on commit 41f4c21, its twelve-Read deck 3 min 5 s of it; at tt the run adds the routed sequencer alone as transistors for its supply current, 8 min 30 s. signoff/bacsint_2r.toml runs beside the others on two eighths of the cores.
+     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30), and 1002 s on commit f977bf8 with the compact macro. One function run of bacsint_2r at ss_cold took 4 min 36 s on commit 41f4c21, its twelve-Read deck 3 min 5 s of it; at tt the run adds the routed sequencer alone as transistors for its supply current, 8 min 30 s. signoff/bacsint_2r.toml runs beside the others on four eighths of the cores, and the whole fresh-clone CI of commit 5c96b3c took 1500 s (1935 s on commit 88f3b84 with three eighths for bacsint_2r and four for bacsint).
    * - R25
      - serious
      - each signal pin of the LEF a stub on the boundary on its layer, at least the layer's minimum width wide and 1 um deep, and the rest of its net obstruction, with a test that reads the LEF that `make macro` writes
