@@ -126,7 +126,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R29
      - serious
      - both thresholds of every adc_bridge into d_cosim at VDD/2 of the corner; the function bench fails on any unknown phase after reset; every bridge delay and the d_cosim delay are set
-     - the function bench's unknowns figure, 0 at tt, ss_cold and ff_hot (fresh-clone CI of commit 4bcd96b), which fails the run unless it is 0, and tests/test_cosim.py, which checks the count and fails a log without the check's proof line. A probe deck with a band of 0.6 to 1.2 V counted 68 cycles with an unknown phase in 2 us (doc/failures.rst).
+     - the function bench's unknowns figure, 0 at tt, ss_cold and ff_hot (fresh-clone CI of commit 4bcd96b), which fails the run unless it is 0, and tests/test_cosim.py, which checks the count and fails a log without the check's proof line. A probe deck with a band of 0.6 to 1.2 V counted 68 cycles with an unknown phase in 2 us (doc/failures.rst). The two-range function bench bridges the decision and the range outputs the same way and prints unknowns = 0 at every corner (fresh-clone CI of commit 5c96b3c).
    * - R30
      - minor
      - the macro's configuration starts first in `make signoff`, on a core of its own; its function deck runs at the default truncation tolerance, since the routed sequencer counts every edge with it and the Read spacing check fails a miscounted slot (doc/failures.rst)
@@ -134,7 +134,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R31
      - serious
      - idd_ma of the function bench is the co-simulated run's supply current plus that of the extracted sequencer run alone with its loads over its second rotation after reset, both printed, and the whole extracted macro's current beside it in the README
-     - supply_current at tt, 1.186 mA: 1.117 mA from the co-simulated run and 0.069 mA from the extracted sequencer alone, both printed, against 1.190 mA for the whole extracted macro with its transistor sequencer (fresh-clone CI of commit 4bcd96b). The sequencer draws more than the 0.045 mA that the review estimated. The two-range supply budget is not built yet.
+     - supply_current at tt, 1.186 mA: 1.117 mA from the co-simulated run and 0.069 mA from the extracted sequencer alone, both printed, against 1.190 mA for the whole extracted macro with its transistor sequencer (fresh-clone CI of commit 4bcd96b). The sequencer draws more than the 0.045 mA that the review estimated. For bacsint_2r the function bench prints the same split at tt, 1.740 mA: 1.690 mA co-simulated and 0.050 mA of the routed two-range sequencer alone as transistors, against 1.7397 mA for the whole IP with that sequencer as transistors in `make function-compare-2r` (fresh-clone CI of commit 5c96b3c and a scratch clone with the files of commit 88f3b84).
    * - R32
      - serious
      - the LEF obstructs the whole macro on every routing layer, metal5 included, but for the pins, with a LEF test that fails on an uncovered layer

@@ -229,3 +229,13 @@ The two-range sequencer's phases overloaded its flops
 ------------------------------------------------------
 
 Each phase line of bacsint_2r drives two non-overlap drivers, up to 0.21 pF with its wire. The first flow run of csi_sequencer_2r took the 10 fF port load of csi_sequencer, kept every phase on a dfrtp_1, and the co-simulation stopped at a load of 0.181 pF beyond the flop's Liberty table (0.175 pF). The constraint file now loads each phase port with 0.22 pF and each range output with 0.06 pF, so that the flow puts the phases on dfrtp_4 and dfstp_4 cells. It also placed a buf_4 between the flop and the port on mux_c, mux_f and rng, so the co-simulation now times a flop followed by a buffer from both Liberty arcs.
+
+Hold repair put a delay cell on the comparator's decision
+---------------------------------------------------------
+
+The first constraints of csi_sequencer_2r gave the decision input an early budget of 0 ns, so the flow's hold repair put a clkdlybuf4s50_1 on it. Delay cells of this family stop transients at ss and -40 C (see the dlygate note above), and the routed netlist is simulated. The decision cannot arrive earlier than the strobe flop's clock-to-Q and the latch's regeneration after the edge that strobes, so the early budget is now 0.5 ns, and the routed block holds no delay cell (flow run of `make build`, setup slack 11.88 ns, hold slack 0.25 ns).
+
+The comparator's kickback set its offset
+----------------------------------------
+
+A first cut of csi_comparator with a 70 uA tail gave a built-in offset of 28 mV with inp behind the 1.5 kohm of the fine bus and vth behind 100 ohm, because the input pair's kickback landed on the soft side alone (comparator bench, schematic, in a scratch clone). A weak tail (0.42 um by 2 um, about 20 uA) spreads the drains' fall over about 3 ns and leaves about 4 mV. The same cut drove the kit's nand2 latch straight from the latch nodes, whose load then followed the last decision and gave 3 mV of hysteresis. Own inverters now buffer both nodes into a nor2 latch, and the hysteresis is under 0.5 mV.

@@ -51,7 +51,7 @@ At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 
 
 ## Two-range version
 
-bacsint_2r (netlist/bacsint_2r.spice, signoff/bacsint_2r.toml) adds a fine bank of four integrators on vin_f, the same input amplified 16 times off the IP, a clocked range comparator (netlist/csi_comparator.spice) on the fine Read bus against vth = 1.25 V, a break-before-make output mux (netlist/csi_outmux.spice) and a range block in the sequencer (rtl/csi_sequencer_2r.sv), as in section II of the reference paper. The mux opens at count 0 of every Read slot, the comparator is strobed at count 1, and rng and the mux take the decision at count 2. The two bank mirrors share iref, 15 uA, so each op-amp runs on 7.5 uA units. It is a schematic top on the drawn and extracted leaves of bacsint, with estimated wire loads, and is not drawn yet. The figures below come from `signoff sim signoff/bacsint_2r.toml BENCH --corner C` on commit 41f4c21, with the routed sequencer co-simulated.
+bacsint_2r (netlist/bacsint_2r.spice, signoff/bacsint_2r.toml) adds a fine bank of four integrators on vin_f, the same input amplified 16 times off the IP, a clocked range comparator (netlist/csi_comparator.spice) on the fine Read bus against vth = 1.25 V, a break-before-make output mux (netlist/csi_outmux.spice) and a range block in the sequencer (rtl/csi_sequencer_2r.sv), as in section II of the reference paper. The mux opens at count 0 of every Read slot, the comparator is strobed at count 1, and rng and the mux take the decision at count 2. The two bank mirrors share iref, 15 uA, so each op-amp runs on 7.5 uA units. It is a schematic top on the drawn and extracted leaves of bacsint, with estimated wire loads, and is not drawn yet. The function and comparator figures below come from `signoff sim signoff/bacsint_2r.toml BENCH --corner C` on commit 41f4c21, the phase margin and noise from the same command in a scratch clone with the files of commit 4aef024, all with the leaves extracted and the routed sequencer co-simulated, and the comparator as a schematic; the fresh-clone CI of commit 5c96b3c gave the same worst figure of every row.
 
 | row (bacsint_2r) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ bacsint_2r (netlist/bacsint_2r.spice, signoff/bacsint_2r.toml) adds a fine bank 
 | comparator_offset, eight seeds | 20 mV | -2.66 to 5.66 mV | -3.14 to 5.10 mV | -2.21 to 6.07 mV |
 | comparator_decision at 1 mV overdrive | 10 ns | 3.05 ns | 3.65 ns | 2.69 ns |
 
-The range logic's self-checking testbench passes on the RTL and on the routed gate netlist, and the routed block has no violation and positive slack at slow and fast (logic_2r and flow_2r rows). function_typical misses because the lower op-amp current lowers the gain to 3.90 at code 3 (doc/failures.rst). The routed 2r sequencer alone as transistors puts no edge on a wrong clock edge at any corner (skew 0.19, 0.35 and 0.13 ns), and `make function-compare-2r` finds the whole IP with that sequencer as transistors within 0.23 mV of the co-simulated run at tt. The model's miss and the plan's Read-settling budget at ss_cold stand in signoff/pending with function_typical.
+The range logic's self-checking testbench passes on the RTL and on the routed gate netlist, and the routed block has no violation and positive slack at slow and fast (logic_2r and flow_2r rows). function_typical misses because the lower op-amp current lowers the gain to 3.90 at code 3 (doc/failures.rst). The routed 2r sequencer alone as transistors puts no edge on a wrong clock edge at any corner (skew 0.19, 0.35 and 0.13 ns, sequencer_2r bench in a scratch clone with the files of commit 88f3b84), and `make function-compare-2r` (same clone) finds the whole IP with that sequencer as transistors within 0.23 mV of the co-simulated run at tt. The model's miss and the plan's Read-settling budget at ss_cold stand in signoff/pending with function_typical.
 
 ## Ports
 

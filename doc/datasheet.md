@@ -321,7 +321,7 @@ Below the switch point the fine range reads VREF + 4 x 16 (VREF - vin), and abov
 
 ### Figures
 
-The figures below come from `signoff sim signoff/bacsint_2r.toml function --corner C` on commit 41f4c21, with the leaves drawn and extracted as in bacsint, the top a schematic with the estimated wire loads of benches/bacsint_2r_wires.spice (scripts/wire_estimate_2r.py, from the drawn bacsint), and the routed sequencer co-simulated. The staircase has twelve Reads: four fine levels, four coarse ones whose first and last lie just past the threshold, then four fine ones whose first lies near the top. The comparator figures come from its own bench (`signoff sim signoff/bacsint_2r.toml comparator`, eight mismatch seeds, schematic).
+The figures below come from `signoff sim signoff/bacsint_2r.toml function --corner C` on commit 41f4c21, with the leaves drawn and extracted as in bacsint, the top a schematic with the estimated wire loads of benches/bacsint_2r_wires.spice (scripts/wire_estimate_2r.py, from the drawn bacsint), and the routed sequencer co-simulated. The staircase has twelve Reads: four fine levels, four coarse ones whose first and last lie just past the threshold, then four fine ones whose first lies near the top. The comparator figures come from its own bench (`signoff sim signoff/bacsint_2r.toml comparator`, eight mismatch seeds, schematic), the phase margin and noise from the stability_2r and noise_2r benches (extracted integrator and mirror), the comparator in a scratch clone of commit 6ec1832 with the files of commit 41f4c21 and the op-amp benches in one with the files of commit 4aef024, at each corner, and the sequencer skew from the sequencer_2r bench (routed gate netlist as transistors, schematic) in a scratch clone of 41f4c21 with the files of 88f3b84. The fresh-clone CI of commit 5c96b3c gave the same worst figure of every row (function_corners 4.30 mV, supply_current 1.740 mA, recovery 1.31 mV, range_change 2.16 mV, model_agreement 4.52 mV, phase_margin_2r 63.6 deg, noise_2r 323.3 uV, comparator_offset 5.66 mV, comparator_decision 3.60 ns, sequencer_2r_skew 0.35 ns).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -338,11 +338,13 @@ The figures below come from `signoff sim signoff/bacsint_2r.toml function --corn
 | comparator_decision, 1 mV overdrive | at most 10 ns | 3.05 ns | 3.65 ns | 2.69 ns |
 | gain of the coarse and fine lines | | 3.901, 3.903 | 4.160, 4.152 (code 1) | 3.919, 3.892 (code 5) |
 
-The comparator's kickback peaks at 8 to 10 mV on the fine bus and settles to 0.1 mV 11 to 13 ns after the strobe, well before count 2. The output mux has 56 to 94 ohm at 0.5 V and about 155 ohm at 1.3 V on either path, and its break-before-make gap is 0.16 to 0.32 ns (`signoff sim signoff/bacsint_2r.toml outmux`, schematic). The routed two-range sequencer also runs alone as transistors at every corner, two rotations from reset into its drivers, the comparator, the mux and the estimated wire loads, against the edges of its RTL (sequencer_2r bench): no edge on a wrong clock edge, and a worst spread of 0.19, 0.35 and 0.13 ns at tt, ss_cold and ff_hot against 2 ns. `make function-compare-2r` runs the function deck at tt with that sequencer as transistors beside the co-simulated run: every Read takes the same range, the Reads differ by 0.23 mV at most, and the transistor run draws 1.740 mA (scratch clone of commit 4aef024 with the files of the next commit).
+The comparator's kickback peaks at 8 to 10 mV on the fine bus and settles to 0.1 mV 11 to 13 ns after the strobe, well before count 2. The output mux has 56 to 94 ohm at 0.5 V and about 155 ohm at 1.3 V on either path, and its break-before-make gap is 0.16 to 0.32 ns (`signoff sim signoff/bacsint_2r.toml outmux` in the comparator's scratch clone, schematic). The routed two-range sequencer also runs alone as transistors at every corner, two rotations from reset into its drivers, the comparator, the mux and the estimated wire loads, against the edges of its RTL (sequencer_2r bench): no edge on a wrong clock edge, and a worst spread of 0.19, 0.35 and 0.13 ns at tt, ss_cold and ff_hot against 2 ns. `make function-compare-2r` runs the function deck at tt with that sequencer as transistors beside the co-simulated run: every Read takes the same range, the Reads differ by 0.23 mV at most, and the transistor run draws 1.740 mA (a scratch clone of commit 41f4c21 with the files of commit 88f3b84, transistor sequencer from the routed gate netlist, leaves extracted).
 
-One function run at ss_cold took 4 min 36 s, of which 3 min 5 s was the function deck. At tt the run also simulates the routed sequencer alone as transistors for its supply current, 8 min 30 s.
+One function run at ss_cold took 4 min 36 s, of which 3 min 5 s was the function deck (`signoff sim` on commit 41f4c21). At tt the run also simulates the routed sequencer alone as transistors for its supply current, 8 min 30 s. In the fresh-clone CI of commit 88f3b84 the function bench took 970 s at tt, 376 s at ss_cold and 349 s at ff_hot.
 
 The op-amps of bacsint_2r run on 7.5 uA units, 210 uA each and about 1.68 mA for eight, against 280 uA each in bacsint. The gain at code 3 therefore falls to 3.90 at tt, 2.5 % under the nominal 4, and function_typical is not met (Design failures, "The two-range version misses its nominal gain at the reduced op-amp current"). The lines themselves stay straight, and every other function row holds at every corner.
+
+Both figures are the function bench's at tt, the leaves extracted and the sequencer's own current from its routed netlist alone as transistors: bacsint from the fresh-clone CI of commit f977bf8, bacsint_2r from `signoff sim` on commit 41f4c21 (the same in the fresh-clone CI of 5c96b3c).
 
 | version | supply current at 1.8 V and 27 C | of which op-amps and drivers | sequencer |
 |---|---|---|---|
@@ -351,9 +353,9 @@ The op-amps of bacsint_2r run on 7.5 uA units, 210 uA each and about 1.68 mA for
 
 The dynamic range, full scale over the fine range's noise referred to the coarse input, is estimated at 92.8 dB at tt: 200 mV against 4.6 uV rms, which is the Read output noise at 105 C at 7.5 uA units (294 uV rms, .noise estimate of noise_2r) divided by the fine range's gain of 64. With the 323 uV of ff_hot it is 91.9 dB. The external amplifier's own noise is not counted.
 
-At 7.5 uA units the op-amp draws 204 to 208 uA at tt over its output range, its A0 is 68.2 to 74.0 dB, its open-loop GBW into 2 pF 26.5 to 27.1 MHz against 34.4 to 35.3 MHz at 10 uA, and it slews at 15.2 and 19.6 V/us rising and falling into 2 pF (`make opamp-gain-2r` and the opamp_bacsint bench, op-amp schematic on the extracted mirror). The phase margin and noise rows above come from the stability_2r and noise_2r benches, extracted integrator and mirror.
+At 7.5 uA units the op-amp draws 204 to 208 uA at tt over its output range, its A0 is 68.2 to 74.0 dB, its open-loop GBW into 2 pF 26.5 to 27.1 MHz against 34.4 to 35.3 MHz at 10 uA, and it slews at 15.2 and 19.6 V/us rising and falling into 2 pF (`make opamp-gain-2r` and the opamp_bacsint bench, op-amp schematic on the extracted mirror, in a scratch clone of commit 6ec1832 with the files of commit 4aef024). The phase margin and noise rows above come from the stability_2r and noise_2r benches, extracted integrator and mirror.
 
-The plan budgets the Read through SW4 and the mux to settle to 0.1 mV by count 6 at ss_cold after a move of 0.8 V. A rough bench of one extracted integrator in Read, a transmission gate of SW4's size and 2 pF that starts 0.8 V away (read_settle_2r, ideal gate edges) settles in 161 ns rising and 75 ns falling at ss_cold, against about 100 ns from count 2 to count 6, and in 127 ns rising at 10 uA. The op-amp slews on its second-stage current, overshoots and recovers. The function bench's worst changes of range move the capacitor by about 0.65 V and read 2.16 mV from their line at ss_cold, inside the range_change row's 4 mV, so the shortfall shows in that margin. The budget stands in signoff/pending.
+The plan budgets the Read through SW4 and the mux to settle to 0.1 mV by count 6 at ss_cold after a move of 0.8 V. A rough bench of one extracted integrator in Read, a transmission gate of SW4's size and 2 pF that starts 0.8 V away (read_settle_2r, ideal gate edges, same clone, extracted integrator) settles in 161 ns rising and 75 ns falling at ss_cold, against about 100 ns from count 2 to count 6, and in 127 ns rising at 10 uA. The op-amp slews on its second-stage current, overshoots and recovers. The function bench's worst changes of range move the capacitor by about 0.65 V and read 2.16 mV from their line at ss_cold, inside the range_change row's 4 mV, so the shortfall shows in that margin. The budget stands in signoff/pending.
 
 ## Budgets against the design
 
