@@ -224,7 +224,8 @@ wire-loads: build/layout/bacsint.gds
 COMPARE = build/function-compare
 
 function-compare: $(COMPARE)/function/reads.txt $(COMPARE)/function_transistor/reads.txt
-	$(PYTHON) scripts/function_compare.py $^ | tee $(COMPARE)/difference.txt
+	$(PYTHON) -m scripts.function_compare $^ > $(COMPARE)/difference.txt
+	@cat $(COMPARE)/difference.txt
 
 $(COMPARE)/%/reads.txt: build
 	$(SIGNOFF) sim signoff/bacsint.toml $* --corner tt --out $(COMPARE)/$*/run

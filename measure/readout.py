@@ -81,3 +81,44 @@ def check_spacing(reads, spacing_s, tolerance_s=2e-9):
         if abs(later - earlier - spacing_s) > tolerance_s:
             raise MeasurementError(f"Reads at {earlier * 1e6:.4f} and {later * 1e6:.4f} us are not {spacing_s * 1e9:.0f} ns apart")
     return len(starts)
+
+
+def settling_errors(table, reads, late_s=195e-9):
+    """Each Read output at the ADC's instant less the output late_s into the same Read slot, in volts.
+
+    The late level stands in for the settled one, because SW4 and the mux open only at the end of the slot."""
+    time = table["time"]
+    errors = []
+    for read in reads:
+        late = read["start"] + late_s
+        if late > time[-1]:
+            raise MeasurementError(f"the Read at {read['start'] * 1e6:.4f} us ends after the record")
+        errors.append(read["vout"] - value_at(time, table["vout"], late))
+    return np.array(errors)
+
+
+def largest_moves(reads):
+    """The index of the Read after the largest rising and after the largest falling move of the output
+    between consecutive Reads, with the size of each move in volts."""
+    if len(reads) < 3:
+        raise MeasurementError("moves between Reads need at least three Reads")
+    moves = np.diff([read["vout"] for read in reads])
+    found = {}
+    for name, sign in (("rise", +1), ("fall", -1)):
+        index = int(np.argmax(sign * moves))
+        if sign * moves[index] <= 0:
+            raise MeasurementError(f"no Read follows a {name} of the output")
+        found[name] = (index + 1, float(moves[index]))
+    return found
+
+
+def settling_figures(table, reads, late_s=195e-9):
+    """The settling error at the ADC's instant of the Read after each largest move, in mV, the moves in V, and
+    the worst of both errors."""
+    errors = settling_errors(table, reads, late_s)
+    figures = {}
+    for name, (index, move) in largest_moves(reads).items():
+        figures[f"move_{name}_v"] = move
+        figures[f"settle_{name}_mv"] = float(errors[index]) * 1e3
+    figures["settle_mv"] = max(abs(figures["settle_rise_mv"]), abs(figures["settle_fall_mv"]))
+    return figures

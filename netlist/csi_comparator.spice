@@ -3,12 +3,9 @@
 .subckt csi_comparator inp inn clk q qb vdd vss
 
 * input pair and tail
-* the tail is kept weak so that the drains fall over about 3 ns. the kickback of the pair
-* then reaches the 1.5 kohm bus as a small current, and the offset that it causes against
-* the stiff threshold stays near 5 mV, against 28 mV with a 70 uA tail.
 XMIP dp inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id near 17 at 10 uA, 3 mV sigma vt
 XMIN dn inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMIP
-XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 20 uA, see below
+XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 20 uA, weak so that the drains fall over about 3 ns: the pair's kickback then reaches the 1.5 kohm bus as a small current, and the offset it causes against the stiff threshold stays near 5 mV (28 mV with a 70 uA tail)
 
 * cross-coupled latch
 XMLP xp xn dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, divided by the pair gain

@@ -4,11 +4,11 @@ import sys
 
 import pytest
 
-from scripts.function_compare import CompareError, main, pair, read_reads
+from measure.pairing import CompareError, pair
+from scripts.function_compare import main, read_reads
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-SCRIPT = os.path.join(ROOT, "scripts", "function_compare.py")
 
 
 def case(name):
@@ -47,7 +47,7 @@ def test_bad_pair_fails(name):
 
 
 def test_script_exits_non_zero_on_a_bad_pair():
-    result = subprocess.run([sys.executable, SCRIPT, case("reads_cosim.txt"), case("reads_short.txt")],
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "scripts.function_compare", case("reads_cosim.txt"),
+                             case("reads_short.txt")], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert "4 Reads in the co-simulated run, 3 in the transistor run" in result.stderr

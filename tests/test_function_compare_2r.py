@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from benches.function_2r import REPORT_HEADER, WIRES, compare, function_deck, read_reads
-from scripts.function_compare import CompareError
+from measure.pairing import CompareError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
