@@ -143,7 +143,9 @@ signoff: build
 	@status=0; for name in $(SIGNOFF_NAMES); do \
 		echo "== signoff/$$name.toml"; tail -n 5 $(SIGNOFF_LOGS)/$$name.log; \
 		test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
-	done; exit $$status
+	done; \
+	echo "== simulation time of each bench and corner"; \
+	$(PYTHON) -m scripts.simulation_time build/signoff $(SIGNOFF_NAMES) || status=1; exit $$status
 
 # the status file, not make's exit, carries the verdict, so the lane goes on after a failure
 .PHONY: $(SIGNOFF_TARGETS)
@@ -244,3 +246,17 @@ $(COMPARE_2R)/%/reads.txt: build
 	rm -rf $(COMPARE_2R)/$*/run $@
 	-$(SIGNOFF) sim signoff/bacsint_2r.toml $* --corner tt --out $(COMPARE_2R)/$*/run
 	cp $(COMPARE_2R)/$*/run/spec/$*/tt/reads.txt $@
+
+# the gain at code 3 against the op-amp's unit current at tt and three temperatures, recorded in doc/
+# signoff sim puts a run at another temperature in the folder tt_temp_T.0
+GAIN_BIAS = build/gain-bias
+GAIN_BIAS_TEMPS = -40 27 105
+
+.PHONY: gain-bias
+gain-bias: layout
+	for temp in $(GAIN_BIAS_TEMPS); do \
+		$(SIGNOFF) sim signoff/bacsint.toml gain_bias --corner tt --at temp=$$temp --out $(GAIN_BIAS)/$$temp || exit 1; \
+	done
+	$(PYTHON) -m scripts.gain_bias_record --out doc \
+		--run "make gain-bias: signoff sim signoff/bacsint.toml gain_bias --corner tt --at temp=T, tree of commit $$(git describe --always --dirty), extracted leaves" \
+		-- $(foreach temp,$(GAIN_BIAS_TEMPS),$(temp)=$(GAIN_BIAS)/$(temp)/spec/gain_bias/tt_temp_$(temp).0/command.log)

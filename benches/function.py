@@ -5,10 +5,11 @@ import sys
 from benches import cosim, sequencer, trim
 from benches.spice import ROOT, environment, run
 from benches.wires import WIRES, read_wires, splice
-from measure.readout import check_spacing, ideal_errors, line_fit, read_outputs, supply_current, worst
+from measure.readout import (check_spacing, ideal_errors, line_fit, read_outputs, settling_figures,
+                             supply_current, worst)
 from measure.waveform import MeasurementError, read_table
 
-LEVELS = 16
+READS = 17
 ROTATION_S = 800e-9
 TYPICAL_CORNER = "tt"
 DECK = os.path.join(ROOT, "benches", "function.sp")
@@ -150,8 +151,8 @@ def main(arguments):
              "vref": raw["v(vref)"], "i(vsupply)": raw["i(vsupply)"],
              **{f"ph_r{k}": raw[f"v(xdut.ph_r{k})"] for k in range(4)}}
     reads = read_outputs(table, {k: f"ph_r{k}" for k in range(4)}, env["vdd"])
-    if len(reads) != LEVELS:
-        raise MeasurementError(f"{len(reads)} armed Reads in the record, expected {LEVELS}")
+    if len(reads) != READS:
+        raise MeasurementError(f"{len(reads)} armed Reads in the record, expected {READS}")
     check_spacing(reads, 200e-9)
 
     errors = ideal_errors(reads)
@@ -178,6 +179,8 @@ def main(arguments):
     print(f"top_v = {max(read['vout'] for read in reads):.4f}")
     print(f"error_mv = {worst(errors) * 1e3:.3f}")
     print(f"fit_error_mv = {worst(residual) * 1e3:.3f}")
+    for name, value in settling_figures(table, reads).items():
+        print(f"{name} = {value:.4f}")
     if cosimulated:
         phases = {phase: raw[column] for phase, column in PHASE_COLUMNS.items()}
         delays = cosim.clock_to_phase({"time": raw["time"], "clk": raw[CLOCK_COLUMN], **phases}, "clk",

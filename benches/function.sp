@@ -12,26 +12,29 @@ rcomp logic_hi comp_en 100
 vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 11.5n 25n)
 rclock clock_source clk 100
 
-* reference, bias current and input staircase through its 100 ohm source
+* reference, bias current and input through its 100 ohm source, one level a slot from the slot at 510.5 ns:
+* the bottom, the top and the bottom again, so that one Read follows a full-scale move each way, then the
+* staircase up from the second level
 vreference vref_source 0 0.5
 rreference vref_source vref 10
-ireference 0 iref 10u
+ireference 0 iref 7.5u
 vinput vsrc 0 pwl(0 0.5
-+ 712n 0.500000 713n 0.486667
-+ 912n 0.486667 913n 0.473333
-+ 1112n 0.473333 1113n 0.460000
-+ 1312n 0.460000 1313n 0.446667
-+ 1512n 0.446667 1513n 0.433333
-+ 1712n 0.433333 1713n 0.420000
-+ 1912n 0.420000 1913n 0.406667
-+ 2112n 0.406667 2113n 0.393333
-+ 2312n 0.393333 2313n 0.380000
-+ 2512n 0.380000 2513n 0.366667
-+ 2712n 0.366667 2713n 0.353333
-+ 2912n 0.353333 2913n 0.340000
-+ 3112n 0.340000 3113n 0.326667
-+ 3312n 0.326667 3313n 0.313333
-+ 3512n 0.313333 3513n 0.300000)
++ 712n 0.500000 713n 0.300000
++ 912n 0.300000 913n 0.500000
++ 1112n 0.500000 1113n 0.486667
++ 1312n 0.486667 1313n 0.473333
++ 1512n 0.473333 1513n 0.460000
++ 1712n 0.460000 1713n 0.446667
++ 1912n 0.446667 1913n 0.433333
++ 2112n 0.433333 2113n 0.420000
++ 2312n 0.420000 2313n 0.406667
++ 2512n 0.406667 2513n 0.393333
++ 2712n 0.393333 2713n 0.380000
++ 2912n 0.380000 2913n 0.366667
++ 3112n 0.366667 3113n 0.353333
++ 3312n 0.353333 3313n 0.340000
++ 3512n 0.340000 3513n 0.326667
++ 3712n 0.326667 3713n 0.313333)
 rinput vsrc vin 100
 
 * one trim code on every integrator, 3 unless the bench sets the code of its trim step
@@ -67,7 +70,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(vout) v(vsrc) v(vref) v(xdut.ph_r0) v(xdut.ph_r1) v(xdut.ph_r2) v(xdut.ph_r3) i(vsupply)
-tran 1n 3.9u 0 5n
+tran 1n 4.12u 0 5n
 wrdata function.dat v(vout) v(vsrc) v(vref) v(xdut.ph_r0) v(xdut.ph_r1) v(xdut.ph_r2) v(xdut.ph_r3) i(vsupply)
 .endc
 .end

@@ -8,11 +8,11 @@ from benches.gates import to_verilog
 from benches.spice import ROOT, environment, run
 from benches.wires import read_wires, splice
 from measure import ranges
-from measure.readout import check_spacing, worst
+from measure.readout import check_spacing, settling_figures, worst
 from measure.waveform import MeasurementError, read_table
 from model.ranges import staircase
 from model.integrator import ModelError
-from scripts.function_compare import CompareError, pair
+from measure.pairing import CompareError, pair
 
 READS = 12
 UNIT_CURRENT = 7.5e-6
@@ -138,6 +138,7 @@ def main(arguments):
         raise MeasurementError(f"{len(reads)} armed Reads in the record, expected {READS}")
     check_spacing(reads, 200e-9)
     figures, errors, residuals = judge(reads)
+    figures.update(settling_figures(table, reads))
     modelled, predicted = model_figures(env, code, reads)
     figures.update(modelled)
     # supply_current is judged at tt alone, so only there does the sequencer run alone for its current

@@ -20,17 +20,18 @@ rthreshold vth_source vth 100
 ireference 0 iref 15u
 
 * Inputs through their 100 ohm sources, one level a slot from the slot at 510.5 ns: four fine levels, four
-* coarse ones (the first and last just past the threshold), then four fine ones (the first near the top).
-* vin_f is the external amplifier's output, VREF - 16 (VREF - vin) clipped at 0 V.
+* coarse ones, then four fine ones (the first near the top). The coarse levels run from just past the
+* threshold to the top and back to just past it, so that one Read follows a full-scale move of the coarse
+* range each way. vin_f is the external amplifier's output, VREF - 16 (VREF - vin) clipped at 0 V.
 vinput vsrc 0 pwl(0 0.499000
 + 712n 0.499000 713n 0.496000
 + 912n 0.496000 913n 0.492500
 + 1112n 0.492500 1113n 0.489000
 + 1312n 0.489000 1313n 0.487000
 + 1512n 0.487000 1513n 0.300000
-+ 1712n 0.300000 1713n 0.390000
-+ 1912n 0.390000 1913n 0.486000
-+ 2112n 0.486000 2113n 0.489000
++ 1712n 0.300000 1713n 0.486000
++ 1912n 0.486000 1913n 0.390000
++ 2112n 0.390000 2113n 0.489000
 + 2312n 0.489000 2313n 0.498000
 + 2512n 0.498000 2513n 0.494500
 + 2712n 0.494500 2713n 0.491000)
@@ -41,9 +42,9 @@ vinput_f vsrc_f 0 pwl(0 0.484000
 + 1112n 0.380000 1113n 0.324000
 + 1312n 0.324000 1313n 0.292000
 + 1512n 0.292000 1513n 0.000000
-+ 1712n 0.000000 1713n 0.000000
-+ 1912n 0.000000 1913n 0.276000
-+ 2112n 0.276000 2113n 0.324000
++ 1712n 0.000000 1713n 0.276000
++ 1912n 0.276000 1913n 0.000000
++ 2112n 0.000000 2113n 0.324000
 + 2312n 0.324000 2313n 0.468000
 + 2512n 0.468000 2513n 0.412000
 + 2712n 0.412000 2713n 0.356000)
@@ -80,7 +81,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(vout) v(vsrc) v(vsrc_f) v(vref) v(vth) v(rng) v(xdut.vout_f) v(xdut.strobe) v(xdut.ph_r0) v(xdut.ph_r1) v(xdut.ph_r2) v(xdut.ph_r3) i(vsupply)
-tran 1n 3.08u 0 5n
+tran 1n 3.11u 0 5n
 wrdata function_2r.dat v(vout) v(vsrc) v(vsrc_f) v(vref) v(vth) v(rng) v(xdut.vout_f) v(xdut.strobe) v(xdut.ph_r0) v(xdut.ph_r1) v(xdut.ph_r2) v(xdut.ph_r3) i(vsupply)
 .endc
 .end

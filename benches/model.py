@@ -5,6 +5,7 @@ import sys
 from dataclasses import replace
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from benches import trim
 from benches.rotation import SLOT_S, VREF, precharge_slot, read_instant, sample_slot, slot_start
@@ -31,6 +32,9 @@ SWITCH_LEVELS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
 SWITCH_CURRENT = 2e-6
 CAP_FREQUENCY = 1e5
 UNITY_BAND = (2e5, 2e6)
+LOOP_BAND = (2e5, 2e7)
+LOOP_FIT_ERROR = 0.1
+LOOP_LIMIT_HZ = 1e9
 NOISE_FREQUENCY = 1e6
 SWITCHES = ("s1", "s23", "s4", "s58", "s9")
 CODES = range(8)
@@ -212,11 +216,13 @@ def small_signal_deck(env, cells, code):
     vdd = env["vdd"]
     lines = supplies(env, code)
 
-    # op-amp gain from the cut inverting input, Sample switches, out held by the fixture
+    # op-amp gain -out/X with the Sample load, from a current into X, out held at DC by the fixture. The gate
+    # stays on X, so that the gain holds what C carries from X to out as well as what the op-amp drives.
     lines += ["* op-amp gain with the Sample load"]
     lines += static_integrator("gain", ("s1", "s23"), vdd, "sample_source", "vref_source")
     lines += fixture("gain", OPAMP_LEVELS[0])
-    lines.append(f"vgain_tian xgain.{CUT} xgain.{INVERTING} dc 0 ac 1")
+    lines += [f"vgain_tian xgain.{CUT} xgain.{INVERTING} dc 0",
+              f"igain_x 0 xgain.{INVERTING} dc 0 ac 1"]
 
     # feedback capacitance between the x and out sides in Sample
     lines += ["* X held at VREF and out driven, Sample switches closed"]
@@ -250,9 +256,9 @@ def small_signal_deck(env, cells, code):
         control += [f"alter vfixture_gain dc = {level - VREF}",
                     "op",
                     f"print v(xgain.{OUTPUT}) > level{index}.txt",
-                    "ac dec 10 100 10Meg",
-                    f"let gain_re = real(-v(xgain.{OUTPUT})/v(xgain.{CUT}))",
-                    f"let gain_im = imag(-v(xgain.{OUTPUT})/v(xgain.{CUT}))",
+                    "ac dec 20 100 100Meg",
+                    f"let gain_re = real(-v(xgain.{OUTPUT})/v(xgain.{INVERTING}))",
+                    f"let gain_im = imag(-v(xgain.{OUTPUT})/v(xgain.{INVERTING}))",
                     "let cap_im = imag(i(vcap_x))",
                     "let side_im = imag(i(vside_ri))",
                     "let open_im = imag(i(vopen_x))",
@@ -277,9 +283,43 @@ wrdata precharge_noise.dat inoise_spectrum
 """
 
 
+def second_pole_from(frequency, gains, a0, unity):
+    """p2 and the zero time constants t1, t2 of A(s) = A0 (1 + s t1) (1 + s t2) / ((1 + s A0/wu) (1 + s/p2)),
+    one set for every level, least squares on log A over the loop's band with A0 and wu of each level.
+
+    One set serves every level, because a pole and a zero that nearly cancel can fit each level alone in more
+    than one way, and values of different fits would not interpolate. p2 is held between wu and LOOP_LIMIT_HZ
+    and both zeros beyond wu on either side, because a pole or zero far beyond the band is not seen by the fit
+    and only makes the window's equations stiff.
+    """
+    band = (frequency >= LOOP_BAND[0]) & (frequency <= LOOP_BAND[1])
+    if band.sum() < 10:
+        raise MeasurementError("the gain record has too few points in the loop's band")
+    s = 2j * np.pi * frequency[band]
+    reference = min(unity)
+    dominant = [gain / (1 + s * gain / rate) for gain, rate in zip(a0, unity)]
+
+    def shapes(values):
+        log_pole, first, second = values
+        shape = (1 + s * first / reference) * (1 + s * second / reference) / (1 + s / np.exp(log_pole))
+        return [part * shape for part in dominant]
+
+    def residual(values):
+        ratios = [np.log(model / gain[band]) for model, gain in zip(shapes(values), gains)]
+        return np.concatenate([part for ratio in ratios for part in (ratio.real, ratio.imag)])
+
+    bounds = ([np.log(reference), -1.0, -1.0], [np.log(2 * np.pi * LOOP_LIMIT_HZ), 1.0, 1.0])
+    fit = least_squares(residual, [np.log(3 * reference), -0.3, 0.3], bounds=bounds)
+    worst = max(float(np.max(np.abs(model / gain[band] - 1))) for model, gain in zip(shapes(fit.x), gains))
+    if not fit.success or worst > LOOP_FIT_ERROR:
+        raise MeasurementError(f"A(s) with two poles and two zeros misses the gain record by {worst * 100:.1f} %")
+    return float(np.exp(fit.x[0])), (float(fit.x[1] / reference), float(fit.x[2] / reference))
+
+
 def opamp_from(tables):
-    """A0 at the lowest frequency and wu = w / Im(1/A) over a band above the dominant pole, at each level."""
-    a0, unity = [], []
+    """A0 at the lowest frequency and wu = w / Im(1/A) over a band above the dominant pole at each level, and
+    the second pole and zeros over the loop's band."""
+    a0, unity, gains = [], [], []
     for level, table in zip(OPAMP_LEVELS, tables):
         omega = 2 * np.pi * table["frequency"]
         band = (table["frequency"] >= UNITY_BAND[0]) & (table["frequency"] <= UNITY_BAND[1])
@@ -288,9 +328,13 @@ def opamp_from(tables):
         gain = table["gain_re"] + 1j * table["gain_im"]
         if abs(gain[0]) < 10 or gain[0].real <= 0:
             raise MeasurementError(f"the op-amp gain at {level} V is {abs(gain[0]):.3g}, not an amplifier")
+        if gains and not np.array_equal(table["frequency"], tables[0]["frequency"]):
+            raise MeasurementError("the gain records of the levels have different frequencies")
         a0.append(float(abs(gain[0])))
         unity.append(float(np.median(omega[band] / np.imag(1 / gain[band]))))
-    return OpAmp(tuple(OPAMP_LEVELS), tuple(a0), tuple(unity))
+        gains.append(gain)
+    pole, zeros = second_pole_from(tables[0]["frequency"], gains, a0, unity)
+    return OpAmp(tuple(OPAMP_LEVELS), tuple(a0), tuple(unity), pole, zeros)
 
 
 def caps_from(table):
@@ -468,7 +512,8 @@ def parameters_record(part, code, trim_gains, env):
         "noise_v_rthz": part.noise_v_rthz, "temperature_c": part.temperature_c,
         "resistance_by_code": {str(k): v for k, v in part.resistance_by_code.items()},
         "opamp": {"levels_v": list(part.opamp.levels_v), "a0": list(part.opamp.a0),
-                  "unity_rad_s": list(part.opamp.unity_rad_s)},
+                  "unity_rad_s": list(part.opamp.unity_rad_s), "pole_rad_s": part.opamp.pole_rad_s,
+                  "zeros_s": list(part.opamp.zeros_s)},
         "trim_gains": {str(k): trim.mean(v) for k, v in trim_gains.items()},
     }
 
@@ -563,6 +608,9 @@ def main():
     print(f"t_ns = {window * 1e9:.3f}")
     print(f"gbw_mhz = {part.opamp.unity(0.9) / (2 * math.pi) / 1e6:.3f}")
     print(f"a0_db = {20 * math.log10(part.opamp.gain(0.9)):.2f}")
+    print(f"p2_mhz = {part.opamp.pole_rad_s / (2 * math.pi) / 1e6:.2f}")
+    for number, constant in enumerate(part.opamp.zeros_s, 1):
+        print(f"t{number}_ns = {constant * 1e9:.4f}")
     print(f"r_total_kohm = {resistances[code] / 1e3:.4f}")
     print(f"c_pf = {part.cap_f * 1e12:.4f}")
     print(f"cx_pf = {part.node_cap_f * 1e12:.4f}")

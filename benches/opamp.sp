@@ -2,7 +2,7 @@ bacsint op-amp open-loop gain over the output range, 2 pF load
 .include netlist/csi_opamp.spice
 
 vsupply vdd 0 {vdd}
-ireference 0 iref 10u
+ireference 0 iref 7.5u
 xbias iref ib0 ib1 ib2 ib3 vdd 0 csi_bias
 rbias_idle1 vdd ib1 60k
 rbias_idle2 vdd ib2 60k

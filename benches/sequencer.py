@@ -25,6 +25,10 @@ FIRST_EDGE_S = 10.5e-9
 # the record ends 5 ns after the last rotation, well before the next clock edge
 MARGIN_S = 5e-9
 
+# The sequencer's own current is taken over one rotation from the first Read slot, because from there on every
+# integrator steps through its phases as in the last rotation of the function bench.
+ARMED_S = RESET_S + 2 * SLOT_CYCLES * PERIOD_S
+
 TESTBENCH = os.path.join(ROOT, "tb", "csi_sequencer_edges.sv")
 RTL = os.path.join(ROOT, "rtl", "csi_sequencer.sv")
 OUTPUTS = ("s1", "s1_b", "s23", "s23_b", "s4", "s4_b", "s58", "s58_b", "s9", "s9_b")
@@ -55,10 +59,10 @@ def stop_s(rotations):
     return RESET_S + rotations * ROTATION_S + MARGIN_S
 
 
-def deck(env, rotations, record):
+def deck(env, stop, record):
     phases = " ".join(PHASES)
     probes = "v(clk) v(rst_n) " + " ".join(f"v({phase})" for phase in PHASES) + " i(vsupply)"
-    return f"""bacsint sequencer alone, extracted transistors, {rotations} rotations from reset into the loads of the macro
+    return f"""bacsint sequencer alone, extracted transistors, {ns(stop)} from power-up into the loads of the macro
 .include {env['header']}
 .include {env['netlist']}
 
@@ -82,8 +86,8 @@ vdriver vdd_driver 0 pwl(0 0 {ns(RAMP_S)} {{vdd}})
 * wire loads of the macro
 {loads()}
 
-* edge times are measured here, and the default truncation tolerance moved the mean clock-to-phase
-* delay by 0.11 ns at tt
+* The default truncation tolerance moved the mean clock-to-phase delay by 0.13 ns at tt and put 73
+* edges on wrong clock edges at ff_hot.
 .options trtol=1
 .options klu
 
@@ -93,16 +97,16 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save {probes}
-tran 0.1n {ns(stop_s(rotations))} 0 1n
+tran 0.1n {ns(stop)} 0 1n
 wrdata {record} {probes}
 .endc
 .end
 """
 
 
-def simulate(env, rotations, name):
+def simulate(env, stop, name):
     record = f"{name}.dat"
-    run(deck(env, rotations, record), name, env["folder"], [record])
+    run(deck(env, stop, record), name, env["folder"], [record])
     raw = read_table(os.path.join(env["folder"], record), ["v(clk)", "v(rst_n)", "i(vsupply)"] +
                      [f"v({phase})" for phase in PHASES])
     table = {"time": raw["time"], "clk": raw["v(clk)"], "rst_n": raw["v(rst_n)"], "i(vsupply)": raw["i(vsupply)"]}
@@ -116,10 +120,10 @@ def rotation_current(table, rotation):
 
 
 def alone_current(env):
-    """The extracted sequencer's own supply current, in amperes, over its second rotation after reset, when
-    every integrator is armed as in the last rotation of the function bench; env is that of
-    benches.spice.environment."""
-    return rotation_current(simulate(env, 2, "sequencer_alone"), 1)
+    """The extracted sequencer's own supply current, in amperes, over one rotation from ARMED_S, when every
+    integrator is armed as in the last rotation of the function bench; env is that of benches.spice.environment."""
+    table = simulate(env, ARMED_S + ROTATION_S + MARGIN_S, "sequencer_alone")
+    return supply_current(table, "i(vsupply)", ARMED_S, ARMED_S + ROTATION_S)
 
 
 def reference(folder, edges):
@@ -149,7 +153,7 @@ def main():
     env = environment()
     edges = ROTATIONS * 4 * SLOT_CYCLES
     listed = reference(env["folder"], edges)
-    table = simulate(env, ROTATIONS, "sequencer")
+    table = simulate(env, stop_s(ROTATIONS), "sequencer")
     result = compare(table, listed, env["vdd"])
 
     start, end = result["window_s"]

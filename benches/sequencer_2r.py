@@ -2,11 +2,12 @@ import os
 import subprocess
 import sys
 
-from benches.sequencer import (COMP_EN_S, FIRST_EDGE_S, PERIOD_S, RAMP_S, RELEASE_S, RESET_S, ROTATION_S,
-                               ROTATIONS, CLOCK_DELAY_S, OUTPUTS, SLOT_CYCLES, ns, rotation_current)
+from benches.sequencer import (ARMED_S, COMP_EN_S, FIRST_EDGE_S, PERIOD_S, RAMP_S, RELEASE_S, RESET_S, ROTATION_S,
+                               ROTATIONS, CLOCK_DELAY_S, OUTPUTS, SLOT_CYCLES, ns, rotation_current, stop_s)
 from benches.spice import ROOT, environment, run
 from benches.wires import load, read_wires
 from measure.edges import compare, read_reference
+from measure.readout import supply_current
 from measure.waveform import MeasurementError, crossings, read_table, value_at
 
 WIRES = os.path.join(ROOT, "benches", "bacsint_2r_wires.spice")
@@ -52,11 +53,10 @@ def drivers():
     return "\n".join(lines)
 
 
-def deck(env, rotations, record):
+def deck(env, stop, record):
     phases = " ".join(PHASES)
     probes = "v(clk) v(rst_n) v(decision) " + " ".join(f"v({net})" for net in PHASES + RANGE_OUTPUTS) + " i(vsupply)"
-    stop = RESET_S + rotations * ROTATION_S + MARGIN_S
-    return f"""bacsint_2r sequencer alone, routed gates as transistors, {rotations} rotations from reset into the loads of the two-range top
+    return f"""bacsint_2r sequencer alone, routed gates as transistors, {ns(stop)} from power-up into the loads of the two-range top
 .include {env['header']}
 .include {env['netlist']}
 
@@ -90,6 +90,7 @@ xrng_load rng 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * estimated wire loads of the two-range top
 {loads()}
 
+* the default truncation tolerance put 118 edges on wrong clock edges at tt
 .options trtol=1
 .options klu
 
@@ -106,9 +107,9 @@ wrdata {record} {probes}
 """
 
 
-def simulate(env, rotations, name):
+def simulate(env, stop, name):
     record = f"{name}.dat"
-    run(deck(env, rotations, record), name, env["folder"], [record])
+    run(deck(env, stop, record), name, env["folder"], [record])
     columns = ["v(clk)", "v(rst_n)", "v(decision)", "i(vsupply)"] + [f"v({net})" for net in PHASES + RANGE_OUTPUTS]
     raw = read_table(os.path.join(env["folder"], record), columns)
     table = {"time": raw["time"], "i(vsupply)": raw["i(vsupply)"]}
@@ -117,9 +118,10 @@ def simulate(env, rotations, name):
 
 
 def alone_current(env):
-    """The routed two-range sequencer's own supply current, in amperes, over its second rotation after reset,
-    with every integrator armed and the comparator strobed and the mux switched every slot."""
-    return rotation_current(simulate(env, 2, "sequencer_alone"), 1)
+    """The routed two-range sequencer's own supply current, in amperes, over one rotation from the first Read
+    slot, with every integrator armed and the comparator strobed and the mux switched every slot."""
+    table = simulate(env, ARMED_S + ROTATION_S + MARGIN_S, "sequencer_alone")
+    return supply_current(table, "i(vsupply)", ARMED_S, ARMED_S + ROTATION_S)
 
 
 def fine_window():
@@ -188,7 +190,7 @@ def judge(table, listed, vdd):
 
 def main():
     env = environment()
-    table = simulate(env, ROTATIONS, "sequencer_2r")
+    table = simulate(env, stop_s(ROTATIONS), "sequencer_2r")
     listed = reference(env["folder"], ROTATIONS * 4 * SLOT_CYCLES, decision_start(table, env["vdd"]))
     result = judge(table, listed, env["vdd"])
 

@@ -12,7 +12,7 @@ from measure.noise import check_operating_point
 from measure.waveform import MeasurementError, read_table, read_values
 
 VREF = 0.5
-UNIT_CURRENT = 10e-6
+UNIT_CURRENT = 7.5e-6
 CODE_PINS = "trim_high trim_high trim_low"
 
 # closed switches of each phase, and the output levels that the fixture sets

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 from benches.rotation import (FIRST_SLOT_S, LOADS, SLOT_S, VREF, driven_integrator, phase_sources, read_instant,
@@ -10,7 +11,7 @@ from measure.waveform import MeasurementError
 NOMINAL_GAIN = 4.0
 NOMINAL_CODE = 3
 CODES = range(8)
-UNIT_CURRENT = 10e-6
+UNIT_CURRENT = 7.5e-6
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 FIRST_LEVEL = VREF - 0.02
@@ -18,6 +19,14 @@ SECOND_LEVEL = VREF - 0.18
 
 # one code step moves 1/G by about 2.7 of the 24.2 kohm that set the gain at code 3
 STEP_SHARE = 0.113
+
+# Neighbouring codes differ by at least 0.29 in gain near 4 (the 8.4 % step from code 6 to 7), so a code
+# within 0.12 of 4 is the nearest, and the search stops there without running its neighbours.
+ACCEPT = 0.12
+
+# The search starts from the code that the 27 C trim takes at each process (3, 1 and 6 at tt, ss_cold and
+# ff_hot), so that it mostly runs that code and one neighbour. Any start gives the same choice.
+START_CODES = {"tt": 3, "ss": 1, "ff": 6}
 
 
 def code_parameters():
@@ -40,7 +49,7 @@ def level_switch_s(integrators):
 
 
 def unit_current(env):
-    """The bias unit current of a bench's op-amps: 10 uA, or less in the two-range version."""
+    """The bias unit current of a bench's op-amps, 7.5 uA in both tops unless the bench sets its own."""
     return env.get("unit_current", UNIT_CURRENT)
 
 
@@ -111,32 +120,52 @@ def gain_run(integrators, code_variable):
     return lines
 
 
-def search(integrators):
-    """Control lines of the trim search: code 3, then the two codes around the prediction from its mean gain,
-    and the code whose mean gain lies nearest 4 is left set."""
-    lines = ["set code = 3"]
+def start_code(process=None):
+    """The first code of the search at a process, by default the one that signoff names for the run."""
+    if process is None:
+        process = os.environ.get("SIGNOFF_PROCESS", "")
+    return START_CODES.get(process, NOMINAL_CODE)
+
+
+def search(integrators, start=None):
+    """Control lines of the trim search: the start code, then the code predicted from its mean gain, then one
+    code at a time towards 4 until a code lies within ACCEPT of 4 or two neighbours straddle it. The code whose
+    mean gain lies nearest 4 is left set."""
+    start = start_code() if start is None else start
+    scale = f"(1 + {STEP_SHARE}*({start} - {NOMINAL_CODE}))"
+    lines = [f"set code = {start}"]
     lines += gain_run(integrators, "code")
     lines += [
-        "set mean3 = $meancode",
-        f"let predicted = {NOMINAL_CODE} + ($mean3/{NOMINAL_GAIN} - 1)/{STEP_SHARE}",
-        "let low = floor(predicted)",
-        "let low = max(0, min(6, low))",
-        "let high = low + 1",
-        "set low = \"$&low\"",
-        "set high = \"$&high\"",
-        "set best = 3",
-        "let error_start = abs($mean3 - 4)",
-        "set error_best = \"$&error_start\"",
+        f"let error = abs(mean - {NOMINAL_GAIN})",
+        f"set best = {start}",
+        "set best_error = \"$&error\"",
+        f"set last = {start}",
+        f"let done = error le {ACCEPT}",
+        "set done = \"$&done\"",
+        f"let next = floor({NOMINAL_CODE} + (mean/{NOMINAL_GAIN}*{scale} - 1)/{STEP_SHARE} + 0.5)",
+        f"let next = max({min(CODES)}, min({max(CODES)}, next))",
+        f"if next eq {start}",
+        f"  let next = {start} - 1 + 2*(mean gt {NOMINAL_GAIN})",
+        "end",
+        f"let done = done + (next lt {min(CODES)}) + (next gt {max(CODES)})",
+        "set done = \"$&done\"",
+        "set next = \"$&next\"",
     ]
-    for bound in ("low", "high"):
-        lines += [f"if ${bound} <> 3", f"set code = ${bound}"]
+    for _ in CODES[1:]:
+        lines += ["if $done eq 0", "  set code = $next"]
         lines += ["  " + line for line in gain_run(integrators, "code")]
         lines += [
-            "  let error_code = abs($meancode - 4)",
-            "  if error_code < $error_best",
-            "    set error_best = \"$&error_code\"",
+            f"  let error = abs(mean - {NOMINAL_GAIN})",
+            "  if error lt $best_error",
             "    set best = $code",
+            "    set best_error = \"$&error\"",
             "  end",
+            f"  let toward = $code - 1 + 2*(mean gt {NOMINAL_GAIN})",
+            f"  let done = (error le {ACCEPT}) + (toward lt {min(CODES)}) + (toward gt {max(CODES)})",
+            f"  let done = done + (toward eq $last) + (toward eq {start})",
+            "  set done = \"$&done\"",
+            "  set last = $code",
+            "  set next = \"$&toward\"",
             "end",
         ]
     lines += ["echo \"trim_chosen $best\"", "alterparam trim_code = $best"]
@@ -173,7 +202,8 @@ def parse_gains(log_text, count):
 def parse(log_text, count):
     """The gains of every code that the search ran and the code it chose, from the run log.
 
-    Fails unless each line is whole, the chosen code was run, and its mean gain is the nearest to 4 of those run.
+    Fails unless each line is whole, the chosen code was run, its mean gain is the nearest to 4 of those run, and
+    check_bracket shows that no code left out is nearer.
     """
     gains = parse_gains(log_text, count)
     chosen = None
@@ -191,7 +221,24 @@ def parse(log_text, count):
     nearest = nearest_code(gains)
     if distance(gains[chosen]) > distance(gains[nearest]) + 1e-5:
         raise MeasurementError(f"the search chose code {chosen}, but code {nearest} has the mean gain nearest 4")
+    check_bracket(gains, chosen)
     return gains, chosen
+
+
+def check_bracket(gains, chosen):
+    """Fail unless the mean gain falls with the code over the codes run, and the chosen code lies within ACCEPT
+    of 4 or its neighbour towards 4 was run or lies outside the codes; only then is no other code nearer."""
+    codes = sorted(gains)
+    for lower, higher in zip(codes, codes[1:]):
+        if mean(gains[higher]) >= mean(gains[lower]):
+            raise MeasurementError(f"the mean gain rises from code {lower} to code {higher}")
+    if distance(gains[chosen]) <= ACCEPT:
+        return
+    toward = chosen + (1 if mean(gains[chosen]) > NOMINAL_GAIN else -1)
+    if toward in gains or toward not in CODES:
+        return
+    raise MeasurementError(f"code {chosen} lies {distance(gains[chosen]):.3f} from a gain of 4, and its neighbour "
+                           f"{toward} was not run")
 
 
 def mean(values):

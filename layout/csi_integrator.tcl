@@ -66,8 +66,8 @@ set resistors {
     XR6C r6b r6c 20.47
     XR6D r6c r6 20.47
     XRT1 rt2 rt1 21.42
-    XRI rt0 ri 50.85
-    XRD1 vss vss 50.85
+    XRI rt0 ri 48.47
+    XRD1 vss vss 48.47
 }
 set x [expr {$x + 2.0}]
 foreach {name lower upper length} $resistors {

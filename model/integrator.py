@@ -30,17 +30,32 @@ def positive(name, value):
 
 @dataclass(frozen=True)
 class OpAmp:
-    """Open-loop gain A0 and unity-gain frequency wu (rad/s) of the op-amp at a few output levels,
-    with its Sample-phase load."""
+    """Gain -out/X of the op-amp with its Sample-phase load at a few output levels,
+
+        A(s) = A0 (1 + s t1) (1 + s t2) / ((1 + s A0/wu) (1 + s/p2)),
+
+    with A0 and the unity-gain frequency wu of the dominant pole at each level, and one non-dominant pole p2
+    (rad/s) and the time constants t1 and t2 of two zeros (s) for all levels. A negative time constant is a
+    zero in the right half-plane, as the feedthrough from X to out through C gives, and a time constant of zero
+    is no zero. With p2 at zero the op-amp is the dominant pole alone."""
     levels_v: tuple
     a0: tuple
     unity_rad_s: tuple
+    pole_rad_s: float = 0.0
+    zeros_s: tuple = (0.0, 0.0)
 
     def __post_init__(self):
         if not self.levels_v or len({len(self.levels_v), len(self.a0), len(self.unity_rad_s)}) != 1:
             raise ModelError("the op-amp needs one A0 and one wu at each output level")
         for value in (*self.a0, *self.unity_rad_s):
             positive("an op-amp gain or unity-gain frequency", value)
+        if self.pole_rad_s != 0:
+            positive("the op-amp's second pole", self.pole_rad_s)
+        if len(self.zeros_s) != 2 or not all(isinstance(value, (int, float)) and math.isfinite(value)
+                                             for value in self.zeros_s):
+            raise ModelError(f"the op-amp needs two finite zero time constants, not {self.zeros_s!r}")
+        if any(self.zeros_s) and not self.pole_rad_s:
+            raise ModelError("the op-amp's zeros need its second pole")
         if any(later <= earlier for earlier, later in zip(self.levels_v, self.levels_v[1:])):
             raise ModelError("the op-amp's output levels must rise")
 
@@ -49,6 +64,39 @@ class OpAmp:
 
     def unity(self, out_v):
         return float(np.interp(out_v, self.levels_v, self.unity_rad_s))
+
+    def response(self, out_v, frequency_hz):
+        """A(j 2 pi f) at one output level."""
+        s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+        a0, unity = self.gain(out_v), self.unity(out_v)
+        value = a0 / (1 + s * a0 / unity)
+        if self.pole_rad_s:
+            first, second = self.zeros_s
+            value = value * (1 + s * first) * (1 + s * second) / (1 + s / self.pole_rad_s)
+        return value
+
+    def states(self):
+        return 2 if self.pole_rad_s else 1
+
+    def slopes(self, state, x):
+        """The op-amp's output for the input error x (X against VREF), as out = c . state - d x, with the
+        slopes of its own states.
+
+        The dominant pole alone has out as its state, out' = -wu (x + out/A0). With p2 the states are v and v',
+        with (1 + s A0/wu) (1 + s/p2) v = -A0 x, and out = v + (t1 + t2 - t1 t2 (p1 + p2)) v'
+        - t1 t2 p1 p2 v - t1 t2 wu p2 x, where p1 = wu/A0.
+        """
+        if not self.pole_rad_s:
+            out = state[0]
+            return (1.0,), 0.0, [-self.unity(VREF + out) * (x + out / self.gain(VREF + out))]
+        level, rate = state
+        unity, a0, pole = self.unity(VREF + level), self.gain(VREF + level), self.pole_rad_s
+        first, second = self.zeros_s
+        dominant = unity / a0
+        acceleration = -pole * unity * x - dominant * pole * level - (dominant + pole) * rate
+        product = first * second
+        weights = (1 - product * dominant * pole, first + second - product * (dominant + pole))
+        return weights, product * unity * pole, [rate, acceleration]
 
 
 @dataclass(frozen=True)
@@ -100,6 +148,8 @@ class Integrator:
             positive("an input resistance ratio", value)
         if any(later <= earlier for earlier, later in zip(self.input_levels_v, self.input_levels_v[1:])):
             raise ModelError("the input levels must rise")
+        for code, resistance in self.resistance_by_code.items():
+            positive(f"the resistance at code {code}", resistance)
 
     def resistance(self, vin):
         if not self.input_shape:
@@ -108,8 +158,6 @@ class Integrator:
 
     def series(self, out_v):
         return float(np.interp(out_v, self.series_levels_v, self.series_ohm)) if self.series_ohm else 0.0
-        for code, resistance in self.resistance_by_code.items():
-            positive(f"the resistance at code {code}", resistance)
 
 
 # gain
@@ -122,40 +170,52 @@ def first_order_gain(part, out_v=VREF + 0.4):
 def window_charge(part, drive_v):
     """Charge that Ri delivers into X over the window T, and X at its end, for drive_v = Vin - VREF.
 
-    The op-amp is one pole with A0 and wu at the present output level, so X = -(out/A0 + out'/wu) once the
-    loop has settled, and the current (drive_v - X)/R charges C and the capacitance of X. The settling at the
-    start of the window lifts G above the first-order value by about 1/(wu R C + 1)^2, and more as X is
-    loaded. The drop of the C current across SW2 and SW3 adds to out, so that X, and the charge lost over
-    the window, follow the switches' resistance at the output level.
+    The op-amp follows A(s) = -out/X of its Sample load at the present output level, and the current
+    (drive_v - X)/R charges C and the capacitance of X. Once the ramp has settled, X = -(out/A0 + out'/wu),
+    which gives the first-order gain. At the start of the window X steps as SW1 shares the input side's charge
+    with it, and C carries the step on to out while the loop pulls X back. The current is larger than on the
+    ramp over that time, which lifts G above the first-order value, and by less as the second pole and a zero
+    in the right half-plane slow the loop. The drop of the C current across SW2 and SW3 adds to out, so that
+    X, and the charge lost over the window, follow the switches' resistance at the output level.
     """
     resistance = part.resistance(VREF + drive_v)
     ground_cap = part.node_cap_f + part.input_cap_f
+    opamp = part.opamp
+    inner = opamp.states()
 
     def plain(_, state):
-        out, x, _ = state
-        out_slope = -part.opamp.unity(VREF + out) * (x + out / part.opamp.gain(VREF + out))
+        x = state[inner]
+        weights, feedthrough, amplifier = opamp.slopes(state[:inner], x)
         current = (drive_v - x) / resistance
-        return [out_slope, (current + part.cap_f * out_slope) / (part.cap_f + ground_cap), current]
+        x_slope = ((current + part.cap_f * np.dot(weights, amplifier))
+                   / (part.cap_f * (1 + feedthrough) + ground_cap))
+        return [*amplifier, x_slope, current]
 
     def switched(_, state):
-        out, x, across, _ = state
-        out_slope = -part.opamp.unity(VREF + out) * (x + out / part.opamp.gain(VREF + out))
+        x, across = state[inner], state[inner + 1]
+        weights, feedthrough, amplifier = opamp.slopes(state[:inner], x)
+        out = np.dot(weights, state[:inner]) - feedthrough * x
         current = (drive_v - x) / resistance
-        through = (x - out - across) / part.series(VREF + out)
-        return [out_slope, (current - through) / ground_cap, through / part.cap_f, current]
+        flow = (x - out - across) / part.series(VREF + out)
+        return [*amplifier, (current - flow) / ground_cap, flow / part.cap_f, current]
 
     # the input side's charge at Vin shares with X as SW1 closes
     if part.series_ohm:
-        slope, start = switched, [0.0, part.input_cap_f * drive_v / ground_cap, 0.0, 0.0]
+        slope, start = switched, [0.0] * inner + [part.input_cap_f * drive_v / ground_cap, 0.0, 0.0]
     else:
-        slope, start = plain, [0.0, part.input_cap_f * drive_v / (part.cap_f + ground_cap), 0.0]
+        slope, start = plain, [0.0] * inner + [part.input_cap_f * drive_v / (part.cap_f + ground_cap), 0.0]
+    # tolerances by state: volts, then the op-amp's V/s, then coulombs
+    tolerance = [1e-12] * len(start)
+    tolerance[-1] = 1e-18
+    if inner == 2:
+        tolerance[1] = 1e-4
     solution = solve_ivp(slope, (0.0, part.window_s), start, method="LSODA",
-                         rtol=1e-10, atol=1e-18, max_step=part.window_s / 400)
+                         rtol=1e-10, atol=tolerance, max_step=part.window_s / 400)
     if not solution.success:
         raise ModelError(f"the window response failed: {solution.message}")
 
     # the input side leaves with SW1, holding X's voltage at the end
-    return float(solution.y[-1, -1] + part.input_cap_f * (drive_v - solution.y[1, -1]))
+    return float(solution.y[-1, -1] + part.input_cap_f * (drive_v - solution.y[inner, -1]))
 
 
 def held_output(part, charge):

@@ -26,7 +26,8 @@ def load(path):
         part = Integrator(
             window_s=record["window_s"], cap_f=record["cap_f"], resistance_ohm=record["resistance_ohm"],
             ratio=record["ratio"], opamp=OpAmp(tuple(opamp["levels_v"]), tuple(opamp["a0"]),
-                                               tuple(opamp["unity_rad_s"])),
+                                               tuple(opamp["unity_rad_s"]), float(opamp["pole_rad_s"]),
+                                               tuple(opamp["zeros_s"])),
             node_cap_f=record["node_cap_f"], input_cap_f=record["input_cap_f"], series_levels_v=tuple(record["series_levels_v"]),
             series_ohm=tuple(record["series_ohm"]), input_levels_v=tuple(record["input_levels_v"]),
             input_shape=tuple(record["input_shape"]), injection_v=record["injection_v"],

@@ -10,13 +10,14 @@ XOP vref x out ibias vdd vss csi_opamp
 XC1 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XC2 a b sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* ri trim chain, rnom 19.86 kohm set from the measured gain of the extracted integrator at code 3
-* binary steps of 13 % of rnom, so that a code is left at both ends on silicon
+* ri trim chain, rnom 19.31 kohm set from the measured gain of the extracted integrator at code 3 and
+* 7.5 uA op-amp units, the one bias point of both tops
+* binary steps of 13.4 % of rnom, so that a code is left at both ends on silicon
 * res_high_po w 1.41 is 230.7 ohm per um plus a 221 ohm head
 XRT2 vin rt2 vss sky130_fd_pr__res_high_po w=1.41 l=43.81
 XRT1 rt2 rt1 vss sky130_fd_pr__res_high_po w=1.41 l=21.42
 XRT0 rt1 rt0 vss sky130_fd_pr__res_high_po w=1.41 l=10.23
-XRI rt0 ri vss sky130_fd_pr__res_high_po w=1.41 l=50.85
+XRI rt0 ri vss sky130_fd_pr__res_high_po w=1.41 l=48.47
 
 * trim shorts, 50 ohm each, closed while the bit is low
 XMT2 vin trim2_b rt2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -173,8 +173,8 @@ def test_unit_current_as_the_deck_writes_it():
 
 
 def test_unit_current_option():
-    assert stability.bench_options("noise", []).unit_current == 10e-6
-    assert stability.bench_options("noise", ["--unit-current", "7.5e-6"]).unit_current == 7.5e-6
+    assert stability.bench_options("noise", []).unit_current == 7.5e-6
+    assert stability.bench_options("noise", ["--unit-current", "10e-6"]).unit_current == 10e-6
     options = stability.bench_options("stability", ["--bench-bias", "--unit-current", "8e-6"], bench_bias=True)
     assert options.bench_bias and options.unit_current == 8e-6
     with pytest.raises(MeasurementError):
@@ -193,13 +193,13 @@ def test_decks_take_the_unit_current():
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
     for bias, line in (("mirror", "ireference 0 iref"), ("bench", "ireference ib0 0")):
         today = stability.deck(dict(env, bias=bias), "cells.spice", ("s58",), None)
-        assert reference_lines(today) == [f"{line} 10u"]
-        assert stability.deck(dict(env, bias=bias, unit_current=10e-6), "cells.spice", ("s58",), None) == today
-        reduced = stability.deck(dict(env, bias=bias, unit_current=7.5e-6), "cells.spice", ("s58",), None)
-        assert reference_lines(reduced) == [f"{line} 7.5u"]
-        assert reduced.replace("7.5u", "10u") == today
-    assert reference_lines(noise.deck(env, ["a", "b"])) == ["ireference 0 iref 10u"]
-    assert reference_lines(noise.deck(dict(env, unit_current=7.5e-6), ["a", "b"])) == ["ireference 0 iref 7.5u"]
+        assert reference_lines(today) == [f"{line} 7.5u"]
+        assert stability.deck(dict(env, bias=bias, unit_current=7.5e-6), "cells.spice", ("s58",), None) == today
+        raised = stability.deck(dict(env, bias=bias, unit_current=10e-6), "cells.spice", ("s58",), None)
+        assert reference_lines(raised) == [f"{line} 10u"]
+        assert raised.replace("10u", "7.5u") == today
+    assert reference_lines(noise.deck(env, ["a", "b"])) == ["ireference 0 iref 7.5u"]
+    assert reference_lines(noise.deck(dict(env, unit_current=10e-6), ["a", "b"])) == ["ireference 0 iref 10u"]
 
 
 def test_open_loop_a0_and_unity_frequency():

@@ -250,7 +250,7 @@ def test_clock_crossings_of_the_deck():
     edges = function.clock_crossings(deck)
     assert edges[0] == pytest.approx(10.5e-9)
     assert edges[1] - edges[0] == pytest.approx(25e-9)
-    assert edges[-1] < 3.9e-6 < edges[-1] + 25e-9
+    assert edges[-1] < 4.12e-6 < edges[-1] + 25e-9
     with pytest.raises(MeasurementError):
         function.clock_crossings(deck.replace("pulse(0 {vdd} 10n", "pulse(0 {vdd} 10x"))
     with pytest.raises(MeasurementError):

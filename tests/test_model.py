@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -8,7 +9,7 @@ from model import records
 from measure.waveform import MeasurementError
 from model.integrator import (BOLTZMANN, Integrator, Mismatch, ModelError, OpAmp, capacitor_sigma,
                               first_order_gain, offset_output, offset_spread, read_output, resistor_sigma,
-                              small_signal_gain, window_noise, worst_difference)
+                              small_signal_gain, window_charge, window_noise, worst_difference)
 
 IDEAL = OpAmp((0.5, 1.3), (1e9, 1e9), (1e15, 1e15))
 SINGLE_POLE = OpAmp((0.5, 1.3), (1e9, 1e9), (2 * math.pi * 32e6,) * 2)
@@ -214,3 +215,91 @@ def test_garbled_parameters_fail(tmp_path):
         records.load(str(path))
     with pytest.raises(ModelError):
         records.load(str(tmp_path / "missing.json"))
+
+
+DOMINANT = OpAmp((0.5, 1.3), (1e5, 1e5), (2 * math.pi * 26e6,) * 2)
+TWO_POLE = OpAmp((0.5, 1.3), (1e5, 1e5), (2 * math.pi * 26e6,) * 2, 2 * math.pi * 40e6,
+                 (1 / (2 * math.pi * 120e6), 0.0))
+FEEDTHROUGH = OpAmp((0.5, 1.3), (1e5, 1e5), (2 * math.pi * 26e6,) * 2, 2 * math.pi * 60e6,
+                    (-1 / (2 * math.pi * 45e6), 1 / (2 * math.pi * 80e6)))
+
+
+def loop_charge(integrator, drive_v):
+    """Charge over the window from the Laplace form of the plain loop, (C + Cx + C A) s X = (d - X)/R."""
+    from scipy import signal
+    opamp = integrator.opamp
+    a0, unity, pole = opamp.gain(0.9), opamp.unity(0.9), opamp.pole_rad_s
+    first, second = opamp.zeros_s
+    numerator = a0 * np.poly1d([first, 1]) * np.poly1d([second, 1])
+    denominator = np.poly1d([a0 / unity, 1]) * np.poly1d([1 / pole, 1])
+    total = (integrator.cap_f + integrator.node_cap_f) * denominator + integrator.cap_f * numerator
+    loop = denominator + np.poly1d([integrator.resistance_ohm, 0]) * total
+    _, response = signal.step((total.coeffs, loop.coeffs), T=np.linspace(0, integrator.window_s, 4001))
+    return drive_v * float(np.trapezoid(response, dx=integrator.window_s / 4000))
+
+
+@pytest.mark.parametrize("opamp", [TWO_POLE, FEEDTHROUGH])
+def test_second_pole_window_matches_the_laplace_form(opamp):
+    integrator = part(opamp=opamp, node_cap_f=0.5e-12)
+    assert window_charge(integrator, -0.1) == pytest.approx(loop_charge(integrator, -0.1), rel=2e-4)
+
+
+def test_second_pole_and_right_half_plane_zero_lower_the_gain_and_a_left_zero_lifts_it():
+    single = small_signal_gain(part(opamp=DOMINANT))
+    slow = small_signal_gain(part(opamp=TWO_POLE))
+    lead = small_signal_gain(part(opamp=replace(TWO_POLE, pole_rad_s=2 * math.pi * 120e6,
+                                                zeros_s=(1 / (2 * math.pi * 40e6), 0.0))))
+    right = small_signal_gain(part(opamp=replace(TWO_POLE, zeros_s=(-1 / (2 * math.pi * 120e6), 0.0))))
+    assert right < slow < single < lead
+    assert single - slow == pytest.approx(0.01, abs=0.008)
+
+
+def test_op_amp_response_has_its_pole_and_zeros():
+    assert abs(TWO_POLE.response(0.9, 10.0)) == pytest.approx(1e5, rel=1e-3)
+    at_pole = TWO_POLE.response(0.9, 40e6) / DOMINANT.response(0.9, 40e6)
+    assert abs(at_pole) == pytest.approx(math.sqrt((1 + (1 / 3) ** 2) / 2), rel=1e-6)
+    right = replace(TWO_POLE, zeros_s=(-1 / (2 * math.pi * 120e6), 0.0))
+    assert np.angle(right.response(0.9, 40e6)) < np.angle(TWO_POLE.response(0.9, 40e6))
+
+
+def test_op_amp_needs_a_second_pole_for_its_zeros():
+    with pytest.raises(ModelError):
+        OpAmp((0.5, 1.3), (1e5, 1e5), (2e8, 2e8), 0.0, (1e-9, 0.0))
+    with pytest.raises(ModelError):
+        OpAmp((0.5, 1.3), (1e5, 1e5), (2e8, 2e8), -2e8, (0.0, 0.0))
+    with pytest.raises(ModelError):
+        OpAmp((0.5, 1.3), (1e5, 1e5), (2e8, 2e8), 2e8, (0.0, float("nan")))
+    with pytest.raises(ModelError):
+        OpAmp((0.5, 1.3), (1e5, 1e5), (2e8, 2e8), 2e8, (0.0,))
+
+
+@pytest.mark.parametrize("pole_hz, zeros_hz", [(40e6, (-45e6, 120e6)), (120e6, (45e6, -40e6))])
+def test_second_pole_fit_in_both_orders(pole_hz, zeros_hz):
+    zeros = tuple(1 / (2 * math.pi * value) for value in zeros_hz)
+    opamp = OpAmp((0.5, 0.9), (2500.0, 3000.0), (2 * math.pi * 26e6, 2 * math.pi * 27e6), 2 * math.pi * pole_hz,
+                  zeros)
+    frequency = np.logspace(2, 8, 121)
+    gains = [opamp.response(level, frequency) for level in (0.5, 0.9)]
+    pole, found = bench.second_pole_from(frequency, gains, opamp.a0, opamp.unity_rad_s)
+    assert pole / (2 * math.pi) == pytest.approx(pole_hz, rel=1e-3)
+    assert sorted(found) == pytest.approx(sorted(zeros), rel=1e-3)
+
+
+def test_second_pole_fit_refuses_a_record_it_cannot_follow():
+    frequency = np.logspace(2, 8, 121)
+    gain = DOMINANT.response(0.9, frequency) * np.exp(-2j * np.pi * frequency * 20e-9)
+    with pytest.raises(MeasurementError):
+        bench.second_pole_from(frequency, [gain], [1e5], [2 * math.pi * 26e6])
+    with pytest.raises(MeasurementError):
+        bench.second_pole_from(frequency[:40], [gain[:40]], [1e5], [2 * math.pi * 26e6])
+
+
+def test_parameters_round_trip_keeps_the_second_pole_and_zeros(tmp_path):
+    import json
+    integrator = part(opamp=FEEDTHROUGH, resistance_by_code={3: 22e3})
+    env = {"corner": "tt", "vdd": 1.8, "temp": 27.0, "header": "h", "netlist": "n"}
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(bench.parameters_record(integrator, 3, {3: [4.0, 4.0]}, env)))
+    loaded, _ = records.load(str(path))
+    assert loaded.opamp == FEEDTHROUGH
+    assert small_signal_gain(loaded) == pytest.approx(small_signal_gain(integrator), rel=1e-9)

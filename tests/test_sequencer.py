@@ -171,7 +171,7 @@ def test_record_against_another_stimulus_fails():
 
 def test_deck_uses_the_include_and_a_supply_of_its_own():
     env = {"header": "header.spice", "netlist": "cells.spice", "folder": ".", "vdd": 1.8}
-    text = sequencer.deck(env, 2, "sequencer.dat")
+    text = sequencer.deck(env, sequencer.stop_s(2), "sequencer.dat")
     # the loads come from the committed wire list, which moves with the macro
     wires = read_wires()
     for net in ("ph_d3", "s9_b_3"):
@@ -179,7 +179,10 @@ def test_deck_uses_the_include_and_a_supply_of_its_own():
     assert text.count("vdd_driver 0 csi_nonoverlap") == 4
     assert ".options trtol=1" in text and "set num_threads=1" in text
     assert "tran 0.1n 1905n" in text
-    assert "tran 0.1n 1105n" in sequencer.deck(env, 1, "alone.dat")
+    assert "tran 0.1n 1505n" in sequencer.deck(env, sequencer.ARMED_S + sequencer.ROTATION_S + 5e-9, "alone.dat")
+    # the current window opens at the first Read slot, two slots after the release
+    assert sequencer.ARMED_S == pytest.approx(700e-9)
+
 
 
 def test_rtl_list_of_the_sequencer(tmp_path):

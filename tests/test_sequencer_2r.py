@@ -153,7 +153,7 @@ def test_record_without_a_signal_fails(name):
 
 def test_deck_keeps_the_fine_source_and_saves_the_decision():
     env = {"header": "header.spice", "netlist": "cells.spice", "folder": ".", "vdd": 1.8}
-    text = sequencer_2r.deck(env, 2, "sequencer_2r.dat")
+    text = sequencer_2r.deck(env, sequencer_2r.stop_s(2), "sequencer_2r.dat")
     assert "vfine fine_source 0 pulse(1.1 1.4 1100n 1n 1n 799n 1600n)" in text
     assert "vthreshold vth_source 0 1.25" in text
     assert "v(decision)" in text and "v(rng)" in text

@@ -88,7 +88,7 @@ def test_search_in_ngspice_picks_the_nearest_code(tmp_path):
 {trim.circuit((1,))}
 .control
 set num_threads=1
-{chr(10).join(trim.search((1,)))}
+{chr(10).join(trim.search((1,), 3))}
 .endc
 .end
 """
@@ -114,3 +114,74 @@ def test_temperatures_of_the_trim_and_the_measurement():
         trim.check_temperatures(LOG, gains, 105, 1)
     with pytest.raises(MeasurementError):
         trim.check_temperatures(LOG, gains, -40, 2)
+
+
+def toy_search(tmp_path, cells, start=trim.NOMINAL_CODE):
+    header = tmp_path / "header.spice"
+    header.write_text("* no kit models in the toy\n")
+    deck = f"""toy trim search
+.include {header}
+.include {os.path.join(CASES, cells)}
+{trim.circuit((1,))}
+.control
+set num_threads=1
+{chr(10).join(trim.search((1,), start))}
+.endc
+.end
+"""
+    return trim.parse(run(deck, "trim", str(tmp_path), []), 1)
+
+
+def test_search_returns_to_the_start_when_its_neighbour_is_farther(tmp_path):
+    # gain 5.5 - 0.45 code: 4.15 at code 3 and 3.70 at code 4, neither within 0.12 of 4
+    gains, chosen = toy_search(tmp_path, "toy_trim_steep_cells.spice")
+    assert sorted(gains) == [3, 4]
+    assert gains[4][0] == pytest.approx(3.70, abs=1e-3)
+    assert chosen == 3
+
+
+def test_search_walks_from_another_start(tmp_path):
+    # gain 5.3 - 0.3 code from code 6: 3.5, then the predicted code 5 at 3.8, then code 4 at 4.1
+    gains, chosen = toy_search(tmp_path, "toy_trim_cells.spice", start=6)
+    assert sorted(gains) == [4, 5, 6]
+    assert chosen == 4
+
+
+def bracket_log(gains, chosen):
+    lines = [f"trim_gains code {code} : {gain}" for code, gain in gains.items()]
+    return "\n".join(lines + [f"trim_chosen {chosen}", ""])
+
+
+@pytest.mark.parametrize("gains, chosen", [
+    ({3: 4.05}, 3),
+    ({3: 3.95}, 3),
+    ({3: 4.2, 4: 3.7}, 3),
+    ({4: 3.7, 3: 4.2}, 3),
+    ({3: 3.2, 1: 4.16, 2: 3.6}, 1),
+    ({3: 4.9, 7: 4.3}, 7),
+    ({0: 3.8}, 0),
+])
+def test_a_choice_that_is_proved_nearest_passes(gains, chosen):
+    assert trim.parse(bracket_log(gains, chosen), 1)[1] == chosen
+
+
+@pytest.mark.parametrize("gains, chosen", [
+    ({3: 4.2}, 3),
+    ({3: 3.8}, 3),
+    ({3: 4.4, 4: 4.15}, 4),
+    ({3: 4.2, 4: 4.3}, 3),
+    ({3: 3.6, 1: 4.2}, 1),
+])
+def test_a_choice_without_its_neighbour_or_against_the_trend_fails(gains, chosen):
+    with pytest.raises(MeasurementError):
+        trim.parse(bracket_log(gains, chosen), 1)
+
+
+def test_search_starts_at_the_code_of_its_process(monkeypatch):
+    assert trim.start_code("ss") == 1 and trim.start_code("ff") == 6
+    assert trim.start_code("tt") == 3 and trim.start_code("") == 3
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert trim.search((0, 1, 2, 3))[0] == "set code = 1"
+    assert trim.search((0, 1, 2, 3), start=3)[0] == "set code = 3"
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    assert trim.search((0, 1, 2, 3))[0] == "set code = 3"

@@ -1,0 +1,1 @@
+cd /project/build/signoff/csi_nonoverlap/spec/nonoverlap/tt && ngspice -b run.sp

@@ -1,0 +1,143 @@
+import os
+
+import pytest
+
+from benches import gain_bias
+from benches.spice import analysis_temperatures
+from measure.bias import gain_fit
+from measure.waveform import MeasurementError
+from scripts import gain_bias_record
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+CURRENTS = [5e-6, 7.5e-6, 10e-6, 15e-6, 20e-6]
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def known_gains(gain_inf=4.3, a=0.7e-6, currents=CURRENTS):
+    return [gain_inf * (1 - a / current) for current in currents]
+
+
+def test_fit_gives_the_known_curve():
+    gain_inf, a, worst = gain_fit(CURRENTS, known_gains())
+    assert gain_inf == pytest.approx(4.3, rel=1e-9)
+    assert a == pytest.approx(0.7e-6, rel=1e-9)
+    assert worst == pytest.approx(0, abs=1e-12)
+
+
+def test_fit_tells_a_from_twice_a():
+    _, a, _ = gain_fit(CURRENTS, known_gains(a=1.4e-6))
+    assert a == pytest.approx(1.4e-6, rel=1e-9)
+
+
+def test_fit_ignores_the_order_of_the_points():
+    gains = known_gains()
+    forward = gain_fit(CURRENTS, gains)
+    backward = gain_fit(CURRENTS[::-1], gains[::-1])
+    assert forward == pytest.approx(backward, rel=1e-9)
+
+
+def test_worst_residual_in_both_orders():
+    low = known_gains()
+    low[0] *= 1.01
+    high = known_gains()
+    high[-1] *= 1.002
+    worst_low = gain_fit(CURRENTS, low)[2]
+    worst_high = gain_fit(CURRENTS, high)[2]
+    assert 0.002 < worst_low < 0.01
+    assert worst_high < worst_low
+    assert gain_fit(CURRENTS[::-1], low[::-1])[2] == pytest.approx(worst_low, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, gains", [
+    (CURRENTS[:2], known_gains(currents=CURRENTS[:2])),
+    (CURRENTS, known_gains()[:4]),
+    ([5e-6, 5e-6, 10e-6], [3.7, 3.7, 4.0]),
+    (CURRENTS, [4.3, 4.2, 4.1, 4.0, 3.9]),
+    ([-5e-6] + CURRENTS[1:], known_gains()),
+    (CURRENTS, known_gains()[:4] + [float("nan")]),
+    (CURRENTS, ["4.0"] * 4 + ["four"]),
+])
+def test_fit_refuses_bad_points(currents, gains):
+    with pytest.raises(MeasurementError):
+        gain_fit(currents, gains)
+
+
+def read_log(name="gain_bias_run.log"):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+def test_log_gives_every_current():
+    gains = gain_bias.parse(read_log())
+    assert sorted(gains) == CURRENTS
+    assert gains[7.5e-6] == [3.9052, 3.90494, 3.9051, 3.90798]
+    assert analysis_temperatures(read_log()) == [27.0] * 5
+    figures = gain_bias.figures(gains)
+    assert figures["gain_7p5ua"] == pytest.approx(3.90580, abs=1e-5)
+    assert figures["a_ua"] == pytest.approx(0.6875, abs=1e-3)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("gain_bias current 1e-05 : 4.00456 4.00506 4.00447 4.00734\n", ""),
+    lambda text: text + "gain_bias current 2e-05 : 4.15959 4.16058 4.15937 4.16237\n",
+    lambda text: text.replace("3.9052 3.90494", "3.9052"),
+    lambda text: text.replace("3.90494", "3.9O494"),
+    lambda text: text.replace("3.90494", "-3.90494"),
+    lambda text: text.replace("current 5e-06", "current 6e-06"),
+    lambda text: "",
+])
+def test_log_refuses_a_garbled_or_short_run(edit):
+    with pytest.raises(MeasurementError):
+        gain_bias.parse(edit(read_log()))
+
+
+def test_deck_steps_the_reference_current():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8, "temp": -40.0}
+    text = gain_bias.deck(env)
+    assert text.count("ireference 0 iref {unit_current}") == 1
+    assert [line for line in text.splitlines() if line.startswith("alterparam unit_current")] == [
+        "alterparam unit_current = 5e-06", "alterparam unit_current = 7.5e-06", "alterparam unit_current = 1e-05",
+        "alterparam unit_current = 1.5e-05", "alterparam unit_current = 2e-05"]
+    assert text.count("option temp = -40") == 5
+    assert text.count("alterparam trim_code = 3") == 5
+    assert gain_bias.label(7.5e-6) == "7p5ua" and gain_bias.label(10e-6) == "10ua"
+
+
+def test_record_reads_each_run():
+    gains = gain_bias_record.read_figures(case("gain_bias_figures.txt"))
+    assert gains == [3.7166, 3.9058, 4.0054, 4.1086, 4.1605]
+    for name in ("gain_bias_figures_short.txt", "gain_bias_figures_garbled.txt", "no_such_run.txt"):
+        with pytest.raises(MeasurementError):
+            gain_bias_record.read_figures(case(name))
+
+
+def test_record_orders_the_temperatures():
+    runs = gain_bias_record.temperature_runs(["105=b.txt", "-40=a.txt", "27=c.txt"])
+    assert runs == [(-40.0, "a.txt"), (27.0, "c.txt"), (105.0, "b.txt")]
+    for wrong in (["a.txt"], ["hot=a.txt"], ["27="], ["27=a.txt", "27=b.txt"], []):
+        with pytest.raises(MeasurementError):
+            gain_bias_record.temperature_runs(wrong)
+
+
+def test_record_writes_text_and_plot(tmp_path, capsys):
+    figures = case("gain_bias_figures.txt")
+    gain_bias_record.main([f"105={figures}", f"27={figures}", "--run", "a named run", "--out", str(tmp_path)])
+    text = (tmp_path / "gain_bias.txt").read_text()
+    assert text.startswith("Generated by make gain-bias")
+    assert "Run: a named run" in text
+    assert "    7.5 uA        3.9058     3.9058" in text
+    assert text.index("     27 C    4.3050") < text.index("    105 C    4.3050")
+    assert (tmp_path / "gain_bias.png").stat().st_size > 1000
+    printed = capsys.readouterr().out
+    assert "27 C: G_inf = 4.3050, a = 0.6875 uA" in printed
+    with pytest.raises(MeasurementError):
+        gain_bias_record.main([f"27={figures}", "--run", " ", "--out", str(tmp_path)])
+
+
+def test_record_takes_a_temperature_below_zero(tmp_path):
+    figures = case("gain_bias_figures.txt")
+    gain_bias_record.main(["--run", "a named run", "--out", str(tmp_path), "--", f"-40={figures}"])
+    assert "    -40 C    4.3050" in (tmp_path / "gain_bias.txt").read_text()
