@@ -10,11 +10,11 @@ from scipy.optimize import least_squares
 from benches import trim
 from benches.rotation import SLOT_S, VREF, precharge_slot, read_instant, sample_slot, slot_start
 from benches.spice import analysis_temperatures, environment, run
-from benches.stability import CUT, INVERTING, OUTPUT, check_nets, cut_inverting_input, integrator_lines
+from benches.stability import CUT, INVERTING, OUTPUT, check_nets, cut_inverting_input, integrator_lines, nets_of
 from measure.readout import check_spacing, line_fit, read_outputs
 from measure.waveform import MeasurementError, crossings, read_table, read_values
-from model.integrator import (Integrator, ModelError, OpAmp, read_output, small_signal_gain, total_noise,
-                              worst_difference)
+from model.integrator import (Integrator, ModelError, OpAmp, line_residual, read_output, small_signal_gain,
+                              total_noise, worst_difference)
 
 INTEGRATOR = 1
 LEVELS = 6
@@ -36,7 +36,13 @@ LOOP_BAND = (2e5, 2e7)
 LOOP_FIT_ERROR = 0.1
 LOOP_LIMIT_HZ = 1e9
 NOISE_FREQUENCY = 1e6
+PAIR_SPAN = 0.1
+PAIR_STEP = 0.005
+PAIR_TERMS = 4
+PAIR_FIT_ERROR = 2e-3
+PAIR_REFERENCE = 0.025
 SWITCHES = ("s1", "s23", "s4", "s58", "s9")
+SWITCH_ROTATIONS = 3
 CODES = range(8)
 
 
@@ -67,6 +73,15 @@ def cut_noninverting_input(netlist_text):
         for extra in range(first + 1, first + span):
             lines[extra] = "*"
     return "\n".join(lines) + "\n"
+
+
+def first_stage_node(netlist_text):
+    """The op-amp's first-stage output inside csi_integrator: xop_n1 after extraction, xop.n1 in the schematic."""
+    if "xop_n1" in nets_of(netlist_text):
+        return "xop_n1"
+    if any(model == "csi_opamp" and words[0].lower() == "xop" for _, _, words, _, model in integrator_lines(netlist_text)):
+        return "xop.n1"
+    raise MeasurementError("csi_integrator has no first-stage output of its op-amp, xop_n1 or xop.n1")
 
 
 def probed_cells(netlist_path, folder):
@@ -166,8 +181,9 @@ wrdata codes.dat i(vmeter_code) v(xcode.{INVERTING})
 """
 
 
-def sweep_deck(env, cells, code):
-    """Ri + RSW1 + Rs over the input range, and SW2 and SW3 over the output range, at the code in use."""
+def sweep_deck(env, cells, code, first_stage):
+    """Ri + RSW1 + Rs over the input range, SW2 and SW3 over the output range, at the code in use, and the
+    first stage's current over the op-amp's input."""
     vdd = env["vdd"]
     lines = supplies(env, code)
 
@@ -187,6 +203,19 @@ def sweep_deck(env, cells, code):
               f"iswitch_b 0 xswitch.b {SWITCH_CURRENT}",
               f"iswitch_a 0 xswitch.a {SWITCH_CURRENT}"]
 
+    # first-stage current over the inverting input, out and the first stage's output held where the loop
+    # leaves them with out at 0.9 V, so that the current is the pair's and the mirror's alone
+    lines += ["* first stage at 0.9 V out, in the loop"]
+    lines += static_integrator("stage", ("s23",), vdd, "vref_source", "vref_source")
+    lines += fixture("stage", 0.9)
+    lines += [f"vstage_tian xstage.{CUT} xstage.{INVERTING} dc 0"]
+    lines += ["* first-stage current over the inverting input"]
+    lines += static_integrator("pair", ("s23",), vdd, "vref_source", "vref_source")
+    lines += [f"vpair_gate xpair.{CUT} vref_pair dc 0",
+              f"vpair_x xpair.{INVERTING} vref_pair dc 0",
+              f"vpair_out xpair.{OUTPUT} 0 dc 0.9",
+              f"vpair_stage xpair.{first_stage} 0 dc 0"]
+
     first, last = INPUT_LEVELS[-1], INPUT_LEVELS[0]
     step = (last - first) / (len(INPUT_LEVELS) - 1)
     low, high = SWITCH_LEVELS[0] - VREF, SWITCH_LEVELS[-1] - VREF
@@ -202,6 +231,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+op
+print v(xstage.{first_stage}) v(xstage.{OUTPUT}) > stage.txt
+let stage_level = v(xstage.{first_stage})
+set stage_level = "$&stage_level"
+alter vpair_stage dc = $stage_level
+dc vpair_gate {-PAIR_SPAN:.4f} {PAIR_SPAN + PAIR_STEP / 2:.4f} {PAIR_STEP:.4f}
+wrdata pair.dat i(vpair_stage)
 dc vsource_input {first:.4f} {last + step / 2:.4f} {step:.4f}
 wrdata input.dat i(vmeter_input) v(xinput.{INVERTING})
 dc vfixture_switch {low:.4f} {high + switch_step / 2:.4f} {switch_step:.4f}
@@ -409,6 +445,32 @@ def switches_from(table):
     return out, values
 
 
+def input_pair_from(table, stage_point):
+    """Terms c2, c3, ... of the linear-equivalent input u(x) = x + c2 x^2 + ... of the first stage, from its
+    current over the inverting input, normalised to the small-signal slope at zero."""
+    if abs(stage_point[f"v(xstage.{OUTPUT})"] - 0.9) > 0.02:
+        raise MeasurementError(f"the first stage's loop left out at {stage_point[f'v(xstage.{OUTPUT})']:.4f} V")
+    level = table["v-sweep"]
+    current = table["i(vpair_stage)"]
+    points = int(round(2 * PAIR_SPAN / PAIR_STEP)) + 1
+    if level.size != points or abs(level[0] + PAIR_SPAN) > 1e-6 or abs(level[-1] - PAIR_SPAN) > 1e-6:
+        raise MeasurementError(f"the input pair's sweep holds {level.size} points, not {points} over "
+                               f"+-{PAIR_SPAN * 1e3:g} mV")
+    centre = int(np.argmin(np.abs(level)))
+    slope = (current[centre + 1] - current[centre - 1]) / (level[centre + 1] - level[centre - 1])
+    if slope == 0 or not np.all(np.isfinite(current)):
+        raise MeasurementError("the first stage's current does not follow its input")
+    linear = (current - current[centre]) / slope
+    if np.any(np.diff(linear) <= 0):
+        raise MeasurementError("the first stage's current does not rise steadily with its input")
+    powers = np.arange(1, PAIR_TERMS + 2)
+    terms = np.linalg.lstsq(level[:, None] ** powers, linear, rcond=None)[0]
+    miss = float(np.max(np.abs((level[:, None] ** powers) @ terms - linear)) / PAIR_SPAN)
+    if miss > PAIR_FIT_ERROR:
+        raise MeasurementError(f"the input pair's polynomial misses its sweep by {miss * 100:.2f} % of the span")
+    return tuple(float(term / terms[0]) for term in terms[1:])
+
+
 # transistor runs through the driver
 
 def staircase():
@@ -458,7 +520,7 @@ save {STAIRCASE_PROBES}
 
 
 def switch_deck(env, code):
-    control = [f"alterparam trim_code = {code}"] + corner_run(env, 2, SWITCH_PROBES, "switch.dat")
+    control = [f"alterparam trim_code = {code}"] + corner_run(env, SWITCH_ROTATIONS, SWITCH_PROBES, "switch.dat")
     return f"""bacsint one integrator through its driver at zero input, for SW1's window and the injection step
 .include {env['header']}
 .include {env['netlist']}
@@ -484,6 +546,14 @@ def reads_from(path, probes, vdd):
     reads = read_outputs(table, {INTEGRATOR: "ph_r"}, vdd)
     check_spacing(reads, 4 * SLOT_S)
     return raw, reads
+
+
+def settled_reads(reads):
+    """The Reads after the first. The first Read after the supply ramp moves the ADC bus from its power-up
+    level and is not settled at 150 ns, so it would bias the injection step."""
+    if len(reads) != SWITCH_ROTATIONS:
+        raise MeasurementError(f"{len(reads)} Reads at zero input, expected {SWITCH_ROTATIONS}")
+    return reads[1:]
 
 
 def window_from(raw, vdd):
@@ -513,7 +583,8 @@ def parameters_record(part, code, trim_gains, env):
         "resistance_by_code": {str(k): v for k, v in part.resistance_by_code.items()},
         "opamp": {"levels_v": list(part.opamp.levels_v), "a0": list(part.opamp.a0),
                   "unity_rad_s": list(part.opamp.unity_rad_s), "pole_rad_s": part.opamp.pole_rad_s,
-                  "zeros_s": list(part.opamp.zeros_s)},
+                  "zeros_s": list(part.opamp.zeros_s), "input_terms": list(part.opamp.input_terms),
+                  "input_span_v": part.opamp.input_span_v},
         "trim_gains": {str(k): trim.mean(v) for k, v in trim_gains.items()},
     }
 
@@ -531,7 +602,13 @@ def extract(env, folder, code):
                                    point["v(sample_source)"])
     ratio, offset = ratio_from(point)
 
-    run(sweep_deck(env, cells, code), "sweeps", folder, ["input.dat", "switch.dat"])
+    with open(cells) as handle:
+        first_stage = first_stage_node(handle.read())
+    run(sweep_deck(env, cells, code, first_stage), "sweeps", folder, ["input.dat", "switch.dat", "pair.dat",
+                                                                      "stage.txt"])
+    pair_terms = input_pair_from(read_table(os.path.join(folder, "pair.dat"), ["v-sweep", "i(vpair_stage)"]),
+                                 read_values(os.path.join(folder, "stage.txt"),
+                                             [f"v(xstage.{first_stage})", f"v(xstage.{OUTPUT})"]))
     input_levels, input_resistances = input_resistances_from(
         read_table(os.path.join(folder, "input.dat"), ["v-sweep", "i(vmeter_input)", f"v(xinput.{INVERTING})"]))
     switch_levels, switch_resistances = switches_from(
@@ -558,13 +635,14 @@ def extract(env, folder, code):
     cap, node_cap, input_cap = caps_from(tables[OPAMP_LEVELS.index(0.9)])
     part = Integrator(window_s=window, cap_f=cap, node_cap_f=node_cap, input_cap_f=input_cap,
                       resistance_ohm=resistances[code],
-                      ratio=ratio, opamp=opamp_from(tables), offset_v=offset, noise_v_rthz=noise,
+                      ratio=ratio, opamp=replace(opamp_from(tables), input_terms=pair_terms, input_span_v=PAIR_SPAN),
+                      offset_v=offset, noise_v_rthz=noise,
                       input_levels_v=tuple(input_levels),
                       input_shape=tuple(np.asarray(input_resistances) / resistances[code]),
                       series_levels_v=tuple(switch_levels), series_ohm=tuple(switch_resistances),
                       temperature_c=env["temp"], resistance_by_code=resistances)
     gain = small_signal_gain(part)
-    zero = np.mean([read["vout"] - read["vref"] for read in zero_reads])
+    zero = np.mean([read["vout"] - read["vref"] for read in settled_reads(zero_reads)])
     part = replace(part, injection_v=float(zero - offset * (gain - ratio)))
 
     return {"part": part, "gain": gain, "resistances": resistances, "ratio": ratio, "offset": offset,
@@ -592,6 +670,8 @@ def main():
     model = [read_output(part, read["vin"], read["vref"], gain=gain) for read in reads]
     measured = [read["vout"] for read in reads]
     error = worst_difference(model, measured)
+    model_line = line_residual([read["vref"] - read["vin"] for read in reads],
+                               [value - read["vref"] for value, read in zip(model, reads)])[0]
     kelvin = env["temp"] + 273.15
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
         json.dump(parameters_record(part, code, trim_gains, env), handle, indent=1)
@@ -604,6 +684,7 @@ def main():
 
     print(f"code = {code}")
     print(f"gain = {gain:.4f}")
+    print(f"model_line_gain = {model_line:.4f}")
     print(f"transistor_gain = {line_fit(reads)[0]:.4f}")
     print(f"t_ns = {window * 1e9:.3f}")
     print(f"gbw_mhz = {part.opamp.unity(0.9) / (2 * math.pi) / 1e6:.3f}")
@@ -611,6 +692,7 @@ def main():
     print(f"p2_mhz = {part.opamp.pole_rad_s / (2 * math.pi) / 1e6:.2f}")
     for number, constant in enumerate(part.opamp.zeros_s, 1):
         print(f"t{number}_ns = {constant * 1e9:.4f}")
+    print(f"pair_compression_pct = {(1 - part.opamp.linear_input(-PAIR_REFERENCE)[0] / -PAIR_REFERENCE) * 100:.3f}")
     print(f"r_total_kohm = {resistances[code] / 1e3:.4f}")
     print(f"c_pf = {part.cap_f * 1e12:.4f}")
     print(f"cx_pf = {part.node_cap_f * 1e12:.4f}")

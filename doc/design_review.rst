@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the review of the architecture, of the review of the first circuit, of the review of the signed-off integrator, of the review of the hard macro and the two-range plan, of the review of the drawn macro and of the review of the plan's changes for the SoC macro is listed with its severity, its fix and the test or run that covers it now. Figures marked f94713b come from `signoff sim` of each bench at each corner on commit f94713b, where every bench simulates the extracted integrator (the op-amp bench alone simulates the op-amp's schematic). Where a finding is not covered yet, the reason is given.
+Each finding of the review of the architecture, of the review of the first circuit, of the review of the signed-off integrator, of the review of the hard macro and the two-range plan, of the review of the drawn macro, of the review of the plan's changes for the SoC macro, of the review of the two-range version and of the review of the plan's change for one bias point is listed with its severity, its fix and the test or run that covers it now. Figures marked f94713b come from `signoff sim` of each bench at each corner on commit f94713b, where every bench simulates the extracted integrator (the op-amp bench alone simulates the op-amp's schematic). Where a finding is not covered yet, the reason is given.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +143,27 @@ Each finding of the review of the architecture, of the review of the first circu
      - serious
      - the vdd and vss pins are the ring and its straps themselves (USE POWER, USE GROUND) on metal4 and metal5, reaching the boundary and wide enough for the supply current
      - tests/test_macro_lef.py, which fails on a power pin with no USE POWER or GROUND, one that does not reach the boundary, or one narrower than 2 mA needs at the current density of the kit's technology LEF (cases: a power pin off the edge, one with no USE); in the macro the narrowest power shape is 2 um against 0.29 um needed on metal4, and both vdd and vss reach the top and bottom edges.
+   * - R34
+     - serious
+     - both tops run csi_opamp at one bias point, 7.5 uA units (iref 7.5 uA in bacsint, 15 uA into the two mirrors of bacsint_2r), and XRI is cut from 50.85 to 48.47 um, so that Ri + RSW1 + Rs falls from 20.39 to 19.84 kohm and code 3 gives G = 4.000 at tt on the extracted integrator
+     - function_typical of both tops at tt, 1.92 mV for bacsint and 2.32 mV for bacsint_2r (`signoff sim ... function --corner tt` on the tree of commit 09607c4, extracted leaves, sequencer co-simulated), and `make gain-bias`, whose record doc/gain_bias.txt gives G at code 3 from 5 to 20 uA units at -40, 27 and 105 C with the fit G = G_inf (1 - a / I): G_inf 4.420 and a 0.704 uA at 27 C (same tree)
+   * - R35
+     - serious
+     - the trim search starts at the usual code of the corner's process, steps towards the code that the measured gain predicts, and stops at the code proven nearest 4; the sequencer-alone runs for supply_current cover one rotation from the first Read slot; the two-range stability and noise rows, equal to bacsint's at one bias point, are dropped; the default truncation tolerance in the transistor sequencer benches was tried and refused (doc/failures.rst); `make check` ends with the simulation time of each bench and corner, planted faults included, read from the run folders
+     - the A/B runs of doc/failures.rst, and the time table of the fresh-clone CI run. The sum is not cut to 10,000 s yet, and the row ci_simulation_time stands in signoff/pending with its figure.
+   * - R36
+     - serious
+     - both function staircases gain a full-scale move each way between consecutive Reads (bacsint from the bottom to the top and back, bacsint_2r across the coarse range and back), and both benches print the error at the ADC's instant of the Read after the largest rising and falling move, against the same Read at 195 ns (measure/readout.py, tests/test_settling.py)
+     - function_corners of both tops with the new staircases, and settle_mv of the function bench at every corner, in the datasheet's settling table. bacsint reads 0.03 mV at tt and 0.32 mV at ss_cold against the 0.5 mV budget, bacsint_2r 0.92 and 4.41 mV, whose budget stands in signoff/pending (same tree as R34)
+   * - R37
+     - serious
+     - the model's op-amp is measured as -out/X from a current into X with its gate left on X, so that the feedthrough of C is in it, and the window is solved with one second pole and two zeros for all output levels
+     - model_agreement of both tops. At 7.5 uA units the model bench of bacsint reads 2.87, 3.45 and 2.15 mV at tt, ss_cold and ff_hot against 4.13, 4.03 and 3.73 mV with the dominant pole alone, and bacsint_2r's function bench 4.01, 4.44 and 2.62 mV. Both rows stand in signoff/pending, because a gain error of 0.3 to 0.4 % is left whose cause is not found yet.
+   * - R38
+     - minor
+     - XRI is set from the gain measured at 7.5 uA units: 3.906 at code 3 with XRI at 50.85 um, and 1/G moves by 1.098e-5 per ohm in the trim-range bench, so Ri falls by 549 ohm (2.38 um of XRI)
+     - the gain_bias bench at tt, 4.0001 at 7.5 uA units after the cut, and function_typical of both tops (R34)
+   * - R39
+     - minor
+     - the two-range macro's budget is 0.42 mm2, or both mirrors share one strip over the driver column
+     - not covered yet, because bacsint_2r is not drawn

@@ -239,3 +239,23 @@ The comparator's kickback set its offset
 ----------------------------------------
 
 A first cut of csi_comparator with a 70 uA tail gave a built-in offset of 28 mV with inp behind the 1.5 kohm of the fine bus and vth behind 100 ohm, because the input pair's kickback landed on the soft side alone (comparator bench, schematic, in a scratch clone). A weak tail (0.42 um by 2 um, about 20 uA) spreads the drains' fall over about 3 ns and leaves about 4 mV. The same cut drove the kit's nand2 latch straight from the latch nodes, whose load then followed the last decision and gave 3 mV of hysteresis. Own inverters now buffer both nodes into a nor2 latch, and the hysteresis is under 0.5 mV.
+
+The op-amp's gain with its gate cut missed the feedthrough of C
+---------------------------------------------------------------
+
+At 7.5 uA units the model with the op-amp's dominant pole alone read 0.5 % high in gain, and bacsint's model bench gave 4.13, 4.03 and 3.73 mV at tt, ss_cold and ff_hot against 3 mV (`signoff sim signoff/bacsint.toml model`, extracted leaves). The small-signal deck cut the op-amp's gate to measure its gain, so it left out what C carries from X to out through the op-amp's output impedance, which gives a zero in the right half-plane near 44 MHz at ff_hot. The gain is now measured as -out/X from a current into X with the gate left on X, and one second pole and two zeros are fitted for all output levels over 0.2 to 20 MHz. Separate fits at each level took different pole-zero branches at ff_hot and could not be interpolated (Reads about 0.98 V off). The model then read 2.87, 3.45 and 2.15 mV, still 0.3 to 0.4 % high in gain at every corner. Two more causes were found in a transistor run with meters in SW1 and at the input. The input pair is driven about 25 mV off balance by the ramp at full scale and delivers 0.8 to 1.1 % less current than its small-signal gm gives, so X stands further from VREF than A(s) predicts. The injection step also took the first Read after the supply ramp, which moves the ADC bus from its power-up level and is not settled at 150 ns. The model now takes the first stage's current over +-100 mV of input from a DC block run and the injection from the later Reads, and reads 1.97, 2.07 and 1.10 mV (`signoff sim signoff/bacsint.toml model --corner C`, extracted leaves). A gain error of about 0.25 % is left. The Sample ramp lifts the op-amp's bias line by about 1 mV through the second-stage load, which lowers the tail current by about 1.2 % (transistor run at tt), and the model does not take this in yet.
+
+The default truncation tolerance moved the transistor sequencers' edges
+-----------------------------------------------------------------------
+
+The transistor sequencer benches run under `trtol=1`. Without it the bacsint sequencer bench ran 147 s at tt in place of 473 s with the same 53 edges, and its skew moved from 0.409 to 0.431 ns, but at ff_hot 73 phase edges fell on other clock edges than the RTL's, and the bacsint_2r sequencer put 118 edges on wrong clock edges at tt in 269 s against 685 s (`signoff sim ... sequencer --corner C`, scratch runs of the tree of commit 5af2413). Both benches keep `trtol=1`. The sequencer-alone runs for supply_current now cover one rotation from the first Read slot, where every integrator steps through its phases as in the function bench's last rotation: 66.96 uA against 66.89 uA over the second rotation for bacsint, 49.90 against 50.10 uA for bacsint_2r, from the same records.
+
+A full-scale coarse Read of bacsint_2r overshoots after the mux closes
+----------------------------------------------------------------------
+
+With the coarse range's full-scale move in the function staircase, the Read that follows it reads 4.41 mV above the same Read at 195 ns at ss_cold, against the 0.5 mV budget at the ADC's instant (`signoff sim signoff/bacsint_2r.toml function --corner ss_cold`, tree of commit 5af2413 with the reordered staircase). The mux closes at count 2, about 95 ns before the ADC samples, and the 2 pF capacitor then holds the last coarse Read, about 0.55 V. The op-amp slews it up, and the ADC node overshoots to 1.62 V at 110 ns into the slot before it settles back to 1.33 V. bacsint connects its ADC from count 0 and reads 0.32 mV at the same corner. The budget stands in signoff/pending until the two-range Read timing changes.
+
+make gain-bias looked for its runs in the wrong folder
+------------------------------------------------------
+
+`signoff sim --at temp=T` writes its run into spec/gain_bias/tt_temp_T.0, not spec/gain_bias/tt, so the first `make gain-bias` stopped at the record step, which refused the missing file. The target now names the folder that signoff writes.

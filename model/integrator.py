@@ -37,12 +37,19 @@ class OpAmp:
     with A0 and the unity-gain frequency wu of the dominant pole at each level, and one non-dominant pole p2
     (rad/s) and the time constants t1 and t2 of two zeros (s) for all levels. A negative time constant is a
     zero in the right half-plane, as the feedthrough from X to out through C gives, and a time constant of zero
-    is no zero. With p2 at zero the op-amp is the dominant pole alone."""
+    is no zero. With p2 at zero the op-amp is the dominant pole alone.
+
+    The input pair answers a large input error with less current than its small-signal gm gives, so A(s) acts
+    on the linear-equivalent input u(x) = x + c2 x^2 + c3 x^3 + ..., with input_terms (c2, c3, ...) from the
+    first stage's current over the input within input_span_v either side, and u'(0) = 1. Beyond that span u
+    goes on along its tangent."""
     levels_v: tuple
     a0: tuple
     unity_rad_s: tuple
     pole_rad_s: float = 0.0
     zeros_s: tuple = (0.0, 0.0)
+    input_terms: tuple = ()
+    input_span_v: float = 0.0
 
     def __post_init__(self):
         if not self.levels_v or len({len(self.levels_v), len(self.a0), len(self.unity_rad_s)}) != 1:
@@ -58,6 +65,24 @@ class OpAmp:
             raise ModelError("the op-amp's zeros need its second pole")
         if any(later <= earlier for earlier, later in zip(self.levels_v, self.levels_v[1:])):
             raise ModelError("the op-amp's output levels must rise")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in self.input_terms):
+            raise ModelError(f"the input pair's terms must be finite, not {self.input_terms!r}")
+        if self.input_terms:
+            positive("the input pair's span", self.input_span_v)
+            span = np.linspace(-self.input_span_v, self.input_span_v, 201)
+            if np.any(self.linear_input(span)[1] <= 0):
+                raise ModelError("the input pair's current must rise with its input over its span")
+
+    def linear_input(self, x):
+        """u(x) and du/dx of the input pair."""
+        if not self.input_terms:
+            return x, np.ones_like(x) if isinstance(x, np.ndarray) else 1.0
+        inside = np.clip(x, -self.input_span_v, self.input_span_v)
+        value, slope = inside, np.ones_like(inside)
+        for power, term in enumerate(self.input_terms, 2):
+            value = value + term * inside ** power
+            slope = slope + power * term * inside ** (power - 1)
+        return value + slope * (x - inside), slope
 
     def gain(self, out_v):
         return float(np.interp(out_v, self.levels_v, self.a0))
@@ -78,22 +103,22 @@ class OpAmp:
     def states(self):
         return 2 if self.pole_rad_s else 1
 
-    def slopes(self, state, x):
-        """The op-amp's output for the input error x (X against VREF), as out = c . state - d x, with the
-        slopes of its own states.
+    def slopes(self, state, u):
+        """The op-amp's output for the linear-equivalent input u of the input error (X against VREF), as
+        out = c . state - d u, with the slopes of its own states.
 
-        The dominant pole alone has out as its state, out' = -wu (x + out/A0). With p2 the states are v and v',
-        with (1 + s A0/wu) (1 + s/p2) v = -A0 x, and out = v + (t1 + t2 - t1 t2 (p1 + p2)) v'
-        - t1 t2 p1 p2 v - t1 t2 wu p2 x, where p1 = wu/A0.
+        The dominant pole alone has out as its state, out' = -wu (u + out/A0). With p2 the states are v and v',
+        with (1 + s A0/wu) (1 + s/p2) v = -A0 u, and out = v + (t1 + t2 - t1 t2 (p1 + p2)) v'
+        - t1 t2 p1 p2 v - t1 t2 wu p2 u, where p1 = wu/A0.
         """
         if not self.pole_rad_s:
             out = state[0]
-            return (1.0,), 0.0, [-self.unity(VREF + out) * (x + out / self.gain(VREF + out))]
+            return (1.0,), 0.0, [-self.unity(VREF + out) * (u + out / self.gain(VREF + out))]
         level, rate = state
         unity, a0, pole = self.unity(VREF + level), self.gain(VREF + level), self.pole_rad_s
         first, second = self.zeros_s
         dominant = unity / a0
-        acceleration = -pole * unity * x - dominant * pole * level - (dominant + pole) * rate
+        acceleration = -pole * unity * u - dominant * pole * level - (dominant + pole) * rate
         product = first * second
         weights = (1 - product * dominant * pole, first + second - product * (dominant + pole))
         return weights, product * unity * pole, [rate, acceleration]
@@ -185,16 +210,18 @@ def window_charge(part, drive_v):
 
     def plain(_, state):
         x = state[inner]
-        weights, feedthrough, amplifier = opamp.slopes(state[:inner], x)
+        u, u_slope = opamp.linear_input(x)
+        weights, feedthrough, amplifier = opamp.slopes(state[:inner], u)
         current = (drive_v - x) / resistance
         x_slope = ((current + part.cap_f * np.dot(weights, amplifier))
-                   / (part.cap_f * (1 + feedthrough) + ground_cap))
+                   / (part.cap_f * (1 + feedthrough * u_slope) + ground_cap))
         return [*amplifier, x_slope, current]
 
     def switched(_, state):
         x, across = state[inner], state[inner + 1]
-        weights, feedthrough, amplifier = opamp.slopes(state[:inner], x)
-        out = np.dot(weights, state[:inner]) - feedthrough * x
+        u, _ = opamp.linear_input(x)
+        weights, feedthrough, amplifier = opamp.slopes(state[:inner], u)
+        out = np.dot(weights, state[:inner]) - feedthrough * u
         current = (drive_v - x) / resistance
         flow = (x - out - across) / part.series(VREF + out)
         return [*amplifier, (current - flow) / ground_cap, flow / part.cap_f, current]

@@ -303,3 +303,89 @@ def test_parameters_round_trip_keeps_the_second_pole_and_zeros(tmp_path):
     loaded, _ = records.load(str(path))
     assert loaded.opamp == FEEDTHROUGH
     assert small_signal_gain(loaded) == pytest.approx(small_signal_gain(integrator), rel=1e-9)
+
+
+COMPRESSED = replace(SINGLE_POLE, input_terms=(0.0, -50.0), input_span_v=0.05)
+
+
+def test_linear_input_follows_its_terms_and_its_tangent_beyond_the_span():
+    opamp = replace(SINGLE_POLE, input_terms=(2.0, -10.0), input_span_v=0.05)
+    value, slope = opamp.linear_input(0.02)
+    assert value == pytest.approx(0.02 + 2.0 * 0.02 ** 2 - 10.0 * 0.02 ** 3)
+    assert slope == pytest.approx(1 + 4.0 * 0.02 - 30.0 * 0.02 ** 2)
+    edge, edge_slope = opamp.linear_input(-0.05)
+    value, slope = opamp.linear_input(-0.07)
+    assert value == pytest.approx(edge - 0.02 * edge_slope)
+    assert slope == pytest.approx(edge_slope)
+    assert SINGLE_POLE.linear_input(0.03) == (0.03, 1.0)
+
+
+def test_input_pair_terms_must_be_finite_spanned_and_rising():
+    with pytest.raises(ModelError):
+        replace(SINGLE_POLE, input_terms=(0.0, float("nan")), input_span_v=0.05)
+    with pytest.raises(ModelError):
+        replace(SINGLE_POLE, input_terms=(0.0, -50.0))
+    with pytest.raises(ModelError):
+        replace(SINGLE_POLE, input_terms=(0.0, -1000.0), input_span_v=0.05)
+
+
+def test_pair_compression_lowers_large_reads_only_and_in_proportion():
+    plain, compressed = part(), part(opamp=COMPRESSED)
+    twice = part(opamp=replace(COMPRESSED, input_terms=(0.0, -100.0)))
+    assert small_signal_gain(compressed) == pytest.approx(small_signal_gain(plain), rel=1e-5)
+    drop = window_charge(plain, -0.2) - window_charge(compressed, -0.2)
+    assert drop < 0
+    assert window_charge(plain, -0.2) - window_charge(twice, -0.2) == pytest.approx(2 * drop, rel=0.05)
+    assert window_charge(compressed, 0.2) == pytest.approx(-window_charge(compressed, -0.2), rel=1e-6)
+
+
+def pair_table(current):
+    level = np.linspace(-bench.PAIR_SPAN, bench.PAIR_SPAN, int(round(2 * bench.PAIR_SPAN / bench.PAIR_STEP)) + 1)
+    return {"v-sweep": level, "i(vpair_stage)": current(level)}
+
+
+STAGE = {f"v(xstage.xop_n1)": 0.62, f"v(xstage.{bench.OUTPUT})": 0.9}
+
+
+@pytest.mark.parametrize("scale", [20e-6, -40e-6])
+def test_input_pair_terms_from_a_tanh_pair(scale):
+    knee = 0.15
+    terms = bench.input_pair_from(pair_table(lambda v: 3e-6 + scale * np.tanh(v / knee)), STAGE)
+    assert terms[0] == pytest.approx(0.0, abs=0.05)
+    assert terms[1] == pytest.approx(-1 / (3 * knee ** 2), rel=0.1)
+
+
+def test_input_pair_sweep_must_be_whole_steady_and_at_its_level():
+    with pytest.raises(MeasurementError):
+        table = pair_table(lambda v: 1e-5 * v)
+        bench.input_pair_from({name: values[:-3] for name, values in table.items()}, STAGE)
+    with pytest.raises(MeasurementError):
+        bench.input_pair_from(pair_table(lambda v: 1e-5 * np.sin(v / 0.03)), STAGE)
+    with pytest.raises(MeasurementError):
+        bench.input_pair_from(pair_table(lambda v: 1e-5 * v), {**STAGE, f"v(xstage.{bench.OUTPUT})": 1.62})
+
+
+def test_first_stage_node_after_extraction_and_in_the_schematic():
+    assert bench.first_stage_node(EXTRACTED) == "xop_n1"
+    assert bench.first_stage_node(SCHEMATIC) == "xop.n1"
+    with pytest.raises(MeasurementError):
+        bench.first_stage_node(SCHEMATIC.replace("csi_opamp", "other_opamp"))
+
+
+def test_injection_comes_from_the_reads_after_the_first():
+    reads = [{"vout": 0.4990}, {"vout": 0.4986}, {"vout": 0.4985}]
+    assert bench.settled_reads(reads) == reads[1:]
+    with pytest.raises(MeasurementError):
+        bench.settled_reads(reads[:2])
+
+
+def test_parameters_round_trip_keeps_the_input_pair(tmp_path):
+    import json
+    integrator = part(opamp=replace(FEEDTHROUGH, input_terms=(-0.1, -15.0, 3.0, 150.0), input_span_v=0.1),
+                      resistance_by_code={3: 22e3})
+    env = {"corner": "tt", "vdd": 1.8, "temp": 27.0, "header": "h", "netlist": "n"}
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(bench.parameters_record(integrator, 3, {3: [4.0, 4.0]}, env)))
+    loaded, _ = records.load(str(path))
+    assert loaded.opamp == integrator.opamp
+    assert window_charge(loaded, -0.2) == pytest.approx(window_charge(integrator, -0.2), rel=1e-9)

@@ -76,7 +76,7 @@ The range logic's self-checking testbench passes on the RTL and on the routed ga
 | vin | input | sensor voltage, 0 to 200 mV below vref, from a source of 100 ohm |
 | vref | input | 0.5 V reference from the bench |
 | vout | output | Read output bus, 0.5 to 1.3 V into the 2 pF ADC sampling capacitor |
-| iref | input | 10 uA bias current, sunk by csi_bias |
+| iref | input | 7.5 uA bias current, sunk by csi_bias (one 7.5 uA unit for each op-amp) |
 | clk | input | 40 MHz clock; each phase slot is eight cycles |
 | rst_n | input | asynchronous reset, active low; every integrator discharges while it is low |
 | comp_en | input | offset compensation enable, sampled at each ring step |
@@ -85,7 +85,7 @@ The range logic's self-checking testbench passes on the RTL and on the routed ga
 
 ## Trim
 
-The three trim pins of an integrator add segments of Ri in binary steps of 13 % of its nominal 19.86 kohm, and code 3 gives a gain of 4 at tt. Ri rises with the code, so the gain falls with it. A part is trimmed once, at 27 C and 1.8 V. The gain of each integrator is measured from two input levels (20 and 180 mV below VREF), and all four integrators get the one code whose mean gain lies nearest 4, because separate codes could split neighbouring gains by a whole step. The code is then held over supply and temperature. The benches run this search in ngspice (benches/trim.py): offset on each mismatch draw, inl and function on the part without mismatch, and function keeps code 3 at tt.
+The three trim pins of an integrator add segments of Ri in binary steps of 13.4 % of its nominal 19.31 kohm, and code 3 gives a gain of 4 at tt with the op-amps on 7.5 uA units. Ri rises with the code, so the gain falls with it. A part is trimmed once, at 27 C and 1.8 V. The gain of each integrator is measured from two input levels (20 and 180 mV below VREF), and all four integrators get the one code whose mean gain lies nearest 4, because separate codes could split neighbouring gains by a whole step. The code is then held over supply and temperature. The benches run this search in ngspice (benches/trim.py): offset on each mismatch draw, inl and function on the part without mismatch, and function keeps code 3 at tt.
 
 ## Layout
 
@@ -136,7 +136,7 @@ The whole IP is one hard macro of 538.3 um by 380.8 um (0.205 mm2), drawn by lay
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer netlist and the layout, runs the whole IP at tt on the default 16-level staircase, and prints each Read output against VREF + 4 (VREF - Vin) |
-| `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ side by side, each with its log in build/signoff-logs/, and prints the end of each log |
+| `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ side by side, each with its log in build/signoff-logs/, prints the end of each log and ends with the simulation time of each bench and corner, planted faults included, read from the run folders |
 | `make layout`, `make macro` | draws the leaves, and the whole macro with its LEF |
 | `make wire-loads` | writes benches/bacsint_wires.spice, the top level's wire loads that signoff/bacsint.toml's benches add to the schematic top, from the extracted macro less its extracted leaves |
 | `make -j6 -k crossings` | runs each block's bench once at the three crossings of the specification's ranges, into build/crossings/ |
@@ -146,6 +146,7 @@ The whole IP is one hard macro of 538.3 um by 380.8 um (0.205 mm2), drawn by lay
 | `make plots RUN="..."` | the datasheet's plots from build/signoff/bacsint, named with the run |
 | `make function-compare-2r` | the same for bacsint_2r, into build/function-compare-2r/ |
 | `make opamp-gain-2r` | the op-amp's gain, GBW, current and slew on the 7.5 uA units of bacsint_2r, at every corner |
+| `make gain-bias` | the gain at code 3 of the four extracted integrators against the op-amp's unit current (5 to 20 uA) at tt and -40, 27 and 105 C, with the fit G = G_inf (1 - a / I), into doc/gain_bias.txt and doc/gain_bias.png |
 | `make -j2 function-compare` | the function deck at tt with the sequencer co-simulated and with its extracted transistors, and the difference of every Read, into build/function-compare/ |
 
 The project needs `signoff`, the sign-off tool installed on the machine, and ngspice with its d_cosim bridge to Icarus (ivlng), Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/bacsint.gds doc/bacsint_layout.png 900 660`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.

@@ -19,7 +19,7 @@ bacsint is a gapless, offset-compensated charge successive integrator for the se
 | block | content |
 |---|---|
 | csi_integrator | PMOS-input two-stage Miller op-amp, 2 pF cap_mim_m3_1 capacitor C, res_high_po input resistor Ri with a 3-bit trim, R5 and R6, transmission-gate switches SW1 to SW9 with half-size dummies on SW1 and SW6 |
-| csi_bias | NMOS mirror of the 10 uA bench current to the four op-amps |
+| csi_bias | NMOS mirror of the 7.5 uA bench current to the four op-amps |
 | csi_nonoverlap | gate-delay non-overlap generator and switch drivers, one for each integrator |
 | csi_sequencer | divide-by-8 counter, one-hot 4-state ring and registered phase outputs, synthesised on sky130_fd_sc_hd |
 
@@ -30,7 +30,7 @@ bacsint is a gapless, offset-compensated charge successive integrator for the se
 | vin | input | sensor voltage, 0 to 200 mV below vref, from a source of 100 ohm |
 | vref | input | reference, 0.5 V |
 | vout | output | Read output bus, 0.5 to 1.3 V into the 2 pF ADC sampling capacitor |
-| iref | input | bias current of 10 uA, sunk by csi_bias |
+| iref | input | bias current of 7.5 uA, sunk by csi_bias |
 | clk | input | 40 MHz clock, eight cycles to each phase slot |
 | rst_n | input | asynchronous reset, active low, during which every integrator discharges |
 | comp_en | input | offset compensation enable, sampled at each ring step |
@@ -83,7 +83,7 @@ While rst_n is low every integrator discharges. After reset an integrator is arm
 
 ## Trim
 
-Ri is a fixed res_high_po segment and three binary segments, each shorted by an NMOS while its trim bit is low. The trim pins take static 1.8 V logic levels. One code step is 13 % of the nominal Ri of 19.86 kohm at code 3, so Ri spans 0.61 to 1.52 of nominal. Ri rises with the code and the gain falls with it. Code 3 gives a gain of 4 at tt.
+Ri is a fixed res_high_po segment and three binary segments, each shorted by an NMOS while its trim bit is low. The trim pins take static 1.8 V logic levels. One code step is 13.4 % of the nominal Ri of 19.31 kohm at code 3, so Ri spans 0.60 to 1.54 of nominal. Ri rises with the code and the gain falls with it. Code 3 gives a gain of 4 at tt.
 
 A part is trimmed once, at 27 C and 1.8 V, and the code is then held over supply and temperature. The gain of each integrator is measured from two input levels, 20 and 180 mV below VREF, and all four integrators get the one code whose mean gain lies nearest 4. Separate codes are not used, because they could split the gains of neighbouring integrators by a whole step (about 95 mV at full scale). The benches run the same search in ngspice (benches/trim.py). The offset bench runs it on each mismatch draw, the inl and function benches on the part without mismatch, and the function bench keeps code 3 at tt. After the search the gain lies within about half a step (6.5 %) of 4 at 27 C.
 

@@ -9,7 +9,7 @@ bacsint keeps the offset-compensated charge integrator of "The CSI Chip, a CMOS 
 | integration time | 200 ns (III.B) | 200 ns slot, SW1 closed for about 195 ns |
 | compensation ratio R6/R5 | about 12, from switch on-resistance (III.B) | 4, from res_high_po resistors |
 | integrating capacitor | 26 pF, poly-poly (III.A, III.B) | 2 pF, two cap_mim_m3_1 units |
-| input resistor Ri | about 490 ohm (III.B) | 19.86 kohm res_high_po at trim code 3, 3-bit trim |
+| input resistor Ri | about 490 ohm (III.B) | 19.31 kohm res_high_po at trim code 3, 3-bit trim |
 | Precharge end before Sample | about 30 ns, set by gate delays (III.C) | 50 ns, two cycles of a 40 MHz clock |
 | switching delay | 7.5 +- 2.5 ns (III.C) | 2 to 12 ns at every corner, 5 ns nominal |
 | clock source | 4-bit ring counter with delay elements (III.C) | divide-by-8 counter and 4-state ring on sky130_fd_sc_hd |
@@ -30,7 +30,7 @@ The original does not describe its op-amp in the sections cited. bacsint uses a 
 
 ## Resistors and capacitor
 
-C drops from 26 pF to 2 pF, drawn as two cap_mim_m3_1 units of 22.21 um square. Its size is set by noise (8kT/C of Ri over the window is 144 uV at 105 C) and not by the swing. With T fixed and C smaller, Ri rises from about 490 ohm to 19.86 kohm at code 3, drawn in res_high_po (w = 1.41 um) as a fixed segment and three binary trim segments. Extraction added about 114 fF between the plates and about 114 fF on X, and the fixed segment was shortened to restore a gain of 4 on the extracted integrator (doc/failures.rst).
+C drops from 26 pF to 2 pF, drawn as two cap_mim_m3_1 units of 22.21 um square. Its size is set by noise (8kT/C of Ri over the window is 144 uV at 105 C) and not by the swing. With T fixed and C smaller, Ri rises from about 490 ohm to 19.31 kohm at code 3, drawn in res_high_po (w = 1.41 um) as a fixed segment and three binary trim segments. Extraction added about 114 fF between the plates and about 114 fF on X, and the fixed segment was shortened to restore a gain of 4 on the extracted integrator (doc/failures.rst). It was shortened once more when both tops moved to one op-amp bias point, because the op-amp's GBW enters the gain through the 1/wu term.
 
 Part of that extracted capacitance is not in silicon. Magic's sky130A tech orders the MIM plane after metal4, so it counts metal4 over metal3 under the top plate of every MIM unit at 84 aF/um2, 43.9 fF on one 22.21 um unit extracted alone and 87.8 fF across C, which the top plate shields in silicon. The extracted C is about 4.4 % high, and a part on silicon reads about 4 % more gain at the same code than the benches (3.8 to 4.8 % in the trim-range bench with the count taken off every MIM unit, `make trim-range-silicon`, on the tree of commit 82bdd06). Because Ri was sized to the extracted gain, the trim search picks the code on silicon. The range still reaches a gain of 4 at every corner, but at ff_hot's process and passives the search would then choose code 7, the last code, with a gain of 3.984 (the datasheet's Trim section gives both ends at every corner).
 
@@ -54,5 +54,5 @@ Two cycles less the widest non-overlap of 12 ns leave 38 ns for the loop to sett
 
 Section II of the original pairs a coarse and a fine integrator for each channel, with the fine input amplified 16 times off the chip by a low-noise amplifier and a comparator that switches the output to the coarse integrator once the fine output passes a threshold. bacsint_2r keeps that plan: two banks of four integrators on the same phases, the same factor of 16 off the IP, and a comparator against a threshold at the top of the fine range. The original switched at 4.5 V, the top of its linear output, so its coarse output sat at 1.26 V at the switch point (section III.A). bacsint_2r switches at vth = 1.25 V, near the top of its 0.5 to 1.3 V output range, where the coarse output is 0.547 V.
 
-Three things changed. The comparator is clocked, strobed at count 1 of every Read slot on the fine bus alone, and its decision is registered at count 2, so that the range flag rng reaches the ADC with a defined timing and a comparator offset only moves the switch point. The output mux opens at count 0 of every Read slot and closes onto the chosen bus from count 2, so that the 2 pF ADC capacitor never sees a saturated fine bus and moves by at most about 0.8 V between two Reads. The op-amps run on 7.5 uA units in place of 10 uA, so that eight of them stay within the supply budget, which costs 2.5 % of gain at the nominal trim code (see the datasheet).
+Three things changed. The comparator is clocked, strobed at count 1 of every Read slot on the fine bus alone, and its decision is registered at count 2, so that the range flag rng reaches the ADC with a defined timing and a comparator offset only moves the switch point. The output mux opens at count 0 of every Read slot and closes onto the chosen bus from count 2, so that the 2 pF ADC capacitor never sees a saturated fine bus and moves by at most about 0.8 V between two Reads. The op-amps of both tops run on 7.5 uA units in place of 10 uA, so that eight of them stay within the supply budget, and Ri was shortened by 2.7 % so that the nominal trim code still gives a gain of 4 (see the datasheet).
 
