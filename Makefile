@@ -122,11 +122,11 @@ SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
 SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
 
 # signoff's own -j for each configuration, in eighths of CORES: the macro's one long transistor run
-# starts first on a core of its own, bacsint takes five, bacsint_2r four, and the other configurations
-# take turns on one more. That is three more processes than cores until the macro and the short
-# configurations end, about a third of the way, and the two large configurations then use every core.
-SIGNOFF_SHARE_bacsint = 5
-SIGNOFF_SHARE_bacsint_2r = 4
+# starts first on a core of its own, bacsint takes four, bacsint_2r three, and the other configurations
+# take turns on one more for their first three minutes. Five and four eighths ran eleven processes on eight
+# cores, and the offset runs of the fresh-clone CI of commit 09607c4 took about twice their time alone.
+SIGNOFF_SHARE_bacsint = 4
+SIGNOFF_SHARE_bacsint_2r = 3
 SIGNOFF_FIRST = $(filter bacsint_macro,$(SIGNOFF_NAMES))
 SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
 SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) $(SIGNOFF_FIRST),$(SIGNOFF_NAMES))

@@ -22,30 +22,32 @@ ireference 0 iref 15u
 * Inputs through their 100 ohm sources, one level a slot from the slot at 510.5 ns: four fine levels, four
 * coarse ones, then four fine ones (the first near the top). The coarse levels run from just past the
 * threshold to the top and back to just past it, so that one Read follows a full-scale move of the coarse
-* range each way. vin_f is the external amplifier's output, VREF - 16 (VREF - vin) clipped at 0 V.
+* range each way. Every fine output stays 20 mV from the threshold at gains of 3.6 to 4.3, the span of the
+* corners, so that the comparator's offset cannot move a Read to the other range. vin_f is the external
+* amplifier's output, VREF - 16 (VREF - vin) clipped at 0 V.
 vinput vsrc 0 pwl(0 0.499000
 + 712n 0.499000 713n 0.496000
 + 912n 0.496000 913n 0.492500
-+ 1112n 0.492500 1113n 0.489000
-+ 1312n 0.489000 1313n 0.487000
-+ 1512n 0.487000 1513n 0.300000
++ 1112n 0.492500 1113n 0.489500
++ 1312n 0.489500 1313n 0.486500
++ 1512n 0.486500 1513n 0.300000
 + 1712n 0.300000 1713n 0.486000
 + 1912n 0.486000 1913n 0.390000
-+ 2112n 0.390000 2113n 0.489000
-+ 2312n 0.489000 2313n 0.498000
++ 2112n 0.390000 2113n 0.489500
++ 2312n 0.489500 2313n 0.498000
 + 2512n 0.498000 2513n 0.494500
 + 2712n 0.494500 2713n 0.491000)
 rinput vsrc vin 100
 vinput_f vsrc_f 0 pwl(0 0.484000
 + 712n 0.484000 713n 0.436000
 + 912n 0.436000 913n 0.380000
-+ 1112n 0.380000 1113n 0.324000
-+ 1312n 0.324000 1313n 0.292000
-+ 1512n 0.292000 1513n 0.000000
++ 1112n 0.380000 1113n 0.332000
++ 1312n 0.332000 1313n 0.284000
++ 1512n 0.284000 1513n 0.000000
 + 1712n 0.000000 1713n 0.276000
 + 1912n 0.276000 1913n 0.000000
-+ 2112n 0.000000 2113n 0.324000
-+ 2312n 0.324000 2313n 0.468000
++ 2112n 0.000000 2113n 0.332000
++ 2312n 0.332000 2313n 0.468000
 + 2512n 0.468000 2513n 0.412000
 + 2712n 0.412000 2713n 0.356000)
 rinput_f vsrc_f vin_f 100

@@ -29,6 +29,11 @@ MARGIN_S = 5e-9
 # integrator steps through its phases as in the last rotation of the function bench.
 ARMED_S = RESET_S + 2 * SLOT_CYCLES * PERIOD_S
 
+# The edge runs take trtol=3, which kept every edge on its clock edge at every corner and moved the skew by
+# under 0.02 ns against trtol=1. The default put 73 edges on wrong clock edges at ff_hot. The sequencer-alone
+# run for supply_current keeps trtol=1, because trtol=3 raised its current by 3 uA.
+EDGE_TOLERANCE = 3
+
 TESTBENCH = os.path.join(ROOT, "tb", "csi_sequencer_edges.sv")
 RTL = os.path.join(ROOT, "rtl", "csi_sequencer.sv")
 OUTPUTS = ("s1", "s1_b", "s23", "s23_b", "s4", "s4_b", "s58", "s58_b", "s9", "s9_b")
@@ -59,7 +64,7 @@ def stop_s(rotations):
     return RESET_S + rotations * ROTATION_S + MARGIN_S
 
 
-def deck(env, stop, record):
+def deck(env, stop, record, tolerance=1):
     phases = " ".join(PHASES)
     probes = "v(clk) v(rst_n) " + " ".join(f"v({phase})" for phase in PHASES) + " i(vsupply)"
     return f"""bacsint sequencer alone, extracted transistors, {ns(stop)} from power-up into the loads of the macro
@@ -86,9 +91,7 @@ vdriver vdd_driver 0 pwl(0 0 {ns(RAMP_S)} {{vdd}})
 * wire loads of the macro
 {loads()}
 
-* The default truncation tolerance moved the mean clock-to-phase delay by 0.13 ns at tt and put 73
-* edges on wrong clock edges at ff_hot.
-.options trtol=1
+{tolerance_lines(tolerance)}
 .options klu
 
 .control
@@ -104,9 +107,16 @@ wrdata {record} {probes}
 """
 
 
-def simulate(env, stop, name):
+def tolerance_lines(tolerance):
+    """The truncation tolerance of a run: 1 where a current is measured, EDGE_TOLERANCE where edges are."""
+    if tolerance not in (1, EDGE_TOLERANCE):
+        raise MeasurementError(f"a truncation tolerance of {tolerance} has no A/B record")
+    return f".options trtol={tolerance}"
+
+
+def simulate(env, stop, name, tolerance=1):
     record = f"{name}.dat"
-    run(deck(env, stop, record), name, env["folder"], [record])
+    run(deck(env, stop, record, tolerance), name, env["folder"], [record])
     raw = read_table(os.path.join(env["folder"], record), ["v(clk)", "v(rst_n)", "i(vsupply)"] +
                      [f"v({phase})" for phase in PHASES])
     table = {"time": raw["time"], "clk": raw["v(clk)"], "rst_n": raw["v(rst_n)"], "i(vsupply)": raw["i(vsupply)"]}
@@ -153,7 +163,7 @@ def main():
     env = environment()
     edges = ROTATIONS * 4 * SLOT_CYCLES
     listed = reference(env["folder"], edges)
-    table = simulate(env, stop_s(ROTATIONS), "sequencer")
+    table = simulate(env, stop_s(ROTATIONS), "sequencer", EDGE_TOLERANCE)
     result = compare(table, listed, env["vdd"])
 
     start, end = result["window_s"]

@@ -2,8 +2,9 @@ import os
 import subprocess
 import sys
 
-from benches.sequencer import (ARMED_S, COMP_EN_S, FIRST_EDGE_S, PERIOD_S, RAMP_S, RELEASE_S, RESET_S, ROTATION_S,
-                               ROTATIONS, CLOCK_DELAY_S, OUTPUTS, SLOT_CYCLES, ns, rotation_current, stop_s)
+from benches.sequencer import (ARMED_S, COMP_EN_S, FIRST_EDGE_S, PERIOD_S, RAMP_S, RELEASE_S, RESET_S,
+                               ROTATION_S, ROTATIONS, CLOCK_DELAY_S, OUTPUTS, SLOT_CYCLES, ns, rotation_current, stop_s,
+                               tolerance_lines)
 from benches.spice import ROOT, environment, run
 from benches.wires import load, read_wires
 from measure.edges import compare, read_reference
@@ -53,7 +54,9 @@ def drivers():
     return "\n".join(lines)
 
 
-def deck(env, stop, record):
+# trtol=3, which serves bacsint's sequencer, put 182 edges on wrong clock edges at ff_hot here, so every run of
+# this bench keeps trtol=1
+def deck(env, stop, record, tolerance=1):
     phases = " ".join(PHASES)
     probes = "v(clk) v(rst_n) v(decision) " + " ".join(f"v({net})" for net in PHASES + RANGE_OUTPUTS) + " i(vsupply)"
     return f"""bacsint_2r sequencer alone, routed gates as transistors, {ns(stop)} from power-up into the loads of the two-range top
@@ -90,8 +93,7 @@ xrng_load rng 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * estimated wire loads of the two-range top
 {loads()}
 
-* the default truncation tolerance put 118 edges on wrong clock edges at tt
-.options trtol=1
+{tolerance_lines(tolerance)}
 .options klu
 
 .control
@@ -107,9 +109,9 @@ wrdata {record} {probes}
 """
 
 
-def simulate(env, stop, name):
+def simulate(env, stop, name, tolerance=1):
     record = f"{name}.dat"
-    run(deck(env, stop, record), name, env["folder"], [record])
+    run(deck(env, stop, record, tolerance), name, env["folder"], [record])
     columns = ["v(clk)", "v(rst_n)", "v(decision)", "i(vsupply)"] + [f"v({net})" for net in PHASES + RANGE_OUTPUTS]
     raw = read_table(os.path.join(env["folder"], record), columns)
     table = {"time": raw["time"], "i(vsupply)": raw["i(vsupply)"]}

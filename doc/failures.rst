@@ -248,7 +248,7 @@ At 7.5 uA units the model with the op-amp's dominant pole alone read 0.5 % high 
 The default truncation tolerance moved the transistor sequencers' edges
 -----------------------------------------------------------------------
 
-The transistor sequencer benches run under `trtol=1`. Without it the bacsint sequencer bench ran 147 s at tt in place of 473 s with the same 53 edges, and its skew moved from 0.409 to 0.431 ns, but at ff_hot 73 phase edges fell on other clock edges than the RTL's, and the bacsint_2r sequencer put 118 edges on wrong clock edges at tt in 269 s against 685 s (`signoff sim ... sequencer --corner C`, scratch runs of the tree of commit 5af2413). Both benches keep `trtol=1`. The sequencer-alone runs for supply_current now cover one rotation from the first Read slot, where every integrator steps through its phases as in the function bench's last rotation: 66.96 uA against 66.89 uA over the second rotation for bacsint, 49.90 against 50.10 uA for bacsint_2r, from the same records.
+The transistor sequencer benches run under `trtol=1`. Without it the bacsint sequencer bench ran 147 s at tt in place of 473 s with the same 53 edges, and its skew moved from 0.409 to 0.431 ns, but at ff_hot 73 phase edges fell on other clock edges than the RTL's, and the bacsint_2r sequencer put 118 edges on wrong clock edges at tt in 269 s against 685 s (`signoff sim ... sequencer --corner C`, scratch runs of the tree of commit 5af2413). At `trtol=3` every edge of bacsint's sequencer stayed on its clock edge at every corner, its skew moved by 0.003, 0.014 and 0.002 ns at tt, ss_cold and ff_hot against the fresh-clone CI of commit 09607c4 at `trtol=1`, and its runs took 257 to 295 s against 446 to 476 s there (scratch runs of the tree of commit f7cf675 with trtol=3). The bacsint_2r sequencer held at tt and ss_cold (skew moved by 0.028 and 0.066 ns, 368 and 412 s), but put 182 edges on wrong clock edges at ff_hot. bacsint's edge runs now take `trtol=3`, and every run of the bacsint_2r sequencer keeps `trtol=1`. `trtol=3` raised the sequencers' supply current by 3 to 6 uA, so the sequencer-alone runs for supply_current keep `trtol=1` too. They now cover one rotation from the first Read slot, where every integrator steps through its phases as in the function bench's last rotation: 66.96 uA against 66.89 uA over the second rotation for bacsint, 49.90 against 50.10 uA for bacsint_2r, from the same records.
 
 A full-scale coarse Read of bacsint_2r overshoots after the mux closes
 ----------------------------------------------------------------------

@@ -165,7 +165,11 @@ def test_deck_fine_source_is_the_amplified_coarse_source():
     assert len(coarse) == len(fine) == 23
     for vin, vin_f in zip(coarse, fine):
         assert vin_f == pytest.approx(fine_input(vin), abs=1e-6)
-    # four fine levels, four coarse and four fine, at 16 x 4 against the 1.25 V threshold
+    # four fine levels, four coarse and four fine against the 1.25 V threshold, each fine output at least 20 mV
+    # from it over the gains of the corners
     steps = coarse[::2][:1] + coarse[2::2]
-    ranges_seen = ["coarse" if 0.5 + 64 * (0.5 - vin) > 1.25 else "fine" for vin in steps]
-    assert ranges_seen == ["fine"] * 4 + ["coarse"] * 4 + ["fine"] * 4
+    for gain in (3.6, 4.0, 4.3):
+        outputs = [0.5 + gain * (0.5 - fine_input(vin)) for vin in steps]
+        ranges_seen = ["coarse" if output > 1.25 else "fine" for output in outputs]
+        assert ranges_seen == ["fine"] * 4 + ["coarse"] * 4 + ["fine"] * 4
+        assert min(abs(output - 1.25) for output in outputs) > 0.02

@@ -193,3 +193,14 @@ def test_rtl_list_of_the_sequencer(tmp_path):
     assert listed["levels"]["ph_d1"] == 1 and listed["levels"]["ph_p1"] == 0
     first = sorted(edge for edge in listed["edges"] if edge[2] == 1)
     assert first == [("ph_d1", "fall", 1), ("ph_p1", "rise", 1)]
+
+
+def test_edge_runs_and_current_runs_take_their_own_tolerance():
+    env = {"header": "header.spice", "netlist": "cells.spice", "folder": ".", "vdd": 1.8}
+    edges = sequencer.deck(env, sequencer.stop_s(2), "sequencer.dat", sequencer.EDGE_TOLERANCE)
+    alone = sequencer.deck(env, sequencer.ARMED_S + sequencer.ROTATION_S + 5e-9, "alone.dat")
+    assert ".options trtol=3" in edges and "trtol=1" not in edges
+    assert ".options trtol=1" in alone and "trtol=3" not in alone
+    for untried in (2, 7, 0):
+        with pytest.raises(MeasurementError):
+            sequencer.deck(env, sequencer.stop_s(2), "sequencer.dat", untried)
