@@ -122,11 +122,13 @@ SIGNOFF_NAMES = $(patsubst signoff/%.toml,%,$(RUN_CONFIGS))
 SIGNOFF_TARGETS = $(addprefix signoff-,$(SIGNOFF_NAMES))
 
 # signoff's own -j for each configuration, in eighths of CORES: the macro's one long transistor run
-# starts first on a core of its own, bacsint takes four, bacsint_2r three, and the other configurations
+# starts first on a core of its own, bacsint takes three, bacsint_2r four, and the other configurations
 # take turns on one more for their first three minutes. Five and four eighths ran eleven processes on eight
 # cores, and the offset runs of the fresh-clone CI of commit 09607c4 took about twice their time alone.
-SIGNOFF_SHARE_bacsint = 4
-SIGNOFF_SHARE_bacsint_2r = 3
+# bacsint_2r takes the larger share, because its three transistor sequencer runs of about 600 s each start
+# last and ended 405 s after bacsint with four and three eighths (commit f3cdb0b).
+SIGNOFF_SHARE_bacsint = 3
+SIGNOFF_SHARE_bacsint_2r = 4
 SIGNOFF_FIRST = $(filter bacsint_macro,$(SIGNOFF_NAMES))
 SIGNOFF_WIDE = $(foreach name,$(SIGNOFF_NAMES),$(if $(SIGNOFF_SHARE_$(name)),$(name)))
 SIGNOFF_LANE = $(filter-out $(SIGNOFF_WIDE) $(SIGNOFF_FIRST),$(SIGNOFF_NAMES))

@@ -18,56 +18,61 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below comes from a fresh-clone run of commit f977bf8 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/). It took 1002 s in all on eight cores. Every configuration ended SIGNOFF PASS but the unbuilt two-range version (SIGNOFF OPEN, its rows pending): signoff/bacsint.toml in 915 s and signoff/bacsint_macro.toml in 414 s. Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus, and the sequencer bench runs the extracted routed sequencer alone. The macro's own configuration judges the whole extracted IP with its transistor sequencer. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
+Every figure below comes from a fresh-clone run of commit f3cdb0b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/), 1555 s (25 min 55 s) in all on eight cores. signoff/bacsint.toml ended SIGNOFF PASS with 16 of 16 rows and 3 of 3 planted faults in 976 s, signoff/bacsint_macro.toml SIGNOFF PASS in 498 s, and the three drawn leaves SIGNOFF PASS. signoff/bacsint_2r.toml ended SIGNOFF OPEN in 1381 s, with 15 of its 16 rows and 2 of 2 planted faults met, its misses on the pending list (below). Both tops run the op-amps on 7.5 uA units. Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus, and the sequencer bench runs the extracted routed sequencer alone. The macro's own configuration judges the whole extracted IP with its transistor sequencer. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | trim code (offset, inl, function) | | 3 | 1 | 6 |
-| function_typical, Read output against VREF + 4 (VREF - Vin), sequencer co-simulated | 10 mV | 1.45 mV | | |
-| function_typical of the whole extracted macro, transistor sequencer (bacsint_macro) | 10 mV | 2.13 mV | | |
-| function_corners, Read output against its least-squares line | 8 mV | 0.26 mV | 2.05 mV | 0.31 mV |
-| measured gain and top Read output (function bench) | | 4.004, 1.300 V | 4.259, 1.350 V | 3.662, 1.231 V |
+| function_typical, Read output against VREF + 4 (VREF - Vin), sequencer co-simulated | 10 mV | 1.92 mV | | |
+| function_typical of the whole extracted macro, transistor sequencer (bacsint_macro) | 10 mV | 3.10 mV | | |
+| function_corners, Read output against its least-squares line | 8 mV | 0.80 mV | 3.44 mV | 1.63 mV |
+| measured gain and top Read output (function bench) | | 3.998, 1.298 V | 4.271, 1.352 V | 3.644, 1.226 V |
+| error at the ADC's instant after the largest rising move, against the Read at 195 ns (function bench) | 0.5 mV (budget) | 0.03 mV after 0.80 V | 0.40 mV after 0.85 V | 0.01 mV after 0.73 V |
 | unknown sequencer outputs after reset (function bench) | 0 | 0 | 0 | 0 |
-| supply_current: co-simulated run plus the extracted sequencer alone | 2 mA | 1.183 mA (1.116 + 0.067) | | |
-| supply current of the whole extracted macro (bacsint_macro) | | 1.188 mA | | |
-| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.23 mV | 2.03 mV | 0.31 mV |
-| offset_spread after trim, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.19 to 0.49 mV | 0.16 to 0.74 mV | 0.29 to 1.00 mV |
-| the same seeds without compensation | | 4.5 to 16.9 mV | 4.6 to 17.8 mV | 4.3 to 15.7 mV |
-| noise at 105 C, .noise estimate | 600 uV (400 uV stretch) | 296 uV | 271 uV | 324 uV |
-| phase_margin, worst of Precharge, Sample and Read | 50 deg | 74.3 deg | 80.7 deg | 66.7 deg |
-| phase_margin, op-amp biased from the extracted mirror (csi_bias) | 50 deg | 74.3 deg | 80.7 deg | 66.7 deg |
-| phase_margin of the integrator alone, bias from the bench (csi_integrator) | 50 deg | 74.4 deg | 81.0 deg | 66.7 deg |
+| supply_current: co-simulated run plus the extracted sequencer alone | 2 mA | 0.909 mA (0.842 + 0.067) | | |
+| supply current of the whole extracted macro (bacsint_macro) | | 0.914 mA | | |
+| inl, one integrator, 16 levels, 150 ns into Read | 4 mV | 0.22 mV | 2.32 mV | 0.33 mV |
+| offset_spread after trim, eight seeds, least to worst | 8 mV (4 mV stretch) | 0.28 to 0.62 mV | 0.18 to 0.90 mV | 0.32 to 1.21 mV |
+| the same seeds without compensation | | 4.9 to 17.5 mV | 5.1 to 18.5 mV | 4.6 to 16.1 mV |
+| noise at 105 C, .noise estimate | 600 uV (400 uV stretch) | 296 uV | 271 uV | 325 uV |
+| phase_margin, worst of Precharge, Sample and Read | 50 deg | 70.2 deg | 75.9 deg | 63.6 deg |
+| phase_margin, op-amp biased from the extracted mirror (csi_bias) | 50 deg | 70.2 deg | 75.9 deg | 63.6 deg |
+| phase_margin of the integrator alone, bias from the bench (csi_integrator) | 50 deg | 70.3 deg | 76.2 deg | 63.6 deg |
 | nonoverlap in the whole IP's wiring | 2 to 12 ns | 5.11 ns | 7.87 ns | 3.99 ns |
 | nonoverlap of the drawn driver alone (csi_nonoverlap) | 2 to 12 ns | 5.02 ns | 7.91 ns | 3.97 ns |
-| model_agreement, model against a staircase of one trimmed integrator | 3 mV | 2.35 mV | 1.99 mV | 2.43 mV |
+| model_agreement, model against a staircase of one trimmed integrator | 3 mV | 1.97 mV | 2.07 mV | 1.10 mV |
 | sequencer_edges, phase edges of the extracted sequencer on another clock edge than the RTL gives | 0 | 0 | 0 | 0 |
-| sequencer_skew, worst spread of the phase edges of one clock edge | 2 ns | 0.41 ns | 0.84 ns | 0.35 ns |
+| sequencer_skew, worst spread of the phase edges of one clock edge | 2 ns | 0.41 ns | 0.83 ns | 0.34 ns |
 
-One function run at ss_cold took 136 s with the sequencer co-simulated (fresh-clone CI of commit 4bcd96b), against 1357 s for the same deck with the extracted transistor sequencer (`signoff sim signoff/bacsint.toml function --corner ss_cold` on commit 1e836f9, run beside other simulations on the same machine). At tt the function bench also runs the extracted sequencer alone over two rotations for its supply current, and took 478 s in the same run. `make -j2 function-compare` runs the function deck at tt with both sequencers. On commit 4bcd96b the co-simulated Reads lie 0 to 2.21 mV above the transistor ones, rising with the level, because the extracted sequencer's phases are a little shorter (doc/failures.rst, and the datasheet for every Read).
+The function staircase steps from the bottom of the range to the top and back before it climbs, so one Read follows a full-scale move each way. The function bench prints the error of the Read after each largest move at the ADC's instant, 150 ns into Read, against the same Read at 195 ns, shortly before SW4 opens. At tt the function bench also runs the extracted sequencer alone over one rotation for its supply current. `make -j2 function-compare` runs the function deck at tt with both sequencers. On commit 4bcd96b the co-simulated Reads lay 0 to 2.21 mV above the transistor ones, rising with the level, because the extracted sequencer's phases are a little shorter (doc/failures.rst, and the datasheet for every Read). That comparison was not run again at 7.5 uA units.
 
-The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS (1988 devices and 21 ports for the macro), and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.04 ns, its worst hold slack 0.276 ns, and routing and antenna checks find no violation.
+The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS, and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.04 ns, its worst hold slack 0.276 ns, and routing and antenna checks find no violation.
 
-At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.231 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The two-range version's misses stand in signoff/pending too (below). The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, and the datasheet is doc/datasheet.md.
+`make check` ends with the simulation time of each bench and corner, planted faults included, read from the run folders (scripts/simulation_time.py). In the run above the runs summed to 7,534 s against the 10,000 s aimed at, and 12,825 s in the run of commit 09607c4, which ran eleven processes on eight cores and the bacsint sequencer bench at `trtol=1`. The largest parts were the offset bench (1,688 s for 24 runs), the two-range function bench (1,344 s over three corners) and the bacsint_2r sequencer bench (1,718 s, which keeps `trtol=1`).
+
+At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.226 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn and at 10 uA units), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, the gain against the op-amp's bias in doc/gain_bias.txt, and the datasheet is doc/datasheet.md.
 
 ## Two-range version
 
-bacsint_2r (netlist/bacsint_2r.spice, signoff/bacsint_2r.toml) adds a fine bank of four integrators on vin_f, the same input amplified 16 times off the IP, a clocked range comparator (netlist/csi_comparator.spice) on the fine Read bus against vth = 1.25 V, a break-before-make output mux (netlist/csi_outmux.spice) and a range block in the sequencer (rtl/csi_sequencer_2r.sv), as in section II of the reference paper. The mux opens at count 0 of every Read slot, the comparator is strobed at count 1, and rng and the mux take the decision at count 2. The two bank mirrors share iref, 15 uA, so each op-amp runs on 7.5 uA units. It is a schematic top on the drawn and extracted leaves of bacsint, with estimated wire loads, and is not drawn yet. The function and comparator figures below come from `signoff sim signoff/bacsint_2r.toml BENCH --corner C` on commit 41f4c21, the phase margin and noise from the same command in a scratch clone with the files of commit 4aef024, all with the leaves extracted and the routed sequencer co-simulated, and the comparator as a schematic; the fresh-clone CI of commit 5c96b3c gave the same worst figure of every row.
+bacsint_2r (netlist/bacsint_2r.spice, signoff/bacsint_2r.toml) adds a fine bank of four integrators on vin_f, the same input amplified 16 times off the IP, a clocked range comparator (netlist/csi_comparator.spice) on the fine Read bus against vth = 1.25 V, a break-before-make output mux (netlist/csi_outmux.spice) and a range block in the sequencer (rtl/csi_sequencer_2r.sv), as in section II of the reference paper. The mux opens at count 0 of every Read slot, the comparator is strobed at count 1, and rng and the mux take the decision at count 2. The two bank mirrors share iref, 15 uA, so each op-amp runs on 7.5 uA units, as in bacsint. It is a schematic top on the drawn and extracted leaves of bacsint, with estimated wire loads, and is not drawn yet. The figures below come from the same fresh-clone run of commit f3cdb0b, with the leaves extracted, the routed sequencer co-simulated and the comparator as a schematic. Its phase margin and noise are those of bacsint's rows, which run the same decks at the same bias.
 
 | row (bacsint_2r) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, Read output against VREF + 4 (VREF - the input of its range) | 10 mV | 20.79 mV, not met | | |
-| function_corners, Read output against the line of its range | 8 mV | 0.43 mV | 4.30 mV | 1.42 mV |
-| supply_current, both banks: co-simulated run plus the routed sequencer alone | 2 mA | 1.740 mA (1.690 + 0.050) | | |
+| function_typical, Read output against VREF + 4 (VREF - the input of its range) | 10 mV | 2.32 mV | | |
+| function_corners, Read output against the line of its range | 8 mV | 0.76 mV | 3.57 mV | 1.92 mV |
+| gain of the coarse and fine lines (function bench) | | 3.995, 3.995 | 4.291, 4.279 | 3.668, 3.649 |
+| supply_current, both banks: co-simulated run plus the routed sequencer alone | 2 mA | 1.736 mA (1.686 + 0.050) | | |
 | range_errors beyond the comparator's 20 mV budget | 0 | 0 | 0 | 0 |
-| recovery, first fine Read after an own coarse-range Sample | 4 mV | 0.43 mV | 1.31 mV | 0.26 mV |
-| range_change, Read after each worst change of range | 4 mV | 0.43 mV | 2.16 mV | 0.47 mV |
-| model_agreement, the model's Read of the range that it selects | 3 mV | 4.52 mV, not met | 2.93 mV | 3.65 mV, not met |
-| phase_margin_2r at 7.5 uA units | 50 deg | 70.2 deg | 75.9 deg | 63.6 deg |
-| noise_2r at 105 C and 7.5 uA units | 600 uV | 294 uV | 270 uV | 323 uV |
-| comparator_offset, eight seeds | 20 mV | -2.66 to 5.66 mV | -3.14 to 5.10 mV | -2.21 to 6.07 mV |
-| comparator_decision at 1 mV overdrive | 10 ns | 3.05 ns | 3.65 ns | 2.69 ns |
+| recovery, first fine Read after an own coarse-range Sample | 4 mV | 0.64 mV | 1.34 mV | 1.92 mV |
+| range_change, Read after each worst change of range | 4 mV | 0.64 mV | 1.64 mV | 1.92 mV |
+| error at the ADC's instant after the coarse range's full-scale rise, against the Read at 195 ns | 0.5 mV (budget) | 0.91 mV, not met | 5.77 mV, not met | 1.09 mV, not met |
+| model_agreement, the model's Read of the range that it selects | 3 mV | 3.12 mV, not met | 3.48 mV, not met | 3.34 mV, not met |
+| comparator_offset, eight seeds | 20 mV | -2.66 to 5.66 mV | | |
+| comparator_decision at 1 mV overdrive | 10 ns | 3.05 ns | 3.60 ns | 2.65 ns |
+| sequencer_2r_edges, phase and range edges of the routed sequencer as transistors on another clock edge | 0 | 0 | 0 | 0 |
+| sequencer_2r_skew | 2 ns | 0.19 ns | 0.35 ns | 0.13 ns |
 
-The range logic's self-checking testbench passes on the RTL and on the routed gate netlist, and the routed block has no violation and positive slack at slow and fast (logic_2r and flow_2r rows). function_typical misses because the lower op-amp current lowers the gain to 3.90 at code 3 (doc/failures.rst). The routed 2r sequencer alone as transistors puts no edge on a wrong clock edge at any corner (skew 0.19, 0.35 and 0.13 ns, sequencer_2r bench in a scratch clone with the files of commit 88f3b84), and `make function-compare-2r` (same clone) finds the whole IP with that sequencer as transistors within 0.23 mV of the co-simulated run at tt. The model's miss and the plan's Read-settling budget at ss_cold stand in signoff/pending with function_typical.
+The range logic's self-checking testbench passes on the RTL and on the routed gate netlist, and the routed block has no violation and positive slack at slow and fast (logic_2r and flow_2r rows: setup slack 11.88 ns, hold slack 0.251 ns). The mux closes at count 2, so a full-scale coarse Read has about 95 ns to settle, and the op-amp slews the 2 pF from the last coarse Read and overshoots before it settles (doc/failures.rst). That Read misses the 0.5 mV budget at the ADC's instant, and it is also the model's worst Read at tt, because no model of the window gives a Read that is still settling. Both stand in signoff/pending.
 
 ## Ports
 
@@ -151,4 +156,4 @@ The whole IP is one hard macro of 538.3 um by 380.8 um (0.205 mm2), drawn by lay
 
 The project needs `signoff`, the sign-off tool installed on the machine, and ngspice with its d_cosim bridge to Icarus (ivlng), Magic, Yosys and Icarus Verilog. KLayout's Python module draws the layout plot (`$PYTHON_EXE scripts/layout_png.py build/layout/bacsint.gds doc/bacsint_layout.png 900 660`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. `make gmid` builds the gm/ID tables that the op-amp was sized from.
 
-The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc). signoff/bacsint_macro.toml starts first on one eighth, because its function run on the whole extracted macro with the transistor sequencer is the longest. signoff/bacsint.toml takes four eighths, signoff/bacsint_2r.toml three, and one more eighth serves the other configurations one after another for their first three minutes. Five and four eighths ran eleven processes on eight cores, and the offset runs then took about twice their time alone, which lengthened the run folders' simulation time without shortening the CI. On fewer cores every share is still at least one core.
+The Python packages used are numpy, scipy, matplotlib, pytest and KLayout's module, at the versions pinned in requirements.txt. Every make goal first builds them into a virtual environment, build/venv, from the python3 first on PATH, and puts its bin first on PATH for every recipe and every bench that signoff starts, because Debian's python3 refuses `pip install`. .ci/run installs the Debian packages that a fresh machine lacks (make, git, ngspice, Icarus Verilog, Netgen, python3-venv) and then runs `make check`. `make signoff` gives each configuration its own `signoff run -j`, in eighths of the machine's cores (CORES, from nproc). signoff/bacsint_macro.toml starts first on one eighth, because its function run on the whole extracted macro with the transistor sequencer is the longest. signoff/bacsint.toml takes three eighths, signoff/bacsint_2r.toml four, because its three transistor sequencer runs start last, and one more eighth serves the other configurations one after another for their first three minutes. Five and four eighths ran eleven processes on eight cores, and the offset runs then took about twice their time alone, which lengthened the run folders' simulation time without shortening the CI. On fewer cores every share is still at least one core.

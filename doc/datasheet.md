@@ -97,6 +97,24 @@ Magic's sky130A tech orders the MIM plane after metal4, so its extraction counts
 
 These figures come from `signoff sim signoff/bacsint.toml trim_range` and `signoff sim crossings/silicon_mim.toml trim_range` at each corner on the extracted integrator with the 13 % step (scratch clone of commit a3648e7 with the new resistor lengths, which commit 0ed0ad1 carries); the gains at the chosen codes come from a copy of the bench that ran those codes as well. Every chosen code lies between 1 and 6, so a code is left to spare at both ends as extracted and on silicon, and the largest gain error at the chosen code is 5.2 %.
 
+## Bias point
+
+Both tops run their op-amps on 7.5 uA units: bacsint sinks 7.5 uA at iref, and bacsint_2r feeds 15 uA into the reference diodes of its two mirrors in parallel. The gain depends on the op-amp's bias through the 1/wu term, so Ri's nominal holds at one bias only. XRI was cut from 50.85 to 48.47 um, which takes Ri + RSW1 + Rs from 20.39 to 19.84 kohm at code 3 and the gain at tt from 3.906 to 4.000 on the extracted integrator. The gain at code 3 against the unit current is below, for the four extracted integrators with their drivers and bias at tt and 1.8 V, from the 20 and 180 mV levels (`make gain-bias`, doc/gain_bias.txt, run on the tree of commit 5af2413 with the XRI and bias of commit 09607c4, extracted leaves). The fit G = G_inf (1 - a / I) follows every point within 0.21 %.
+
+| unit current | -40 C | 27 C | 105 C |
+|---|---|---|---|
+| 5 uA | 4.017 | 3.801 | 3.569 |
+| 7.5 uA | 4.208 | 4.000 | 3.759 |
+| 10 uA | 4.306 | 4.105 | 3.859 |
+| 15 uA | 4.407 | 4.213 | 3.956 |
+| 20 uA | 4.459 | 4.268 | 3.989 |
+| G_inf of the fit | 4.602 | 4.420 | 4.139 |
+| a of the fit | 0.638 uA | 0.704 uA | 0.687 uA |
+
+![Gain against the op-amp's unit current](gain_bias.png)
+
+The 1/wu term takes a / I, about 9.4 %, of the gain at 7.5 uA units and 27 C. The other route, fewer second-stage units at 10 uA, keeps the gain but lowered the phase margin at ff_hot from 67 to 36 deg on a scratch copy of the schematic, and was not taken.
+
 ## Specifications
 
 The IP is judged at three corners of process, supply, temperature and passives.
@@ -107,46 +125,59 @@ The IP is judged at three corners of process, supply, temperature and passives.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 105 C | low |
 
-Every figure in this section comes from a fresh-clone run of commit f977bf8 with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/, 1002 s in all on eight cores). Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus (see Sequencer in the benches below), and the sequencer bench runs the sequencer's routed block, extracted, alone. signoff/bacsint.toml ended SIGNOFF PASS, with 16 of 16 rows and 3 of 3 planted faults, in 915 s. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
+Every figure in this section comes from a fresh-clone run of commit f3cdb0b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/, 1555 s in all on eight cores). Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus (see Sequencer in the benches below), and the sequencer bench runs the sequencer's routed block, extracted, alone. The op-amps run on 7.5 uA units. signoff/bacsint.toml ended SIGNOFF PASS, with 16 of 16 rows and 3 of 3 planted faults, in 976 s. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 1.45 mV | tt only | tt only | extracted leaves, sequencer co-simulated |
-| function_typical of the whole extracted macro (signoff/bacsint_macro.toml) | at most 10 mV | 2.13 mV | tt only | tt only | extracted macro with its transistor sequencer |
-| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.26 mV | 2.05 mV | 0.31 mV | extracted leaves, sequencer co-simulated |
-| supply_current of the whole IP | at most 2 mA | 1.183 mA: 1.116 mA co-simulated and 0.067 mA of the sequencer alone (1.188 mA for the extracted macro) | tt only | tt only | extracted leaves and sequencer |
-| inl, one integrator, 16 levels, 150 ns into Read | at most 4 mV | 0.23 mV | 2.03 mV | 0.31 mV | extracted leaves |
-| offset_spread, eight seeds, least to worst | at most 8 mV (stretch 4 mV) | 0.19 to 0.49 mV | 0.16 to 0.74 mV | 0.29 to 1.00 mV | extracted leaves |
-| noise at 105 C, Precharge-stored plus Sample-window, .noise estimate | at most 600 uV (stretch 400 uV) | 296 uV | 271 uV | 324 uV | extracted integrator and mirror |
-| phase_margin, worst of Precharge, Sample and Read | at least 50 deg | 74.3 deg | 80.7 deg | 66.7 deg | extracted integrator and mirror |
+| function_typical, every Read output of the whole IP against VREF + 4 (VREF - Vin) | at most 10 mV | 1.92 mV | tt only | tt only | extracted leaves, sequencer co-simulated |
+| function_typical of the whole extracted macro (signoff/bacsint_macro.toml) | at most 10 mV | 3.10 mV | tt only | tt only | extracted macro with its transistor sequencer |
+| function_corners, every Read output of the whole IP against one least-squares line | at most 8 mV | 0.80 mV | 3.44 mV | 1.63 mV | extracted leaves, sequencer co-simulated |
+| supply_current of the whole IP | at most 2 mA | 0.909 mA: 0.842 mA co-simulated and 0.067 mA of the sequencer alone (0.914 mA for the extracted macro) | tt only | tt only | extracted leaves and sequencer |
+| inl, one integrator, 16 levels, 150 ns into Read | at most 4 mV | 0.22 mV | 2.32 mV | 0.33 mV | extracted leaves |
+| offset_spread, eight seeds, least to worst | at most 8 mV (stretch 4 mV) | 0.28 to 0.62 mV | 0.18 to 0.90 mV | 0.32 to 1.21 mV | extracted leaves |
+| noise at 105 C, Precharge-stored plus Sample-window, .noise estimate | at most 600 uV (stretch 400 uV) | 296 uV | 271 uV | 325 uV | extracted integrator and mirror |
+| phase_margin, worst of Precharge, Sample and Read | at least 50 deg | 70.2 deg | 75.9 deg | 63.6 deg | extracted integrator and mirror |
 | nonoverlap, SW5, SW7 and SW8 open to SW2 and SW3 closed | 2 to 12 ns | 5.11 ns | 7.87 ns | 3.99 ns | extracted driver and integrator, macro wire loads |
-| model_agreement, model against transistors on the Read output | within 3 mV | 2.35 mV | 1.99 mV | 2.43 mV | model against extracted leaves |
+| model_agreement, model against transistors on the Read output | within 3 mV | 1.97 mV | 2.07 mV | 1.10 mV | model against extracted leaves |
 
 function_typical is judged at tt alone, because the nominal code sets the nominal gain at tt only, and the specification states the supply current at 1.8 V and 27 C. Every row is met at every corner, and both stretch rows are met as well.
 
-The sequencer's routed block is judged alone at transistor level by two rows of the project, which the specification does not state. The sequencer bench clocks the extracted block from reset for two rotations through the function bench's sources, with the wire loads and the four extracted drivers of the macro as its load, and compares its phase edges with those of the RTL under the same stimulus in Icarus. The skew limit keeps the least non-overlap margin above the 2 ns floor (3.99 ns at ff_hot in the fresh-clone run of f977bf8).
+The sequencer's routed block is judged alone at transistor level by two rows of the project, which the specification does not state. The sequencer bench clocks the extracted block from reset for two rotations through the function bench's sources, with the wire loads and the four extracted drivers of the macro as its load, and compares its phase edges with those of the RTL under the same stimulus in Icarus. The skew limit keeps the least non-overlap margin above the 2 ns floor (3.99 ns at ff_hot in the fresh-clone run of f3cdb0b). The edge runs take `trtol=3`, which moved no edge and the skew by at most 0.014 ns against `trtol=1` (doc/failures.rst).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | sequencer_edges, phase edges on another clock edge than the RTL gives, 64 clock edges | 0 | 0 | 0 | 0 |
-| sequencer_skew, worst spread of the phase edges of one clock edge | at most 2 ns | 0.41 ns | 0.84 ns | 0.35 ns |
-| mean clock-to-phase delay, rising and falling phases | | 1.54, 1.09 ns | 2.71, 1.73 ns | 1.21, 0.81 ns |
-| supply current of the sequencer alone, second rotation | | 0.069 mA | 0.060 mA | 0.083 mA |
+| sequencer_skew, worst spread of the phase edges of one clock edge | at most 2 ns | 0.41 ns | 0.83 ns | 0.34 ns |
+| mean clock-to-phase delay, rising and falling phases | | 1.16, 0.98 ns | 1.98, 1.57 ns | 0.88, 0.71 ns |
+| supply current of the sequencer alone, second rotation, at trtol=3 | | 0.068 mA | 0.059 mA | 0.086 mA |
 
 The benches print further figures that no row judges. They come from the same run and the same netlists.
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | trim code of the 27 C search | offset, inl, function | 3 | 1 | 6 |
-| gain spread among the four integrators at 27 C, eight seeds | offset | 0.37 to 0.80 % | 0.38 to 0.94 % | 0.30 to 0.87 % |
-| offset spread without compensation, same seeds | offset | 4.5 to 16.9 mV | 4.6 to 17.8 mV | 4.3 to 15.7 mV |
-| mean gain at the chosen code, 27 C and 1.8 V | function | code 3 | 4.149 | 3.856 |
-| gain of one integrator at the corner | inl | 4.004 | 4.259 | 3.662 |
-| top Read output of one integrator | inl | 1.299 V | 1.350 V | 1.231 V |
-| gain and top Read output of the whole IP | function | 4.004, 1.300 V | 4.259, 1.350 V | 3.662, 1.231 V |
-| supply current of the whole IP less its sequencer, co-simulated | function | 1.117 mA | 1.085 mA | 1.148 mA |
-| unity-gain frequency of the op-amp with its Sample load | model | 33.9 MHz | 35.3 MHz | 32.4 MHz |
-| settling from SW2 and SW3 closed to SW1 closed | nonoverlap | 49.5 ns | 48.6 ns | 49.8 ns |
+| gain spread among the four integrators at 27 C, eight seeds | offset | 0.43 to 1.08 % | 0.47 to 1.22 % | 0.28 to 1.12 % |
+| offset spread without compensation, same seeds | offset | 4.9 to 17.5 mV | 5.1 to 18.5 mV | 4.6 to 16.1 mV |
+| mean gain at the chosen code, 27 C and 1.8 V | function | code 3 | 4.158 | 3.844 |
+| gain of one integrator at the corner | inl | 4.001 | 4.287 | 3.650 |
+| top Read output of one integrator | inl | 1.299 V | 1.356 V | 1.228 V |
+| gain and top Read output of the whole IP | function | 3.998, 1.298 V | 4.271, 1.352 V | 3.644, 1.226 V |
+| supply current of the whole IP less its sequencer, co-simulated | function | 0.842 mA | 0.820 mA | 0.868 mA |
+| unity-gain frequency of the op-amp with its Sample load | model | 27.0 MHz | 28.0 MHz | 26.4 MHz |
+| settling from SW2 and SW3 closed to SW1 closed | nonoverlap | 49.6 ns | 49.0 ns | 49.8 ns |
+
+### Read settling
+
+A full-scale Read settles more slowly at 7.5 uA units than at 10 uA, because the op-amp slews on its second-stage current. Both function staircases therefore hold a full-scale move each way between consecutive Reads, and the function bench gives the error at the ADC's instant, 150 ns into the Read slot, of the Read after the largest rising and the largest falling move, against the same Read at 195 ns, shortly before SW4 and the mux open. The budget is 0.5 mV, the settling share of the INL budget. bacsint connects the ADC through SW4 from the start of the slot, about 139 ns before the sample, and bacsint_2r through the mux from count 2, about 95 ns before it. The figures come from the same fresh-clone run (function benches, extracted leaves, sequencer co-simulated).
+
+| top | move | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bacsint | largest rise, bottom to top | 0.80 V, -0.03 mV | 0.85 V, -0.40 mV | 0.73 V, -0.01 mV |
+| bacsint | largest fall, top to bottom | 0.80 V, 0.00 mV | 0.85 V, 0.00 mV | 0.73 V, 0.00 mV |
+| bacsint_2r | largest rise, coarse range from just past the threshold to the top | 0.74 V, -0.91 mV | 0.80 V, +5.77 mV | 0.68 V, +1.09 mV |
+| bacsint_2r | largest fall, coarse range from the top to just past the threshold | 0.74 V, -0.01 mV | 0.80 V, -0.01 mV | 0.68 V, +0.01 mV |
+
+bacsint meets the budget at every corner. bacsint_2r misses it after the rise at every corner, because the op-amp slews the 2 pF from the last coarse Read, about 0.55 V, and the ADC node overshoots before it settles. Its budget stands in signoff/pending until its Read timing changes. The rough read_settle bench (one extracted integrator in Read through a gate of SW4's size into 2 pF that starts 0.8 V away, ideal gate edges) gives the same picture at ss_cold: 161 ns to settle within 0.1 mV rising and 75 ns falling at 7.5 uA units (read_settle_2r at ss_cold on the tree of commit 5af2413 with the new bias), against 127 ns rising at 10 uA (a scratch clone with the files of commit 4aef024).
 
 The gain and the top Read output of one integrator at each corner's process, supply and passives, at -40, 27 and 105 C, are given below. Each comes from `signoff sim signoff/bacsint.toml inl --corner C --at temp=-40,27,105` on commit 0ed0ad1, on the extracted leaves, with the code of the corner's own 27 C trim step at 1.8 V held at the corner's supply and at each temperature. The top Read output is that of the highest of the 16 levels, 200 mV below VREF.
 
@@ -242,7 +273,7 @@ The loop-gain plots show the op-amp loop by Tian's method in Precharge, and in S
 
 ## Model
 
-The Python model (model/integrator.py) gives the Read output as Vout - VREF = G (VREF - Vin) + Vos (G - R6/R5) + Qinj/C, with G = T / (C (Ri + RSW1 + Rs) + 1/wu), where T is the SW1 on-time and wu the op-amp's unity-gain frequency. The ramp is solved over the window with the op-amp's single-pole response, and the resistance of SW2 and SW3 in series with C and of Ri are taken at each level. The model bench (benches/model.py) takes every parameter from block runs at the corner and compares the model with a six-level staircase of one integrator at the code of its own 27 C trim step. The parameters below come from the CI run of commit 561d645, on the extracted integrator.
+The Python model (model/integrator.py) gives the Read output as Vout - VREF = G (VREF - Vin) + Vos (G - R6/R5) + Qinj/C, with G = T / (C (Ri + RSW1 + Rs) + 1/wu), where T is the SW1 on-time and wu the op-amp's unity-gain frequency. The ramp is solved over the window with the op-amp's response A(s) = -out/X, measured with its gate left on X so that the feedthrough of C through the op-amp's output impedance is in it: A0 and the unity-gain frequency at each output level, and one second pole and two zeros fitted over 0.2 to 20 MHz for all levels. The op-amp acts on the first stage's large-signal input, because the ramp holds X about 25 mV off balance at full scale, where the input pair delivers about 1 % less current than its small-signal gm gives. At the start of the window X steps as SW1 shares the charge of the input side, and C carries the step to out while the loop pulls X back. The resistance of SW2 and SW3 in series with C and of Ri are taken at each level, and the injection step from the settled Reads at zero input. The model bench (benches/model.py) takes every parameter from block runs at the corner and compares the model with a six-level staircase of one integrator at the code of its own 27 C trim step. The parameters below come from the CI run of commit 561d645, on the extracted integrator.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
