@@ -146,19 +146,19 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R34
      - serious
      - both tops run csi_opamp at one bias point, 7.5 uA units (iref 7.5 uA in bacsint, 15 uA into the two mirrors of bacsint_2r), and XRI is cut from 50.85 to 48.47 um, so that Ri + RSW1 + Rs falls from 20.39 to 19.84 kohm and code 3 gives G = 4.000 at tt on the extracted integrator
-     - function_typical of both tops at tt, 1.92 mV for bacsint and 2.32 mV for bacsint_2r (`signoff sim ... function --corner tt` on the tree of commit 09607c4, extracted leaves, sequencer co-simulated), and `make gain-bias`, whose record doc/gain_bias.txt gives G at code 3 from 5 to 20 uA units at -40, 27 and 105 C with the fit G = G_inf (1 - a / I): G_inf 4.420 and a 0.704 uA at 27 C (same tree)
+     - function_typical of both tops at tt, 1.92 mV for bacsint and 2.32 mV for bacsint_2r, with line gains of 3.998 and 3.995 (fresh-clone CI of commit f3cdb0b, extracted leaves, sequencer co-simulated), and `make gain-bias`, whose record doc/gain_bias.txt gives G at code 3 from 5 to 20 uA units at -40, 27 and 105 C with the fit G = G_inf (1 - a / I): G_inf 4.420 and a 0.704 uA at 27 C (tree of commit 5af2413 with the XRI and bias of commit 09607c4)
    * - R35
      - serious
-     - the trim search starts at the usual code of the corner's process, steps towards the code that the measured gain predicts, and stops at the code proven nearest 4; the sequencer-alone runs for supply_current cover one rotation from the first Read slot; the two-range stability and noise rows, equal to bacsint's at one bias point, are dropped; the default truncation tolerance in the transistor sequencer benches was tried and refused (doc/failures.rst); `make check` ends with the simulation time of each bench and corner, planted faults included, read from the run folders
-     - the A/B runs of doc/failures.rst, and the time table of the fresh-clone CI run. The sum is not cut to 10,000 s yet, and the row ci_simulation_time stands in signoff/pending with its figure.
+     - the trim search starts at the usual code of the corner's process, steps towards the code that the measured gain predicts, and stops at the code proven nearest 4; the sequencer-alone runs for supply_current cover one rotation from the first Read slot; the two-range stability and noise rows, equal to bacsint's at one bias point, are dropped; bacsint's sequencer bench takes `trtol=3`, with its A/B at every corner, while the bacsint_2r sequencer keeps `trtol=1`, because `trtol=3` put 182 of its edges on wrong clock edges at ff_hot (doc/failures.rst); the shares of `make signoff` run eight processes on eight cores; `make check` ends with the simulation time of each bench and corner, planted faults included, read from the run folders (scripts/simulation_time.py, tests/test_simulation_time.py)
+     - the time table of the fresh-clone CI: 7,534 s in the run of commit f3cdb0b against 12,825 s in the run of commit 09607c4 and about 13,600 s in that of b3154b3. The whole CI took 1555 s on commit f3cdb0b, over the 25 minutes aimed at, and stands in signoff/pending (ci_wall_time).
    * - R36
      - serious
      - both function staircases gain a full-scale move each way between consecutive Reads (bacsint from the bottom to the top and back, bacsint_2r across the coarse range and back), and both benches print the error at the ADC's instant of the Read after the largest rising and falling move, against the same Read at 195 ns (measure/readout.py, tests/test_settling.py)
-     - function_corners of both tops with the new staircases, and settle_mv of the function bench at every corner, in the datasheet's settling table. bacsint reads 0.03 mV at tt and 0.32 mV at ss_cold against the 0.5 mV budget, bacsint_2r 0.92 and 4.41 mV, whose budget stands in signoff/pending (same tree as R34)
+     - function_corners of both tops with the new staircases (bacsint 0.80, 3.44 and 1.63 mV, bacsint_2r 0.76, 3.57 and 1.92 mV), and settle_mv of the function bench at every corner, in the datasheet's settling table: bacsint reads 0.03, 0.40 and 0.01 mV at tt, ss_cold and ff_hot against the 0.5 mV budget, bacsint_2r 0.91, 5.77 and 1.09 mV, whose budget stands in signoff/pending (fresh-clone CI of commit f3cdb0b)
    * - R37
      - serious
-     - the model's op-amp is measured as -out/X from a current into X with its gate left on X, so that the feedthrough of C is in it, and the window is solved with one second pole and two zeros for all output levels
-     - model_agreement of both tops. At 7.5 uA units the model bench of bacsint reads 2.87, 3.45 and 2.15 mV at tt, ss_cold and ff_hot against 4.13, 4.03 and 3.73 mV with the dominant pole alone, and bacsint_2r's function bench 4.01, 4.44 and 2.62 mV. Both rows stand in signoff/pending, because a gain error of 0.3 to 0.4 % is left whose cause is not found yet.
+     - the model's op-amp is measured as -out/X from a current into X with its gate left on X, so that the feedthrough of C is in it, with one second pole and two zeros for all output levels; the op-amp acts on the first stage's large-signal input, measured by a DC sweep of the pair; the injection step comes from settled Reads
+     - model_agreement of both tops (fresh-clone CI of commit f3cdb0b). bacsint's model bench reads 1.97, 2.07 and 1.10 mV at tt, ss_cold and ff_hot at 7.5 uA units, against 4.13, 4.03 and 3.73 mV with the dominant pole alone. bacsint_2r's function bench reads 3.12, 3.48 and 3.34 mV, and its row stands in signoff/pending: its worst Reads are a coarse Read still settling at 150 ns, a fine Read after its twin's overload that reads 3.1 mV under one of the same input, and a coarse line 0.5 % above the fine one at ff_hot.
    * - R38
      - minor
      - XRI is set from the gain measured at 7.5 uA units: 3.906 at code 3 with XRI at 50.85 um, and 1/G moves by 1.098e-5 per ohm in the trim-range bench, so Ri falls by 549 ohm (2.38 um of XRI)

@@ -225,6 +225,8 @@ bacsint_2r runs eight op-amps from one iref pin that feeds both bank mirrors, so
 
 A trim step of about 10 % cannot centre a 2.5 % shortfall. The fix is the other one that the plan allows, fewer second-stage units in csi_opamp with the reference kept at 10 uA, so that the GBW and the gain stay where bacsint has them. That changes the drawn integrator, so bacsint and its macro are signed off again with it, and it is not done yet. The row stands in signoff/pending with these figures.
 
+The fix taken in the end is one bias point for both tops. Both run the op-amps on 7.5 uA units, and XRI was cut from 50.85 to 48.47 um from the gain measured there, so code 3 gives 4.000 at tt, and function_typical reads 2.32 mV for bacsint_2r and 1.92 mV for bacsint (fresh-clone CI of commit f3cdb0b). Halving the second stage at 10 uA kept the gain within 0.5 % on a scratch copy of the schematic but lowered the phase margin at ff_hot from 67 to 36 deg.
+
 The two-range sequencer's phases overloaded its flops
 ------------------------------------------------------
 

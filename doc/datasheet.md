@@ -179,7 +179,7 @@ A full-scale Read settles more slowly at 7.5 uA units than at 10 uA, because the
 
 bacsint meets the budget at every corner. bacsint_2r misses it after the rise at every corner, because the op-amp slews the 2 pF from the last coarse Read, about 0.55 V, and the ADC node overshoots before it settles. Its budget stands in signoff/pending until its Read timing changes. The rough read_settle bench (one extracted integrator in Read through a gate of SW4's size into 2 pF that starts 0.8 V away, ideal gate edges) gives the same picture at ss_cold: 161 ns to settle within 0.1 mV rising and 75 ns falling at 7.5 uA units (read_settle_2r at ss_cold on the tree of commit 5af2413 with the new bias), against 127 ns rising at 10 uA (a scratch clone with the files of commit 4aef024).
 
-The gain and the top Read output of one integrator at each corner's process, supply and passives, at -40, 27 and 105 C, are given below. Each comes from `signoff sim signoff/bacsint.toml inl --corner C --at temp=-40,27,105` on commit 0ed0ad1, on the extracted leaves, with the code of the corner's own 27 C trim step at 1.8 V held at the corner's supply and at each temperature. The top Read output is that of the highest of the 16 levels, 200 mV below VREF.
+The gain and the top Read output of one integrator at each corner's process, supply and passives, at -40, 27 and 105 C, are given below. Each comes from `signoff sim signoff/bacsint.toml inl --corner C --at temp=-40,27,105` on commit 0ed0ad1, on the extracted leaves at the former 10 uA units and XRI, with the code of the corner's own 27 C trim step at 1.8 V held at the corner's supply and at each temperature. The top Read output is that of the highest of the 16 levels, 200 mV below VREF.
 
 | corner | code | -40 C | 27 C | 105 C |
 |---|---|---|---|---|
@@ -203,10 +203,10 @@ Each drawn leaf and the macro are also judged in a configuration of kind analog 
 
 | configuration | checks | result |
 |---|---|---|
-| signoff/csi_integrator.toml | DRC, LVS, pex, phase_margin of the integrator alone with a bench bias current, planted layout fault | no DRC error, LVS match, 74.4, 81.0 and 66.7 deg at tt, ss_cold and ff_hot (at least 50), the fault (SW6's NMOS gate on the drive of its PMOS) caught by LVS |
-| signoff/csi_bias.toml | DRC, LVS, pex, phase_margin with the integrator biased from the extracted mirror | no DRC error, LVS match, 74.3, 80.7 and 66.7 deg |
+| signoff/csi_integrator.toml | DRC, LVS, pex, phase_margin of the integrator alone with a bench bias current, planted layout fault | no DRC error, LVS match, 70.3, 76.2 and 63.6 deg at tt, ss_cold and ff_hot (at least 50), the fault (SW6's NMOS gate on the drive of its PMOS) caught by LVS |
+| signoff/csi_bias.toml | DRC, LVS, pex, phase_margin with the integrator biased from the extracted mirror | no DRC error, LVS match, 70.2, 75.9 and 63.6 deg |
 | signoff/csi_nonoverlap.toml | DRC, LVS, pex, nonoverlap of the driver alone with its integrator's switch gates as load | no DRC error, LVS match, 5.02, 7.91 and 3.97 ns (2 to 12 ns) |
-| signoff/bacsint_macro.toml | DRC, LVS, pex and LEF of the whole macro, function_typical on the whole extracted macro with its transistor sequencer at tt | no DRC error, LVS match, LEF true of the layout, 0.205 mm2, 2.13 mV (at most 10 mV) in 414 s |
+| signoff/bacsint_macro.toml | DRC, LVS, pex and LEF of the whole macro, function_typical on the whole extracted macro with its transistor sequencer at tt | no DRC error, LVS match, LEF true of the layout, 0.205 mm2, 3.10 mV (at most 10 mV) and 0.914 mA, in 498 s |
 
 Antenna and density rules are not run by any of these checks.
 
@@ -214,15 +214,15 @@ The planted faults of signoff/bacsint.toml are caught in the same run, each reru
 
 | planted fault | row that fails |
 |---|---|
-| XN2 of every delay chain of the driver drawn and listed at l = 10.8 um in place of 2.7 um, so SW2 and SW3 close long after SW5, SW7 and SW8 open | nonoverlap, 12.0 to 20.6 ns over the corners |
-| both units of XM1 of the bias mirror drawn and listed at w = 40 um in place of 4 um, so ib1 mirrors ten times the reference | inl, 7.3 to 46.6 mV over the corners |
+| XN2 of every delay chain of the driver drawn and listed at l = 10.8 um in place of 2.7 um, so SW2 and SW3 close long after SW5, SW7 and SW8 open | nonoverlap, 14.3, 20.5 and 12.0 ns at tt, ss_cold and ff_hot |
+| both units of XM1 of the bias mirror drawn and listed at w = 40 um in place of 4 um, so ib1 mirrors ten times the reference | inl, 39.7 and 9.9 mV at tt and ff_hot (1.70 mV at ss_cold) |
 | the sequencer's Precharge end test written <= in place of <, so ph_p stays high through count 6 | logic_bench, 126 failed checks |
 
 ## Sequencer in the benches
 
 The transistor sequencer once took 94 % of the function deck's time, so the function bench co-simulates the sequencer's routed gate netlist in Icarus through ngspice's d_cosim at every corner. The gate netlist is the one that the logic bench runs, read back from the stock flow's final routed netlist. Its clock, reset and comp_en enter through adc bridges whose two thresholds both sit at VDD/2 of the corner, because a real clock edge would otherwise read as unknown and drive the counter and every phase to x. Each of its 16 phases leaves through a dac bridge with the Liberty clock-to-Q and output edge of the flip-flop that drives it, at the corner's nearest Liberty and at the line's load, and then through that flip-flop's output resistance into the wire loads and drivers of the macro. Every bridge delay and the d_cosim delay are set, and the bench fails on any unknown phase after reset. Icarus draws nothing from vdd, so at tt the bench also runs the extracted sequencer alone with its loads and adds its supply current. The whole extracted macro keeps its transistor sequencer in signoff/bacsint_macro.toml.
 
-`make -j2 function-compare` runs the function deck at tt with both sequencers and pairs every Read. In the run of commit 4bcd96b the co-simulated Reads lie higher by 0 to 2.21 mV, rising with the level, with a gain of 4.003 against 3.993. The extracted sequencer rises later after the clock than it falls (1.54 ns against 1.09 ns), so its phase pulses, Sample included, are a little shorter than the co-simulated ones. Both decks ran at `trtol=1`, which ngspice sets by itself for the co-simulated one. The transistor deck took 1045 s and the co-simulated deck, with its sequencer run alone, 481 s.
+`make -j2 function-compare` runs the function deck at tt with both sequencers and pairs every Read. It was not run again at 7.5 uA units. In the run of commit 4bcd96b, at 10 uA units and on the staircase before its full-scale moves, the co-simulated Reads lie higher by 0 to 2.21 mV, rising with the level, with a gain of 4.003 against 3.993. The extracted sequencer rises later after the clock than it falls (1.54 ns against 1.09 ns), so its phase pulses, Sample included, are a little shorter than the co-simulated ones. Both decks ran at `trtol=1`, which ngspice sets by itself for the co-simulated one. The transistor deck took 1045 s and the co-simulated deck, with its sequencer run alone, 481 s.
 
 | Read | integrator | start (us) | co-simulated (V) | transistor (V) | difference (mV) |
 |---|---|---|---|---|---|
@@ -249,7 +249,7 @@ The CI corners pair slow transistors with high passives and a low supply with co
 
 ## Plots
 
-The plots are drawn by scripts/plots.py from the run folder of the fresh-clone run of commit 0ed0ad1 (`make plots RUN="fresh-clone run of commit 0ed0ad1"` after `make check`). Each names that run in its title, and every curve comes from the extracted leaves.
+The plots are drawn by scripts/plots.py from the run folder of the fresh-clone run of commit f3cdb0b (`make plots RUN="fresh-clone run of commit f3cdb0b"` after `make check`). Each names that run in its title, and every curve comes from the extracted leaves.
 
 ![Transfer and INL](transfer_inl.png)
 
@@ -273,20 +273,24 @@ The loop-gain plots show the op-amp loop by Tian's method in Precharge, and in S
 
 ## Model
 
-The Python model (model/integrator.py) gives the Read output as Vout - VREF = G (VREF - Vin) + Vos (G - R6/R5) + Qinj/C, with G = T / (C (Ri + RSW1 + Rs) + 1/wu), where T is the SW1 on-time and wu the op-amp's unity-gain frequency. The ramp is solved over the window with the op-amp's response A(s) = -out/X, measured with its gate left on X so that the feedthrough of C through the op-amp's output impedance is in it: A0 and the unity-gain frequency at each output level, and one second pole and two zeros fitted over 0.2 to 20 MHz for all levels. The op-amp acts on the first stage's large-signal input, because the ramp holds X about 25 mV off balance at full scale, where the input pair delivers about 1 % less current than its small-signal gm gives. At the start of the window X steps as SW1 shares the charge of the input side, and C carries the step to out while the loop pulls X back. The resistance of SW2 and SW3 in series with C and of Ri are taken at each level, and the injection step from the settled Reads at zero input. The model bench (benches/model.py) takes every parameter from block runs at the corner and compares the model with a six-level staircase of one integrator at the code of its own 27 C trim step. The parameters below come from the CI run of commit 561d645, on the extracted integrator.
+The Python model (model/integrator.py) gives the Read output as Vout - VREF = G (VREF - Vin) + Vos (G - R6/R5) + Qinj/C, with G = T / (C (Ri + RSW1 + Rs) + 1/wu), where T is the SW1 on-time and wu the op-amp's unity-gain frequency. The ramp is solved over the window with the op-amp's response A(s) = -out/X, measured with its gate left on X so that the feedthrough of C through the op-amp's output impedance is in it: A0 and the unity-gain frequency at each output level, and one second pole and two zeros fitted over 0.2 to 20 MHz for all levels. The op-amp acts on the first stage's large-signal input, because the ramp holds X about 25 mV off balance at full scale, where the input pair delivers about 1 % less current than its small-signal gm gives. At the start of the window X steps as SW1 shares the charge of the input side, and C carries the step to out while the loop pulls X back. The resistance of SW2 and SW3 in series with C and of Ri are taken at each level, and the injection step from the settled Reads at zero input. The model bench (benches/model.py) takes every parameter from block runs at the corner and compares the model with a six-level staircase of one integrator at the code of its own 27 C trim step. The parameters below come from the fresh-clone run of commit f3cdb0b, on the extracted integrator at 7.5 uA units. Where the fit puts the second pole at its 1 GHz bound, the op-amp's response is its dominant pole and the two zeros.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | trim code | 3 | 1 | 6 |
-| T, SW1 on-time | 195.18 ns | 193.53 ns | 195.82 ns |
-| op-amp GBW with its Sample load | 33.9 MHz | 35.3 MHz | 32.4 MHz |
-| op-amp A0 at out = 0.9 V | 73.3 dB | 74.7 dB | 68.9 dB |
-| Ri + RSW1 + Rs at the code | 20.39 kohm | 18.21 kohm | 23.87 kohm |
-| C with its extracted wiring | 2.168 pF | 2.416 pF | 1.935 pF |
+| T, SW1 on-time | 195.26 ns | 193.10 ns | 196.16 ns |
+| op-amp GBW with its Sample load | 27.0 MHz | 28.0 MHz | 26.4 MHz |
+| op-amp A0 | 74.0 dB | 75.0 dB | 70.7 dB |
+| second pole, and the time constants of the two zeros | 1 GHz, -2.79 and 0.39 ns | 1 GHz, -1.60 and 0.73 ns | 26.3 MHz, -3.50 and 5.82 ns |
+| input pair's current short of its small-signal value at 25 mV | 0.79 % | 1.08 % | 1.02 % |
+| Ri + RSW1 + Rs at the code | 19.84 kohm | 16.39 kohm | 24.79 kohm |
+| C with its extracted wiring | 2.167 pF | 2.415 pF | 1.934 pF |
 | R6/R5 with its switches | 4.036 | 4.120 | 4.017 |
-| injection step at the output | -1.70 mV | -1.21 mV | -2.12 mV |
-| model gain, transistor gain | 4.010, 4.005 | 3.995, 4.020 | 3.856, 3.847 |
-| worst model error on the Read output (at most 3 mV) | 1.61 mV | 0.54 mV | 2.36 mV |
+| injection step at the output | -1.50 mV | -0.93 mV | -1.87 mV |
+| model gain from its Reads, transistor gain, both as least-squares lines | 4.011, 4.000 | 4.295, 4.284 | 3.656, 3.648 |
+| worst model error on the Read output (at most 3 mV) | 1.97 mV | 2.07 mV | 1.10 mV |
+
+The model's gain still lies about 0.25 % above the transistors' at every corner. The Sample ramp lifts the op-amp's bias line by about 1 mV through the second-stage load, which lowers the tail current by about 1.2 % in a transistor run at tt, and the model does not take this in.
 
 Records too long for CI come from the model with these parameters (`make model-transfer model-spread`). The 256-level transfer of one trimmed integrator gives an INL of 0.30, 1.76 and 0.06 mV at tt, ss_cold and ff_hot (doc/model_transfer.txt). Over 1000 mismatch draws the compensated offset spread reaches at most 0.32, 0.93 and 1.16 mV against the 8 mV row, and the uncompensated spread about 39 mV (doc/model_spread.txt). The spread takes its Ri, C and R6/R5 sigmas from the drawn sizes and the kit's mismatch coefficients, and its op-amp offset sigma of 1.5 mV from the op-amp's budget, not from a block run. The plot below sets the model's residual offset against an op-amp offset injected by a bench source, compensated and not, beside transistor points of one integrator at tt (`make model-offset-plot`).
 
@@ -298,10 +302,11 @@ The items below stand in signoff/pending as the project's own rows. No specifica
 
 | item | state |
 |---|---|
-| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.231 V at ff, 1.98 V, 105 C with low passives, 1.252 V at tt and 105 C and 1.259 V at ss, 1.62 V, 105 C, short of the 1.28 V that the output range needs (see the table of gain against temperature above). |
-| op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. The op-amp bench gives 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). The INL row is met at every corner and crossing regardless. |
+| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.226 V at ff, 1.98 V, 105 C with low passives (function bench at 7.5 uA units), and was 1.252 V at tt and 105 C and 1.259 V at ss, 1.62 V, 105 C at 10 uA units (inl bench, commit 0ed0ad1), short of the 1.28 V that the output range needs (see the table of gain against temperature above, also at 10 uA units). |
+| op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. At 10 uA units the op-amp bench gave 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). At 7.5 uA units it gives 68.2 to 74.0 dB at tt over its output range (Two-range version below). The INL row is met at every corner regardless. |
+| CI time | not met. A fresh clone's `bash .ci/run` took 1555 s on eight cores against the 25 minutes aimed at (commit f3cdb0b), while the run folders' simulation time summed to 7,534 s against the 10,000 s aimed at. |
 
-The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range version is described in its own section below, with the rows that it still misses.
+The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range version is described in its own section below, with the rows that it still misses: model_agreement, and the settling of a full-scale coarse Read at the ADC's instant.
 
 ## Two-range version (bacsint_2r)
 
@@ -352,41 +357,39 @@ Below the switch point the fine range reads VREF + 4 x 16 (VREF - vin), and abov
 
 ### Figures
 
-The figures below come from `signoff sim signoff/bacsint_2r.toml function --corner C` on commit 41f4c21, with the leaves drawn and extracted as in bacsint, the top a schematic with the estimated wire loads of benches/bacsint_2r_wires.spice (scripts/wire_estimate_2r.py, from the drawn bacsint), and the routed sequencer co-simulated. The staircase has twelve Reads: four fine levels, four coarse ones whose first and last lie just past the threshold, then four fine ones whose first lies near the top. The comparator figures come from its own bench (`signoff sim signoff/bacsint_2r.toml comparator`, eight mismatch seeds, schematic), the phase margin and noise from the stability_2r and noise_2r benches (extracted integrator and mirror), the comparator in a scratch clone of commit 6ec1832 with the files of commit 41f4c21 and the op-amp benches in one with the files of commit 4aef024, at each corner, and the sequencer skew from the sequencer_2r bench (routed gate netlist as transistors, schematic) in a scratch clone of 41f4c21 with the files of 88f3b84. The fresh-clone CI of commit 5c96b3c gave the same worst figure of every row (function_corners 4.30 mV, supply_current 1.740 mA, recovery 1.31 mV, range_change 2.16 mV, model_agreement 4.52 mV, phase_margin_2r 63.6 deg, noise_2r 323.3 uV, comparator_offset 5.66 mV, comparator_decision 3.60 ns, sequencer_2r_skew 0.35 ns).
+The figures below come from the fresh-clone run of commit f3cdb0b, with the leaves drawn and extracted as in bacsint, the top a schematic with the estimated wire loads of benches/bacsint_2r_wires.spice (scripts/wire_estimate_2r.py, from the drawn bacsint), the routed sequencer co-simulated and the comparator and the mux as schematics. The op-amps run on 7.5 uA units, as in bacsint, so the phase margin and noise are those of bacsint's rows. The staircase has twelve Reads: four fine levels, the last near the top, then four coarse ones that run from just past the threshold to the top, back to just past it and to mid-range, then four fine ones whose first lies near the top. Every fine output stays at least 20 mV from the threshold over gains of 3.6 to 4.3, the span of the corners, so that the comparator's offset cannot move a Read to the other range. signoff/bacsint_2r.toml ended SIGNOFF OPEN in 1381 s, with 15 of its 16 rows and 2 of 2 planted faults met, its one failed row on the pending list.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, every Read against VREF + 4 (VREF - the input of its range) | at most 10 mV | 20.79 mV, not met | tt only | tt only |
-| function_corners, every Read against the line of its range | at most 8 mV | 0.43 mV | 4.30 mV | 1.42 mV |
-| supply_current, both banks running | at most 2 mA | 1.740 mA: 1.690 mA co-simulated and 0.050 mA of the sequencer alone | tt only | tt only |
+| function_typical, every Read against VREF + 4 (VREF - the input of its range) | at most 10 mV | 2.32 mV | tt only | tt only |
+| function_corners, every Read against the line of its range | at most 8 mV | 0.76 mV | 3.57 mV | 1.92 mV |
+| supply_current, both banks running | at most 2 mA | 1.736 mA: 1.686 mA co-simulated and 0.050 mA of the sequencer alone | tt only | tt only |
 | range_errors, rng against vout_f at the strobe beyond 20 mV | 0 | 0 | 0 | 0 |
-| recovery, first fine Read after an own coarse-range Sample, four Reads | at most 4 mV | 0.43 mV | 1.31 mV | 0.26 mV |
-| range_change, Read after each worst change of range | at most 4 mV | 0.43 mV | 2.16 mV | 0.47 mV |
-| model_agreement, the model's Read of the range it selects | within 3 mV | 4.52 mV, not met | 2.93 mV | 3.65 mV, not met |
-| phase_margin_2r, worst of Precharge, Sample and Read at 7.5 uA units | at least 50 deg | 70.2 deg | 75.9 deg | 63.6 deg |
-| noise_2r at 105 C, .noise estimate at 7.5 uA units | at most 600 uV | 294 uV | 270 uV | 323 uV |
-| comparator_offset, eight seeds | within 20 mV | -2.66 to 5.66 mV | -3.14 to 5.10 mV | -2.21 to 6.07 mV |
-| comparator_decision, 1 mV overdrive | at most 10 ns | 3.05 ns | 3.65 ns | 2.69 ns |
-| gain of the coarse and fine lines | | 3.901, 3.903 | 4.160, 4.152 (code 1) | 3.919, 3.892 (code 5) |
+| recovery, first fine Read after an own coarse-range Sample, four Reads | at most 4 mV | 0.64 mV | 1.34 mV | 1.92 mV |
+| range_change, Read after each worst change of range | at most 4 mV | 0.64 mV | 1.64 mV | 1.92 mV |
+| model_agreement, the model's Read of the range it selects | within 3 mV | 3.12 mV, not met | 3.48 mV, not met | 3.34 mV, not met |
+| comparator_offset, eight seeds | within 20 mV | -2.66 to 5.66 mV | tt only | tt only |
+| comparator_decision, 1 mV overdrive | at most 10 ns | 3.05 ns | 3.60 ns | 2.65 ns |
+| sequencer_2r_edges, edges of the routed sequencer as transistors on another clock edge than the RTL gives | 0 | 0 | 0 | 0 |
+| sequencer_2r_skew, worst spread of the phase and range edges of one clock edge | at most 2 ns | 0.19 ns | 0.35 ns | 0.13 ns |
+| gain of the coarse and fine lines | | 3.995, 3.995 | 4.291, 4.279 (code 1) | 3.668, 3.649 (code 6) |
 
-The comparator's kickback peaks at 8 to 10 mV on the fine bus and settles to 0.1 mV 11 to 13 ns after the strobe, well before count 2. The output mux has 56 to 94 ohm at 0.5 V and about 155 ohm at 1.3 V on either path, and its break-before-make gap is 0.16 to 0.32 ns (`signoff sim signoff/bacsint_2r.toml outmux` in the comparator's scratch clone, schematic). The routed two-range sequencer also runs alone as transistors at every corner, two rotations from reset into its drivers, the comparator, the mux and the estimated wire loads, against the edges of its RTL (sequencer_2r bench): no edge on a wrong clock edge, and a worst spread of 0.19, 0.35 and 0.13 ns at tt, ss_cold and ff_hot against 2 ns. `make function-compare-2r` runs the function deck at tt with that sequencer as transistors beside the co-simulated run: every Read takes the same range, the Reads differ by 0.23 mV at most, and the transistor run draws 1.740 mA (a scratch clone of commit 41f4c21 with the files of commit 88f3b84, transistor sequencer from the routed gate netlist, leaves extracted).
+The model misses by a little at every corner, and each worst Read is one that the transistors themselves give differently from a Read of the same input. At tt it is the coarse top after the full-scale rise, which is still 0.91 mV from its settled level at 150 ns (Read settling). At ss_cold it is the first fine Read after its twin's coarse-range Sample, which reads 3.1 mV under the Read of the same input one rotation before it. At ff_hot the coarse line reads 0.5 % above the fine line while the fine twins are railed, which one integrator model cannot follow. The recovery row, against the fine line, is met at every corner.
 
-One function run at ss_cold took 4 min 36 s, of which 3 min 5 s was the function deck (`signoff sim` on commit 41f4c21). At tt the run also simulates the routed sequencer alone as transistors for its supply current, 8 min 30 s. In the fresh-clone CI of commit 88f3b84 the function bench took 970 s at tt, 376 s at ss_cold and 349 s at ff_hot.
+The comparator's kickback peaks at 8.4 to 10.3 mV on the fine bus and settles 11.7 to 12.9 ns after the strobe, well before count 2 (comparator bench, same run). The output mux has 56 to 94 ohm at 0.5 V and about 155 ohm at 1.3 V on either path, and its break-before-make gap is 0.16 to 0.32 ns (`signoff sim signoff/bacsint_2r.toml outmux` in a scratch clone of commit 6ec1832 with the files of commit 41f4c21, schematic). The routed two-range sequencer also runs alone as transistors at every corner, two rotations from reset into its drivers, the comparator, the mux and the estimated wire loads, against the edges of its RTL (sequencer_2r bench, `trtol=1`). `make function-compare-2r` ran the function deck at tt with that sequencer as transistors beside the co-simulated run at 10 uA units, where every Read took the same range and the Reads differed by 0.23 mV at most (a scratch clone of commit 41f4c21 with the files of commit 88f3b84); it was not run again at 7.5 uA units.
 
-The op-amps of bacsint_2r run on 7.5 uA units, 210 uA each and about 1.68 mA for eight, against 280 uA each in bacsint. The gain at code 3 therefore falls to 3.90 at tt, 2.5 % under the nominal 4, and function_typical is not met (Design failures, "The two-range version misses its nominal gain at the reduced op-amp current"). The lines themselves stay straight, and every other function row holds at every corner.
+In the same run the two-range function bench took 728 s at tt, the routed sequencer alone as transistors over one rotation for the supply current included, 325 s at ss_cold and 291 s at ff_hot.
 
-Both figures are the function bench's at tt, the leaves extracted and the sequencer's own current from its routed netlist alone as transistors: bacsint from the fresh-clone CI of commit f977bf8, bacsint_2r from `signoff sim` on commit 41f4c21 (the same in the fresh-clone CI of 5c96b3c).
+Both figures below are the function bench's at tt in the same run, the leaves extracted and the sequencer's own current from its routed netlist alone as transistors.
 
 | version | supply current at 1.8 V and 27 C | of which op-amps and drivers | sequencer |
 |---|---|---|---|
-| bacsint | 1.183 mA | 1.116 mA | 0.067 mA |
-| bacsint_2r | 1.740 mA | 1.690 mA, with the comparator and the mux | 0.050 mA |
+| bacsint | 0.909 mA | 0.842 mA | 0.067 mA |
+| bacsint_2r | 1.736 mA | 1.686 mA, with the comparator and the mux | 0.050 mA |
 
-The dynamic range, full scale over the fine range's noise referred to the coarse input, is estimated at 92.8 dB at tt: 200 mV against 4.6 uV rms, which is the Read output noise at 105 C at 7.5 uA units (294 uV rms, .noise estimate of noise_2r) divided by the fine range's gain of 64. With the 323 uV of ff_hot it is 91.9 dB. The external amplifier's own noise is not counted.
+The dynamic range, full scale over the fine range's noise referred to the coarse input, is estimated at 92.7 dB at tt: 200 mV against 4.6 uV rms, which is the Read output noise at 105 C at 7.5 uA units (296 uV rms, .noise estimate of the noise row) divided by the fine range's gain of 64. With the 325 uV of ff_hot it is 91.9 dB. The external amplifier's own noise is not counted.
 
-At 7.5 uA units the op-amp draws 204 to 208 uA at tt over its output range, its A0 is 68.2 to 74.0 dB, its open-loop GBW into 2 pF 26.5 to 27.1 MHz against 34.4 to 35.3 MHz at 10 uA, and it slews at 15.2 and 19.6 V/us rising and falling into 2 pF (`make opamp-gain-2r` and the opamp_bacsint bench, op-amp schematic on the extracted mirror, in a scratch clone of commit 6ec1832 with the files of commit 4aef024). The phase margin and noise rows above come from the stability_2r and noise_2r benches, extracted integrator and mirror.
-
-The plan budgets the Read through SW4 and the mux to settle to 0.1 mV by count 6 at ss_cold after a move of 0.8 V. A rough bench of one extracted integrator in Read, a transmission gate of SW4's size and 2 pF that starts 0.8 V away (read_settle_2r, ideal gate edges, same clone, extracted integrator) settles in 161 ns rising and 75 ns falling at ss_cold, against about 100 ns from count 2 to count 6, and in 127 ns rising at 10 uA. The op-amp slews on its second-stage current, overshoots and recovers. The function bench's worst changes of range move the capacitor by about 0.65 V and read 2.16 mV from their line at ss_cold, inside the range_change row's 4 mV, so the shortfall shows in that margin. The budget stands in signoff/pending.
+At 7.5 uA units the op-amp draws 204 to 208 uA at tt over its output range, its A0 is 68.2 to 74.0 dB, its open-loop GBW into 2 pF 26.5 to 27.1 MHz against 34.4 to 35.3 MHz at 10 uA, and it slews at 15.2 and 19.6 V/us rising and falling into 2 pF (`make opamp-gain-2r` and the former opamp_bacsint bench, now opamp_10ua, op-amp schematic on the extracted mirror, in a scratch clone of commit 6ec1832 with the files of commit 4aef024).
 
 ## Budgets against the design
 
@@ -394,16 +397,16 @@ The plan budgeted each block before it was built. Where the design has moved, th
 
 | quantity | budget | now | run |
 |---|---|---|---|
-| Ri + RSW1 + Rs at the chosen code | 19.86 kohm of res_high_po at code 3 | 20.39 kohm at tt (code 3), 17.00 kohm at ss_cold (code 1), 25.29 kohm at ff_hot (code 6) | model bench, fresh-clone run of commit 0ed0ad1, extracted leaves |
+| Ri + RSW1 + Rs at the chosen code | 19.86 kohm of res_high_po at code 3, set from the measured gain | 19.84 kohm at tt (code 3), 16.39 kohm at ss_cold (code 1), 24.79 kohm at ff_hot (code 6), at 7.5 uA units | model bench, fresh-clone run of commit f3cdb0b, extracted leaves |
 | C | 2 pF, cap_mim_m3_1 | 2.167 pF with wiring at tt, of which 87.8 fF is Magic's metal4-over-metal3 count | model bench, run of 0ed0ad1; extracted integrator of 82bdd06 |
-| trim step | 10.1 % of nominal | 13 % of nominal, widened so that a code is left to spare at both ends on silicon | trim-range bench, Trim above |
+| trim step | 10.1 % of nominal | 13.4 % of the nominal 19.31 kohm, widened so that a code is left to spare at both ends on silicon | trim-range bench, Trim above |
 | op-amp A0 from 0.45 V to VDD - 0.25 V | at least 70 dB | 69.9 and 66.5 dB at tt, 72.5 and 69.6 dB at ss_cold (1.37 V), 63.8 and 60.0 dB at ff_hot (1.73 V) | copy of the op-amp bench with those levels, 82bdd06, schematic |
-| op-amp GBW | 25 to 40 MHz | 25.2, 31.6 and 22.0 MHz open loop with 2 pF; 23.5 to 24.3, 24.8 to 27.7 and 21.5 to 21.9 MHz in the Read loop | op-amp bench (schematic); stability bench, 561d645, extracted |
+| op-amp GBW | 25 to 40 MHz | 26.5 to 27.1 MHz open loop into 2 pF at tt at 7.5 uA units (34.4 to 35.3 MHz at 10 uA); 27.0, 28.0 and 26.4 MHz with the Sample load | op-amp bench (schematic), Two-range version below; model bench, fresh-clone run of f3cdb0b, extracted |
 | op-amp input noise | at most 10 nV/rtHz | 20.5 nV/rtHz at 1 MHz at tt (14.7 at ss_cold, 28.5 at ff_hot) | copy of the op-amp bench, 82bdd06, schematic |
-| op-amp quiescent current | at most 300 uA | 271 to 277 uA at tt | copy of the op-amp bench, 82bdd06, schematic |
-| t_no | 5 ns at tt | 5.11 ns at tt in the whole IP's wiring, 5.02, 7.91 and 3.97 ns on the folded driver alone | nonoverlap bench of signoff/bacsint.toml and signoff/csi_nonoverlap.toml, fresh-clone run of f977bf8, extracted |
-| supply | op-amps 1.2 mA, bias 0.05 mA, drivers and sequencer 0.25 mA, 2 mA in all | 1.183 mA for the whole IP at tt, of which 0.067 mA is the sequencer's | function bench, fresh-clone run of f977bf8, extracted leaves and sequencer |
-| noise at 105 C | 370 uV (Precharge-stored 210, Sample window 158 uV) | 296, 271 and 324 uV; Precharge-stored 245, 234 and 254 uV and Sample window 166, 138 and 201 uV, both over their shares | noise bench, 561d645, extracted |
+| op-amp quiescent current | at most 300 uA | 204 to 208 uA at tt at 7.5 uA units (271 to 277 uA at 10 uA) | op-amp bench, schematic, Two-range version below; copy of the op-amp bench, 82bdd06 |
+| t_no | 5 ns at tt | 5.11 ns at tt in the whole IP's wiring, 5.02, 7.91 and 3.97 ns on the folded driver alone | nonoverlap bench of signoff/bacsint.toml and signoff/csi_nonoverlap.toml, fresh-clone run of f3cdb0b, extracted |
+| supply | op-amps 1.2 mA, bias 0.05 mA, drivers and sequencer 0.25 mA, 2 mA in all | 0.909 mA for the whole IP at tt at 7.5 uA units, of which 0.067 mA is the sequencer's | function bench, fresh-clone run of f3cdb0b, extracted leaves and sequencer |
+| noise at 105 C | 370 uV (Precharge-stored 210, Sample window 158 uV) | 296, 271 and 325 uV; Precharge-stored 243, 232 and 252 uV and Sample window 169, 140 and 205 uV, both over their shares | noise bench, fresh-clone run of f3cdb0b, extracted |
 
 The op-amp's input noise density is about twice its budget, and the output noise row is still met at every corner.
 
