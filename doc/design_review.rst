@@ -150,7 +150,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R35
      - serious
      - the trim search starts at the usual code of the corner's process, steps towards the code that the measured gain predicts, and stops at the code proven nearest 4; the sequencer-alone runs for supply_current cover one rotation from the first Read slot; the two-range stability and noise rows, equal to bacsint's at one bias point, are dropped; bacsint's sequencer bench takes `trtol=3`, with its A/B at every corner, while the bacsint_2r sequencer keeps `trtol=1`, because `trtol=3` put 182 of its edges on wrong clock edges at ff_hot (doc/failures.rst); the shares of `make signoff` run eight processes on eight cores; `make check` ends with the simulation time of each bench and corner, planted faults included, read from the run folders (scripts/simulation_time.py, tests/test_simulation_time.py)
-     - the time table of the fresh-clone CI: 7,534 s in the run of commit f3cdb0b against 12,825 s in the run of commit 09607c4 and about 13,600 s in that of b3154b3. The whole CI took 1555 s on commit f3cdb0b, over the 25 minutes aimed at, and stands in signoff/pending (ci_wall_time).
+     - the time table of the fresh-clone CI: 7,125 s in the run of commit e087b21 and 7,534 s in that of f3cdb0b, against 12,825 s in the run of commit 09607c4 and about 13,600 s in that of b3154b3. The whole CI took 1329 s on commit e087b21 and 1555 s on f3cdb0b, whose shares left bacsint_2r ending 405 s after bacsint.
    * - R36
      - serious
      - both function staircases gain a full-scale move each way between consecutive Reads (bacsint from the bottom to the top and back, bacsint_2r across the coarse range and back), and both benches print the error at the ADC's instant of the Read after the largest rising and falling move, against the same Read at 195 ns (measure/readout.py, tests/test_settling.py)

@@ -18,7 +18,7 @@ The Read output is Vout - VREF = G (VREF - Vin), with G = 4 at trim code 3 for a
 
 ## Results
 
-Every figure below comes from a fresh-clone run of commit f3cdb0b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/), 1555 s (25 min 55 s) in all on eight cores. signoff/bacsint.toml ended SIGNOFF PASS with 16 of 16 rows and 3 of 3 planted faults in 976 s, signoff/bacsint_macro.toml SIGNOFF PASS in 498 s, and the three drawn leaves SIGNOFF PASS. signoff/bacsint_2r.toml ended SIGNOFF OPEN in 1381 s, with 15 of its 16 rows and 2 of 2 planted faults met, its misses on the pending list (below). Both tops run the op-amps on 7.5 uA units. Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus, and the sequencer bench runs the extracted routed sequencer alone. The macro's own configuration judges the whole extracted IP with its transistor sequencer. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
+Every figure below comes from a fresh-clone run of commit f3cdb0b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on every configuration in signoff/), and the fresh-clone run of commit e087b21, which differs from it only in the shares of the cores, gave the same figure in every run folder (values.csv compared). The run of e087b21 took 1329 s (22 min 9 s) in all on eight cores. signoff/bacsint.toml ended SIGNOFF PASS with 16 of 16 rows and 3 of 3 planted faults in 1148 s, signoff/bacsint_macro.toml SIGNOFF PASS in 446 s, and the three drawn leaves SIGNOFF PASS. signoff/bacsint_2r.toml ended SIGNOFF OPEN in 942 s, with 15 of its 16 rows and 2 of 2 planted faults met, its misses on the pending list (below). Both tops run the op-amps on 7.5 uA units. Every bench of signoff/bacsint.toml simulates the extracted leaves (integrator, bias mirror, non-overlap drivers, Magic, capacitance only) under the schematic top with the wire loads taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus, and the sequencer bench runs the extracted routed sequencer alone. The macro's own configuration judges the whole extracted IP with its transistor sequencer. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low resistance and capacitance). Each corner bench runs at the code of its own 27 C trim search, and function keeps code 3 at tt.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The function staircase steps from the bottom of the range to the top and back be
 
 The macro, each drawn leaf and the routed sequencer pass DRC in KLayout's and Magic's decks and match their schematics in LVS, and the macro's LEF is true of its layout. Every planted fault is caught: a layout slip on SW6's gate fails LVS, a delay chain of the driver drawn four times too long fails nonoverlap at every corner, a bias mirror output drawn ten times too wide fails inl, and a slip in the sequencer's Precharge end fails the logic bench. The sequencer passes its Icarus testbench with no failure and no unknown output on the RTL and on the flow's final routed netlist. After the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, its worst setup slack is 18.04 ns, its worst hold slack 0.276 ns, and routing and antenna checks find no violation.
 
-`make check` ends with the simulation time of each bench and corner, planted faults included, read from the run folders (scripts/simulation_time.py). In the run above the runs summed to 7,534 s against the 10,000 s aimed at, and 12,825 s in the run of commit 09607c4, which ran eleven processes on eight cores and the bacsint sequencer bench at `trtol=1`. The largest parts were the offset bench (1,688 s for 24 runs), the two-range function bench (1,344 s over three corners) and the bacsint_2r sequencer bench (1,718 s, which keeps `trtol=1`).
+`make check` ends with the simulation time of each bench and corner, planted faults included, read from the run folders (scripts/simulation_time.py). In the run of e087b21 the runs summed to 7,125 s against the 10,000 s aimed at (7,534 s in that of f3cdb0b, and 12,825 s in that of commit 09607c4, which ran eleven processes on eight cores and the bacsint sequencer bench at `trtol=1`). The largest parts were the bacsint_2r sequencer bench (1,697 s, which keeps `trtol=1`), the offset bench (1,500 s for 24 runs) and the two-range function bench (1,261 s over three corners).
 
 At 105 C the gain trimmed at 27 C falls by about 6 %, so the top Read output is 1.226 V at ff_hot, short of the 1.28 V that the output range needs, and the op-amp's open-loop gain falls short of its 70 dB budget. No specification row states either figure, and both stand in signoff/pending. The crossings of the specification's ranges are recorded in doc/crossings.rst (a run of the earlier commit f94713b, before the leaves were drawn and at 10 uA units), the model's long records in doc/model_transfer.txt and doc/model_spread.txt, the gain against the op-amp's bias in doc/gain_bias.txt, and the datasheet is doc/datasheet.md.
 

@@ -125,7 +125,7 @@ The IP is judged at three corners of process, supply, temperature and passives.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 105 C | low |
 
-Every figure in this section comes from a fresh-clone run of commit f3cdb0b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/, 1555 s in all on eight cores). Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus (see Sequencer in the benches below), and the sequencer bench runs the sequencer's routed block, extracted, alone. The op-amps run on 7.5 uA units. signoff/bacsint.toml ended SIGNOFF PASS, with 16 of 16 rows and 3 of 3 planted faults, in 976 s. The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
+Every figure in this section comes from a fresh-clone run of commit f3cdb0b with an empty HOME (`bash .ci/run`, which builds everything from source, runs the tests and then `signoff run` on each configuration in signoff/). The fresh-clone run of commit e087b21, which differs only in the shares of the cores, gave the same figure in every run folder and took 1329 s in all on eight cores. Every bench of signoff/bacsint.toml simulates the extracted leaves: the integrator, the bias mirror and the non-overlap drivers drawn in Magic, each extracted by Magic with capacitance only. The top level between them is the schematic netlist/bacsint.spice with the wire loads of benches/bacsint_wires.spice, taken from the extracted macro. The function bench co-simulates the sequencer's routed gate netlist in Icarus (see Sequencer in the benches below), and the sequencer bench runs the sequencer's routed block, extracted, alone. The op-amps run on 7.5 uA units. signoff/bacsint.toml ended SIGNOFF PASS, with 16 of 16 rows and 3 of 3 planted faults, in 976 s (1148 s on three cores in the run of e087b21). The noise row is taken at 105 C at each corner's process and supply. Offset figures cover eight fixed mismatch seeds, and every other bench runs without mismatch.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -292,7 +292,7 @@ The Python model (model/integrator.py) gives the Read output as Vout - VREF = G 
 
 The model's gain still lies about 0.25 % above the transistors' at every corner. The Sample ramp lifts the op-amp's bias line by about 1 mV through the second-stage load, which lowers the tail current by about 1.2 % in a transistor run at tt, and the model does not take this in.
 
-Records too long for CI come from the model with these parameters (`make model-transfer model-spread`). The 256-level transfer of one trimmed integrator gives an INL of 0.30, 1.76 and 0.06 mV at tt, ss_cold and ff_hot (doc/model_transfer.txt). Over 1000 mismatch draws the compensated offset spread reaches at most 0.32, 0.93 and 1.16 mV against the 8 mV row, and the uncompensated spread about 39 mV (doc/model_spread.txt). The spread takes its Ri, C and R6/R5 sigmas from the drawn sizes and the kit's mismatch coefficients, and its op-amp offset sigma of 1.5 mV from the op-amp's budget, not from a block run. The plot below sets the model's residual offset against an op-amp offset injected by a bench source, compensated and not, beside transistor points of one integrator at tt (`make model-offset-plot`).
+Records too long for CI come from the model with these parameters (`make model-transfer model-spread`, from `signoff sim signoff/bacsint.toml model` at each corner on the tree of commit 85344a3, the parameters of the table above). The 256-level transfer of one trimmed integrator gives an INL of 0.13, 2.20 and 0.25 mV at tt, ss_cold and ff_hot (doc/model_transfer.txt). Over 1000 mismatch draws the compensated offset spread reaches at most 0.31, 1.40 and 2.71 mV against the 8 mV row, and the uncompensated spread about 42 mV (doc/model_spread.txt). The spread takes its Ri, C and R6/R5 sigmas from the drawn sizes and the kit's mismatch coefficients, and its op-amp offset sigma of 1.5 mV from the op-amp's budget, not from a block run. The plot below sets the model's residual offset against an op-amp offset injected by a bench source, compensated and not, beside transistor points of one integrator at tt (`make model-offset-plot`).
 
 ![Residual offset against op-amp offset](model_offset.png)
 
@@ -304,7 +304,6 @@ The items below stand in signoff/pending as the project's own rows. No specifica
 |---|---|
 | top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.226 V at ff, 1.98 V, 105 C with low passives (function bench at 7.5 uA units), and was 1.252 V at tt and 105 C and 1.259 V at ss, 1.62 V, 105 C at 10 uA units (inl bench, commit 0ed0ad1), short of the 1.28 V that the output range needs (see the table of gain against temperature above, also at 10 uA units). |
 | op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. At 10 uA units the op-amp bench gave 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). At 7.5 uA units it gives 68.2 to 74.0 dB at tt over its output range (Two-range version below). The INL row is met at every corner regardless. |
-| CI time | not met. A fresh clone's `bash .ci/run` took 1555 s on eight cores against the 25 minutes aimed at (commit f3cdb0b), while the run folders' simulation time summed to 7,534 s against the 10,000 s aimed at. |
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range version is described in its own section below, with the rows that it still misses: model_agreement, and the settling of a full-scale coarse Read at the ADC's instant.
 
@@ -357,7 +356,7 @@ Below the switch point the fine range reads VREF + 4 x 16 (VREF - vin), and abov
 
 ### Figures
 
-The figures below come from the fresh-clone run of commit f3cdb0b, with the leaves drawn and extracted as in bacsint, the top a schematic with the estimated wire loads of benches/bacsint_2r_wires.spice (scripts/wire_estimate_2r.py, from the drawn bacsint), the routed sequencer co-simulated and the comparator and the mux as schematics. The op-amps run on 7.5 uA units, as in bacsint, so the phase margin and noise are those of bacsint's rows. The staircase has twelve Reads: four fine levels, the last near the top, then four coarse ones that run from just past the threshold to the top, back to just past it and to mid-range, then four fine ones whose first lies near the top. Every fine output stays at least 20 mV from the threshold over gains of 3.6 to 4.3, the span of the corners, so that the comparator's offset cannot move a Read to the other range. signoff/bacsint_2r.toml ended SIGNOFF OPEN in 1381 s, with 15 of its 16 rows and 2 of 2 planted faults met, its one failed row on the pending list.
+The figures below come from the fresh-clone run of commit f3cdb0b, with the leaves drawn and extracted as in bacsint, the top a schematic with the estimated wire loads of benches/bacsint_2r_wires.spice (scripts/wire_estimate_2r.py, from the drawn bacsint), the routed sequencer co-simulated and the comparator and the mux as schematics. The op-amps run on 7.5 uA units, as in bacsint, so the phase margin and noise are those of bacsint's rows. The staircase has twelve Reads: four fine levels, the last near the top, then four coarse ones that run from just past the threshold to the top, back to just past it and to mid-range, then four fine ones whose first lies near the top. Every fine output stays at least 20 mV from the threshold over gains of 3.6 to 4.3, the span of the corners, so that the comparator's offset cannot move a Read to the other range. signoff/bacsint_2r.toml ended SIGNOFF OPEN in 1381 s (942 s on four cores in the run of e087b21), with 15 of its 16 rows and 2 of 2 planted faults met, its one failed row on the pending list.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
