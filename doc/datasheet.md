@@ -179,15 +179,15 @@ A full-scale Read settles more slowly at 7.5 uA units than at 10 uA, because the
 
 bacsint meets the budget at every corner. bacsint_2r misses it after the rise at every corner, because the op-amp slews the 2 pF from the last coarse Read, about 0.55 V, and the ADC node overshoots before it settles. Its budget stands in signoff/pending until its Read timing changes. The rough read_settle bench (one extracted integrator in Read through a gate of SW4's size into 2 pF that starts 0.8 V away, ideal gate edges) gives the same picture at ss_cold: 161 ns to settle within 0.1 mV rising and 75 ns falling at 7.5 uA units (read_settle_2r at ss_cold on the tree of commit 5af2413 with the new bias), against 127 ns rising at 10 uA (a scratch clone with the files of commit 4aef024).
 
-The gain and the top Read output of one integrator at each corner's process, supply and passives, at -40, 27 and 105 C, are given below. Each comes from `signoff sim signoff/bacsint.toml inl --corner C --at temp=-40,27,105` on commit 0ed0ad1, on the extracted leaves at the former 10 uA units and XRI, with the code of the corner's own 27 C trim step at 1.8 V held at the corner's supply and at each temperature. The top Read output is that of the highest of the 16 levels, 200 mV below VREF.
+The gain and the top Read output of one integrator at each corner's process, supply and passives, at -40, 27 and 105 C, are given below. Each comes from `signoff sim signoff/bacsint.toml inl --corner C --at temp=-40,27,105` on the tree of commit 0c23a96, on the extracted leaves at 7.5 uA units, with the code of the corner's own 27 C trim step at 1.8 V held at the corner's supply and at each temperature. The top Read output is that of the highest of the 16 levels, 200 mV below VREF.
 
 | corner | code | -40 C | 27 C | 105 C |
 |---|---|---|---|---|
-| tt, 1.8 V, typical passives | 3 | 4.198, 1.338 V | 4.004, 1.299 V | 3.766, 1.252 V |
-| ss, 1.62 V, high passives | 1 | 4.259, 1.350 V | 4.049, 1.309 V | 3.801, 1.259 V |
-| ff, 1.98 V, low passives | 6 | 4.074, 1.313 V | 3.893, 1.277 V | 3.662, 1.231 V |
+| tt, 1.8 V, typical passives | 3 | 4.209, 1.340 V | 4.001, 1.299 V | 3.760, 1.251 V |
+| ss, 1.62 V, high passives | 1 | 4.287, 1.356 V | 4.060, 1.311 V | 3.806, 1.261 V |
+| ff, 1.98 V, low passives | 6 | 4.073, 1.313 V | 3.881, 1.274 V | 3.650, 1.228 V |
 
-At every corner the gain falls by about 6 % from 27 to 105 C and rises by about 5 % from 27 to -40 C, mostly from the temperature coefficient of res_high_po. With three trim pins, a trim held from 27 C and the kit's resistors as modelled, a top Read output of 1.28 V at 105 C is out of reach at any corner, and at ff with low passives the chosen code leaves the gain 2.7 % under 4 already at 27 C (signoff/pending, top_read_output_hot).
+At every corner the gain falls by about 6 % from 27 to 105 C and rises by about 5 % from 27 to -40 C, mostly from the temperature coefficient of res_high_po. With three trim pins, a trim held from 27 C and the kit's resistors as modelled, a top Read output of 1.28 V at 105 C is out of reach at any corner, and at ff with low passives the chosen code leaves the gain 3.0 % under 4 already at 27 C (signoff/pending, top_read_output_hot).
 
 The sequencer's rows run once, without transistor corners. The logic bench runs the RTL, and the gate netlist read back from the stock flow's final routed netlist that every bench simulates, in Icarus, and the stock OpenROAD flow times its own slow and fast Liberty corners with a 5 % derate.
 
@@ -302,7 +302,7 @@ The items below stand in signoff/pending as the project's own rows. No specifica
 
 | item | state |
 |---|---|
-| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.226 V at ff, 1.98 V, 105 C with low passives (function bench at 7.5 uA units), and was 1.252 V at tt and 105 C and 1.259 V at ss, 1.62 V, 105 C at 10 uA units (inl bench, commit 0ed0ad1), short of the 1.28 V that the output range needs (see the table of gain against temperature above, also at 10 uA units). |
+| top Read output at 105 C | not met. The gain trimmed near 4 at 27 C falls by about 6 % at 105 C, so the top Read output is 1.226 V at ff, 1.98 V, 105 C with low passives (function bench at 7.5 uA units), 1.251 V at tt and 105 C and 1.261 V at ss, 1.62 V, 105 C (inl bench at 105 C), short of the 1.28 V that the output range needs (see the table of gain against temperature above). |
 | op-amp open-loop gain | not met. The op-amp is budgeted for 70 dB from 0.45 V to VDD - 0.25 V. At 10 uA units the op-amp bench gave 66.5 dB at out = 1.55 V at tt, 63.8 to 68.5 dB over 0.45 to 1.55 V at ff_hot, and 59.7 to 63.5 dB over 0.45 to 1.3 V at the ff, 105 C, 1.62 V crossing, on the op-amp's schematic. A copy of the bench with levels at 1.37 and 1.73 V added gives 69.6 dB at 1.37 V at ss_cold and 60.0 dB at 1.73 V at ff_hot (commit 82bdd06, schematic). Three changes of the op-amp were tried and none is kept (Design failures, "The op-amp's open-loop gain misses its budget"). At 7.5 uA units it gives 68.2 to 74.0 dB at tt over its output range (Two-range version below). The INL row is met at every corner regardless. |
 
 The noise row is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise counts white noise only. The stretch rows (offset spread at most 4 mV, noise at most 400 uV) are printed and gate nothing. The two-range version is described in its own section below, with the rows that it still misses: model_agreement, and the settling of a full-scale coarse Read at the ADC's instant.
