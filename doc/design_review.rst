@@ -86,15 +86,15 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R19
      - fatal
      - the two-range plan opens the output mux at count 0 of every Read slot and closes it from count 2
-     - the range_change row of signoff/bacsint_2r.toml, which judges the Read at 150 ns after each change of range against the line of its range: 0.43, 2.16 and 0.47 mV at tt, ss_cold and ff_hot against 4 mV (`signoff sim` of the function bench at each corner, commit 41f4c21, extracted leaves under the schematic top, sequencer co-simulated). The logic_2r bench checks that the mux selects are low for counts 0 and 1 of every slot, and the planted fault range_strobe_late.patch is caught by it.
+     - the range_change row of signoff/bacsint_2r.toml, which judges the Read at 150 ns after each change of range against the line of its range: 0.64, 1.64 and 1.92 mV at tt, ss_cold and ff_hot against 4 mV (fresh-clone CI of commit f3cdb0b, the same figures in that of e087b21, extracted leaves under the schematic top, sequencer co-simulated). The full-scale coarse Read that the mux connects at count 2 still misses the 0.5 mV settling budget (R36). The logic_2r bench checks that the mux selects are low for counts 0 and 1 of every slot, and the planted fault range_strobe_late.patch is caught by it.
    * - R20
      - serious
      - rng is judged against vout_f at the strobe, with the comparator's 20 mV offset budget as tolerance
-     - the range_errors row of signoff/bacsint_2r.toml, 0 at tt, ss_cold and ff_hot in the same runs; tests/test_ranges.py checks that a Read within 20 mV of vth counts in either range and one beyond it counts only in its own
+     - the range_errors row of signoff/bacsint_2r.toml, 0 at tt, ss_cold and ff_hot in the same runs, with every fine level of the staircase at least 20 mV from the threshold over gains of 3.6 to 4.3 (tests/test_ranges.py::test_deck_fine_source_is_the_amplified_coarse_source); tests/test_ranges.py checks that a Read within 20 mV of vth counts in either range and one beyond it counts only in its own
    * - R21
      - serious
      - eight op-amps at most 1.8 mA, by fewer units in csi_opamp or a smaller reference in the two-range top
-     - a smaller reference in the two-range top: iref of 15 uA feeds both bank mirrors, so every op-amp runs on 7.5 uA units and the whole IP draws 1.740 mA at tt (supply_current of bacsint_2r, commit 41f4c21). The lower GBW costs 2.5 % of gain at code 3, so function_typical of bacsint_2r is not met (20.79 mV) and stands in signoff/pending with three recorded attempts (doc/failures.rst); the fix left is fewer second-stage units in csi_opamp at 10 uA.
+     - a smaller reference in the two-range top: iref of 15 uA feeds both bank mirrors, so every op-amp runs on 7.5 uA units and the whole IP draws 1.736 mA at tt (supply_current of bacsint_2r, fresh-clone CI of commit f3cdb0b, the same figures in that of e087b21, extracted leaves under the schematic top, sequencer co-simulated). The lower GBW cost 2.5 % of gain at code 3 until both tops moved to one bias point with Ri set there (R34), and function_typical of bacsint_2r now reads 2.32 mV.
    * - R22
      - serious
      - every simulation, the logic bench's gate-level run and LVS take the stock flow's final routed netlist, converted with the kit's port lists, taps and fill included on both sides
@@ -102,11 +102,11 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R23
      - serious
      - the two-range staircase changes range in blocks of four slots, and the recovery row judges each fine integrator's own fine Read after its own coarse-range Sample
-     - the recovery row of signoff/bacsint_2r.toml, whose staircase runs four fine, four coarse and four fine Reads and which fails with fewer than four recoveries: 0.43, 1.31 and 0.26 mV at tt, ss_cold and ff_hot against 4 mV over four Reads (commit 41f4c21, as R19); tests/test_ranges.py::test_alternating_ranges_give_no_recovery shows that a slot-by-slot pattern fails the row
+     - the recovery row of signoff/bacsint_2r.toml, whose staircase runs four fine, four coarse and four fine Reads and which fails with fewer than four recoveries: 0.64, 1.34 and 1.92 mV at tt, ss_cold and ff_hot against 4 mV over four Reads (fresh-clone CI of commit f3cdb0b, the same figures in that of e087b21, extracted leaves under the schematic top, sequencer co-simulated); tests/test_ranges.py::test_alternating_ranges_give_no_recovery shows that a slot-by-slot pattern fails the row
    * - R24
      - minor
      - the configurations run side by side (`make signoff`), and the CI time is given with every run
-     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30), and 1002 s on commit f977bf8 with the compact macro. One function run of bacsint_2r at ss_cold took 4 min 36 s on commit 41f4c21, its twelve-Read deck 3 min 5 s of it; at tt the run adds the routed sequencer alone as transistors for its supply current, 8 min 30 s. signoff/bacsint_2r.toml runs beside the others on four eighths of the cores, and the whole fresh-clone CI of commit 5c96b3c took 1500 s (1935 s on commit 88f3b84 with three eighths for bacsint_2r and four for bacsint).
+     - for bacsint. The whole fresh-clone CI took 1972, 2116 and 1854 s on commits 041a9e8, 10af314 and 51991cf, 1047 s on commit 4bcd96b with the sequencer co-simulated and the macro's configuration started first (R27, R30), and 1002 s on commit f977bf8 with the compact macro. One function run of bacsint_2r at ss_cold took 4 min 36 s on commit 41f4c21, its twelve-Read deck 3 min 5 s of it; at tt the run adds the routed sequencer alone as transistors for its supply current, 8 min 30 s. signoff/bacsint_2r.toml runs beside the others on four eighths of the cores, and the whole fresh-clone CI of commit 5c96b3c took 1500 s (1935 s on commit 88f3b84 with three eighths for bacsint_2r and four for bacsint). One two-range function run at ss_cold took 325 s in the fresh-clone CI of commit f3cdb0b. In that of commit e087b21 signoff/bacsint_2r.toml took 942 s on four eighths of the cores and the whole CI 1329 s (R35).
    * - R25
      - serious
      - each signal pin of the LEF a stub on the boundary on its layer, at least the layer's minimum width wide and 1 um deep, and the rest of its net obstruction, with a test that reads the LEF that `make macro` writes
@@ -118,7 +118,7 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R27
      - serious
      - the locked rows start with the function rows; the function bench co-simulates the routed gate netlist in Icarus (d_cosim) at every corner; the sequencer bench runs the extracted transistor sequencer alone at every corner against the RTL's phase edges; the whole extracted macro keeps its transistor sequencer at tt; `make function-compare` records every Read both ways
-     - the fresh-clone CI of commit 4bcd96b: function_corners 0.39, 2.13 and 0.30 mV at tt, ss_cold and ff_hot with the sequencer co-simulated, one function run at ss_cold in 136 s against 1357 s with the transistor sequencer (commit 1e836f9), sequencer_edges 0 and sequencer_skew 0.79, 1.52 and 0.72 ns at the three corners, function_typical 2.73 mV on the whole extracted macro with its transistor sequencer, and 1047 s for the whole CI. `make -j2 function-compare` on the same commit puts the co-simulated Reads 0 to 2.21 mV above the transistor ones at tt (datasheet, Sequencer in the benches).
+     - the fresh-clone CI of commit 4bcd96b: function_corners 0.39, 2.13 and 0.30 mV at tt, ss_cold and ff_hot with the sequencer co-simulated, one function run at ss_cold in 136 s against 1357 s with the transistor sequencer (commit 1e836f9), sequencer_edges 0 and sequencer_skew 0.79, 1.52 and 0.72 ns at the three corners, function_typical 2.73 mV on the whole extracted macro with its transistor sequencer, and 1047 s for the whole CI. `make -j2 function-compare` on the same commit puts the co-simulated Reads 0 to 2.21 mV above the transistor ones at tt (datasheet, Sequencer in the benches). bacsint's sequencer bench now runs its edges at `trtol=3`: sequencer_edges 0 and sequencer_skew 0.41, 0.83 and 0.34 ns at tt, ss_cold and ff_hot (fresh-clone CI of commit f3cdb0b), within 0.014 ns of the `trtol=1` run of commit 09607c4 (doc/failures.rst).
    * - R28
      - minor
      - vin's resistance from its pin within 4 ohm between any two integrators, by a wider bus or an equal-length feed, printed by the layout script and checked by a test of its wire list
@@ -130,11 +130,11 @@ Each finding of the review of the architecture, of the review of the first circu
    * - R30
      - minor
      - the macro's configuration starts first in `make signoff`, on a core of its own; its function deck runs at the default truncation tolerance, since the routed sequencer counts every edge with it and the Read spacing check fails a miscounted slot (doc/failures.rst)
-     - the fresh-clone CI of commit 4bcd96b: signoff/bacsint_macro.toml ended SIGNOFF PASS in 469 s, its function run on the whole extracted macro taking 427 s, and the whole CI took 1047 s. The same function run took 1012 s at `trtol=1` and 480 s at the default tolerance, with every Read within 0.35 mV (scratch copies of commit 150497a, doc/failures.rst). On the compact macro of commit f977bf8 signoff/bacsint_macro.toml took 414 s and the whole fresh-clone CI 1002 s.
+     - the fresh-clone CI of commit 4bcd96b: signoff/bacsint_macro.toml ended SIGNOFF PASS in 469 s, its function run on the whole extracted macro taking 427 s, and the whole CI took 1047 s. The same function run took 1012 s at `trtol=1` and 480 s at the default tolerance, with every Read within 0.35 mV (scratch copies of commit 150497a, doc/failures.rst). On the compact macro of commit f977bf8 signoff/bacsint_macro.toml took 414 s and the whole fresh-clone CI 1002 s. With the shares of commit e087b21 it took 446 s, and the whole fresh-clone CI 1329 s.
    * - R31
      - serious
      - idd_ma of the function bench is the co-simulated run's supply current plus that of the extracted sequencer run alone with its loads over its second rotation after reset, both printed, and the whole extracted macro's current beside it in the README
-     - supply_current at tt, 1.186 mA: 1.117 mA from the co-simulated run and 0.069 mA from the extracted sequencer alone, both printed, against 1.190 mA for the whole extracted macro with its transistor sequencer (fresh-clone CI of commit 4bcd96b). The sequencer draws more than the 0.045 mA that the review estimated. For bacsint_2r the function bench prints the same split at tt, 1.740 mA: 1.690 mA co-simulated and 0.050 mA of the routed two-range sequencer alone as transistors, against 1.7397 mA for the whole IP with that sequencer as transistors in `make function-compare-2r` (fresh-clone CI of commit 5c96b3c and a scratch clone with the files of commit 88f3b84).
+     - supply_current at tt, 0.909 mA at 7.5 uA units: 0.842 mA from the co-simulated run and 0.067 mA from the extracted sequencer alone over one rotation from the first Read slot, both printed, against 0.914 mA for the whole extracted macro with its transistor sequencer (fresh-clone CI of commit f3cdb0b). At 10 uA units it was 1.186 mA against 1.190 mA (fresh-clone CI of commit 4bcd96b). The sequencer draws more than the 0.045 mA that the review estimated. For bacsint_2r the function bench prints the same split at tt, 1.736 mA: 1.686 mA co-simulated and 0.050 mA of the routed two-range sequencer alone as transistors (fresh-clone CI of commit f3cdb0b), and 1.740 mA at the former staircase and Ri, against 1.7397 mA for the whole IP with that sequencer as transistors in `make function-compare-2r` (fresh-clone CI of commit 5c96b3c and a scratch clone with the files of commit 88f3b84).
    * - R32
      - serious
      - the LEF obstructs the whole macro on every routing layer, metal5 included, but for the pins, with a LEF test that fails on an uncovered layer

@@ -261,3 +261,13 @@ make gain-bias looked for its runs in the wrong folder
 ------------------------------------------------------
 
 `signoff sim --at temp=T` writes its run into spec/gain_bias/tt_temp_T.0, not spec/gain_bias/tt, so the first `make gain-bias` stopped at the record step, which refused the missing file. The target now names the folder that signoff writes.
+
+A fine level of the two-range staircase sat on the threshold at ss_cold
+-----------------------------------------------------------------------
+
+With XRI cut for 7.5 uA units the gain at ss_cold rose to 4.28, and the staircase's fine level near the top (vin 0.489 V, vin_f 0.324 V) then read 1.2546 and 1.2504 V against the 1.25 V threshold. Its two Reads took different ranges within the comparator's offset, so range_errors stayed 0, but the first block held five coarse Reads and the model picked the other range for one Read, 704 mV off (fresh-clone CI of commit 09607c4). The fine levels near the top and the coarse levels just past the threshold now keep every fine output at least 20 mV from the threshold over gains of 3.6 to 4.3 (vin 0.4895 and 0.4865 V), and tests/test_ranges.py checks that margin at three gains.
+
+The settling measurement ran past the end of the record
+-------------------------------------------------------
+
+The settling error compares each Read at 150 ns with the same Read at 195 ns, but both function decks ended 150 to 190 ns into their last Read slot, so the first runs with the new staircases stopped with "the Read ends after the record" (`signoff sim ... function --corner ss_cold` on the tree of commit 5af2413). The transients now end at 4.12 us and 3.11 us, after the last Read's 195 ns.

@@ -95,7 +95,7 @@ Magic's sky130A tech orders the MIM plane after metal4, so its extraction counts
 | ss_cold | 4.861, 2.200 | 1.25 | 1, 4.150 | 5.113, 2.299 | 1.59 | 2, 3.792 |
 | ff_hot | 7.181, 3.559 | 5.47 | 6, 3.850 | 7.127, 3.741 | 6.05 | 6, 4.048 |
 
-These figures come from `signoff sim signoff/bacsint.toml trim_range` and `signoff sim crossings/silicon_mim.toml trim_range` at each corner on the extracted integrator with the 13 % step (scratch clone of commit a3648e7 with the new resistor lengths, which commit 0ed0ad1 carries); the gains at the chosen codes come from a copy of the bench that ran those codes as well. Every chosen code lies between 1 and 6, so a code is left to spare at both ends as extracted and on silicon, and the largest gain error at the chosen code is 5.2 %.
+These figures come from `signoff sim signoff/bacsint.toml trim_range` and `signoff sim crossings/silicon_mim.toml trim_range` at each corner on the extracted integrator with the 13 % step at the former 10 uA units and XRI (scratch clone of commit a3648e7 with the new resistor lengths, which commit 0ed0ad1 carries); the gains at the chosen codes come from a copy of the bench that ran those codes as well. Every chosen code lies between 1 and 6, so a code is left to spare at both ends as extracted and on silicon, and the largest gain error at the chosen code is 5.2 %. At 7.5 uA units with XRI at 48.47 um the extracted integrator gives gains of 6.012 and 2.754 at codes 0 and 7 at tt (code 2.98 for a gain of 4), 4.869 and 2.202 at ss_cold (1.26) and 7.182 and 3.548 at ff_hot (5.44), so the chosen codes 3, 1 and 6 keep a code to spare at both ends (`signoff sim signoff/bacsint.toml trim_range` at each corner on the tree of commit 5af2413 with the changes of commit 09607c4). The columns as on silicon were not run again at 7.5 uA units.
 
 ## Bias point
 
